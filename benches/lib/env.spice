@@ -1,0 +1,46 @@
+* bhamix bench surroundings
+
+* board supplies through their own bondwires
+.subckt supplies vcc vcclo vddl vss
+vboard_vcc board_vcc 0 {vdd}
+vboard_vcclo board_vcclo 0 {vdd}
+vboard_vddl board_vddl 0 {vddl}
+xbw_vcc board_vcc vcc ind_q10 l=1n
+xbw_vcclo board_vcclo vcclo ind_q10 l=1n
+xbw_vddl board_vddl vddl ind_q10 l=1n
+xbw_vss 0 vss ind_q10 l=1n
+.ends supplies
+
+* 100 ohm differential RF source, emf is the peak differential EMF
+.subckt rf_source rf_p rf_n emf=0 frf=5.26e9 delay=0
+vhalf_p src_p 0 sin(0 {emf/2} {frf} {delay} 0 0)
+vhalf_n src_n 0 sin(0 {emf/2} {frf} {delay} 0 180)
+rsrc_p src_p pad_p 50
+rsrc_n src_n pad_n 50
+xbw_p pad_p rf_p ind_q10 l=1n
+xbw_n pad_n rf_n ind_q10 l=1n
+.ends rf_source
+
+* 50 ohm LO source, emf is the peak EMF, silent until delay
+.subckt lo_source lo_in emf=0.3557 flo=2.62e9 delay=0
+vlo src 0 sin(0 {emf} {flo} {delay} 0 0)
+rsrc src pad 50
+xbw pad lo_in ind_q10 l=1n
+.ends lo_source
+
+* baseband load of the next stage
+.subckt if_load if_p if_n vss
+rload if_p if_n 2k
+cload_p if_p vss 1p
+cload_n if_n vss 1p
+.ends if_load
+
+* mode lines from kit buffers on the logic supply
+.subckt mode_drivers pd lo_only readout vddl vss pd_level=0 lo_only_level=0 readout_level=0
+vpd_in pd_in 0 {pd_level*vddl}
+vlo_only_in lo_only_in 0 {lo_only_level*vddl}
+vreadout_in readout_in 0 {readout_level*vddl}
+xbuf_pd pd pd_in vddl vss sg13g2_buf_1
+xbuf_lo_only lo_only lo_only_in vddl vss sg13g2_buf_1
+xbuf_readout readout readout_in vddl vss sg13g2_buf_1
+.ends mode_drivers

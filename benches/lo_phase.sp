@@ -1,0 +1,33 @@
+bhamix LO phase at the quad bases
+.include ../ip/bhamix.spice
+.include lib/env.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param flo=2.62e9
+.csparam flo={flo}
+
+* surroundings, RF terminated
+xsup vcc vcclo vddl vss supplies
+xrf rf_p rf_n rf_source emf=0
+xlo lo_in lo_source emf=0.3557 flo={flo}
+xload if_p if_n vss if_load
+xmode pd lo_only readout vddl vss mode_drivers
+vhold hold 0 1.2
+rhold hold ibias_out 100
+
+xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out bhamix
+
+.save v(xdut.lo_ip) v(xdut.lo_im) v(xdut.lo_qp) v(xdut.lo_qn)
+
+.control
+set num_threads=1
+* settle 8 ns, keep the last 4 ns for the fit
+tran 1p 12n 6n 1p
+let vi = v(xdut.lo_ip) - v(xdut.lo_im)
+let vq = v(xdut.lo_qp) - v(xdut.lo_qn)
+let flo_hz = vi*0 + flo
+set wr_singlescale
+set wr_vecnames
+wrdata lo_phase.dat vi vq flo_hz
+.endc
+.end

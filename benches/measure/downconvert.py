@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Conversion gain, supply current and Vce scan of a whole-circuit transient"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist  # noqa: E402
+import rawfile  # noqa: E402
+import waves  # noqa: E402
+
+ON_CURRENT = 10e-6
+
+
+def vce_scan(vectors, devices, start, stop):
+    """The largest Vce of each npn while its collector current exceeds 10 uA, worst first."""
+    time = vectors["time"]
+    keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    found = []
+    for device in devices:
+        current, collector, emitter = netlist.vector_names(device)
+        missing = [name for name in (current, collector, emitter) if name != "0" and name not in vectors]
+        if missing:
+            raise waves.WaveError(f"{device[0]}: the raw file lacks {', '.join(missing)}")
+        level = lambda name: np.zeros_like(time) if name == "0" else vectors[name]
+        vce = (level(collector) - level(emitter))[keep]
+        on = vectors[current][keep] > ON_CURRENT
+        found.append((float(vce[on].max()) if on.any() else -math.inf, device[0]))
+    return sorted(found, reverse=True)
+
+
+def measure(vectors, devices, emf, frequency, span):
+    time = vectors["time"]
+    stop = time[-1]
+    start = stop - span
+    if_diff = vectors["v(if_p)"] - vectors["v(if_n)"]
+    amplitude = abs(waves.phasor(time, if_diff, frequency, start, stop))
+    supply = -(vectors["i(v.xsup.vboard_vcc)"] + vectors["i(v.xsup.vboard_vcclo)"])
+    scan = vce_scan(vectors, devices, start, stop)
+    if not scan or scan[0][0] == -math.inf:
+        raise waves.WaveError("no npn carries current in the window")
+    return {"gain_db": 20 * math.log10(amplitude / (emf / 2)), "idd_ma": 1e3 * waves.mean(time, supply, start, stop),
+            "vce_max_v": scan[0][0], "if_amplitude_mv": 1e3 * amplitude}, scan
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw", help="raw file, relative to SIGNOFF_DIR when that is set")
+    parser.add_argument("--emf", type=float, required=True, help="peak differential RF source EMF (V)")
+    parser.add_argument("--fif", type=float, default=20e6)
+    parser.add_argument("--span", type=float, default=50e-9)
+    parser.add_argument("--netlist", default="ip/bhamix.spice")
+    parser.add_argument("--top", default="xdut", help="instance name of the macro in the deck")
+    parser.add_argument("--master", default="bhamix", help="subcircuit of the macro")
+    args = parser.parse_args(argv)
+    raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.raw
+    try:
+        print(f"downconvert: reading {raw}")
+        vectors = rawfile.read(raw)
+        devices = netlist.npns(args.netlist, args.top, args.master)
+        print(f"downconvert: scanning {len(devices)} npn13G2 devices")
+        figures, scan = measure(vectors, devices, args.emf, args.fif, args.span)
+    except (OSError, KeyError, rawfile.RawError, netlist.NetlistError, waves.WaveError) as error:
+        print(f"downconvert: cannot measure: {error}", file=sys.stderr)
+        return 1
+    for vce, name in scan[:5]:
+        print(f"downconvert: Vce {vce:.3f} V at {name}")
+    print(f"downconvert: worst device {scan[0][1]}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

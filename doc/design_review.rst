@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was given to reviewers who had only the requirements and the plan. They worked concrete cases by hand and reported the faults below, each with its failing case. The plan was changed for every finding, and each row names the bench or run that covers it. Where that bench is not built yet, the row names the step of the work that builds it, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the I branch of the splitter DC-coupled, the LO followers sat with their emitters at the lower-quad base level and their collectors on vcclo, 1.67 V of Vce at tt and over 2 V at fast_hot.
+     - high
+     - The splitter input is AC-coupled and biased at the lower-quad level through a resistor. The followers have MIM-bypassed collector resistors and switched resistor loads, and every branch keeps each npn at or below 1.3 V DC at 3.6 V and -40 C.
+     - ``downconvert`` prints ``vce_max_v`` over every npn, LO and bias devices included, and names the worst device. The crossings at 3.6 V, -40 C and 3.0 V, 85 C come with the corner work.
+   * - R2
+     - The offset change when the LO is enabled was first compared between normal and LO-only modes. With the LO absent the balanced upper quad amplifies its own mismatch by about 9, and the worst of 30 seeds reaches 40 to 80 mV.
+     - high
+     - The row compares the LO off with the LO at -5 dBm in one transient, transconductor on. Each upper-quad device is 8 units with emitter degeneration that cuts the balanced gain to about 1.6.
+     - ``offset`` prints ``vos_mv``, ``vos_off_mv`` and ``shift_mv`` for each of 30 seeds at tt. The self-mixing share (normal against LO-only) is a recorded make target of the corner work.
+   * - R3
+     - The IF followers had 50 mV of margin at 3.6 V and -40 C, and the IF swing at -18 dBm input takes it away, which a -30 dBm run never sees.
+     - medium
+     - Each IF follower collector drops about 0.3 V x s in a MIM-bypassed resistor.
+     - ``vce_max_v`` from ``downconvert`` at -15 dBm and at 3.6 V, -40 C, recorded with the corner work.
+   * - R4
+     - A positive real part of the impedance into every follower to 20 GHz fails on any stable follower with a capacitive load (about -1.3 kohm at 5 GHz).
+     - medium
+     - Each follower is kicked with a 20 ps current pulse, all bondwires in place, and must ring down below 1% within 2 ns at every corner.
+     - ``stability`` bench with a copy that has 5 nH in series with an IF follower base, which must fail. Not built yet.
+   * - R5
+     - The offset budget was understated. With 4 upper-quad units at 250 mV of LO, the root-two of a load difference and 3.8 mV of Vbe sigma for one unit, the total was about 6.9 mV.
+     - medium
+     - 8 units per upper-quad device, at least 400 mV peak differential LO at the upper quad and 40 um2 load resistors.
+     - ``offset_sigma`` over 30 seeds at tt, and the unit-pair mismatch table from ``make tables`` at -40, 27 and 85 C.
+   * - R6
+     - In power-down the LO followers' bases sat at vcclo, and with the I branch pulled to ground they would conduct several mA against a 10 uA limit. A conducting follower also passed the old 1 kohm hold rule.
+     - medium
+     - AC coupling removes the DC path. In power-down every base is tied to a rail through at most 10 kohm, no npn has more than 0.3 V of Vbe, and the supply takes at most 10 uA.
+     - ``modes`` bench in power-down at fast_hot with the LO running. Not built yet; ``bias_modes`` shows the bias block alone.
+   * - R7
+     - The CI time was too low (each offset sample takes about 110 s), and no fault was planted in the layout.
+     - low
+     - The budget is about 140 CPU-minutes. Four faults are planned, one of them an LVS fault in the core layout.
+     - Each CI run prints its own duration.
+   * - R8
+     - The level table used a Vbe drift of 1.1 to 1.8 mV/K and let currents follow the supply alone.
+     - low
+     - The table uses about -0.9 mV/K, so s runs from 0.73 to 1.27, and R_REF's corner spreads currents from 0.67 to 1.40 times nominal. Every resistor is rppd, so drops follow s.
+     - ``make tables`` prints Vbe at -40, 27 and 85 C. The DC level sweep over the four crossings comes with the corner work.
+   * - T1
+     - With the tail switched off in LO-only mode, the transconductor collectors sit at vcc. When the tail turns on again, Vce = 3.6 - 1.89 x - 0.75 at a fraction x of the current, above 1.5 V until x reaches 0.71. Leaving power-down does the same, and no bench looks at the transition.
+     - high
+     - LO-only mode steers the tail into two dump devices whose collectors share the transconductor collectors, so those nodes keep their level through the mode change. Leaving power-down is still open.
+     - ``modes`` bench with a Vce scan through every transition. Not built yet, and listed in ``signoff/pending``.

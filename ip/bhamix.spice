@@ -1,0 +1,36 @@
+* bhamix top level
+.include core.spice
+.include lo_buffer.spice
+.include rc_cr.spice
+.include bias.spice
+.include ind_q10.spice
+
+.subckt bhamix vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out
+
+* switching core
+xcore vcc vss rf_p rf_n le_p le_n tail lq_p lq_n lo_ip lo_im lo_qp lo_qn if_p if_n vgm vdump en_h core
+
+* degeneration, 1 nH each side sets gain and P1dB
+xle_p le_p tail ind_q10 l=1n
+xle_n le_n tail ind_q10 l=1n
+
+* LO chain
+xlo vcclo vss lo_in lo_p lo_n vlq i_lo en_h lo_buffer
+xsplit vss lo_p lo_n lo_ip lo_im lo_qp lo_qn vlq vuq rc_cr
+
+* bias and modes
+xbias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vuq vgm vdump en_h bias
+
+* supply decoupling
+* 4 x 3.75 pF on each analog supply puts the bondwire resonance near 1.3 GHz, well below the LO
+xdec_vcc1 vcc vss cap_cmim w=50u l=50u
+xdec_vcc2 vcc vss cap_cmim w=50u l=50u
+xdec_vcc3 vcc vss cap_cmim w=50u l=50u
+xdec_vcc4 vcc vss cap_cmim w=50u l=50u
+xdec_vcclo1 vcclo vss cap_cmim w=50u l=50u
+xdec_vcclo2 vcclo vss cap_cmim w=50u l=50u
+xdec_vcclo3 vcclo vss cap_cmim w=50u l=50u
+xdec_vcclo4 vcclo vss cap_cmim w=50u l=50u
+xdec_vddl vddl vss cap_cmim w=30u l=30u
+
+.ends bhamix

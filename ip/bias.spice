@@ -1,0 +1,123 @@
+* Bias and mode control
+
+.include level_shifter.spice
+
+.subckt bias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vuq vgm vdump en_h
+
+* mode lines to vcc level
+xls_pd vcc vss vddl pd pd_h level_shifter
+xls_lo vcc vss vddl lo_only lo_h level_shifter
+xls_rd vcc vss vddl readout rd_h level_shifter
+
+* enable and gm control gates
+xmn_en en_h pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u $ drives every follower switch gate
+xmp_en en_h pd_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+xmn_nor_lo gm_on_h lo_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmn_nor_pd gm_on_h pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_nor_lo nor_mid lo_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmp_nor_pd gm_on_h pd_h nor_mid vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_gmoff gm_off_h gm_on_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_gmoff gm_off_h gm_on_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_rdl rd_l rd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_rdl rd_l rd_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+
+* reference, (vcc - 2 Vbe) over xr_ref plus xr_eref, 240 uA at tt
+xmp_ref ref_top pd_h vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8 as=12p ad=12p ps=50u pd=50u $ about 130 ohm, 2% of R_REF
+xr_ref ref_top ref_x vss rppd w=1u l=24u b=0 $ 6.3 k, sets the reference with R_EREF
+xr_refc ref_x ref_c vss rppd w=1u l=10u b=0 $ 2.7 k, spends 0.65 V x s so Qref stays under 1.3 V
+xq_ref ref_c mirror ref_e vss npn13G2 Nx=3 $ 80 uA per Nx, the density of every mirror unit
+xr_eref ref_e vss vss rppd w=6u l=19u b=0 $ 830 ohm, 200 mV at 240 uA
+
+* beta helper for the mirror line
+xq_help help_c ref_x mirror vss npn13G2 Nx=1 $ about 110 uA
+xr_helpc vcc help_c vss rppd w=1u l=54u b=0 $ 14 k, 1.4 times R_BLEED keeps the helper near 1.15 V at 3.6 V
+xr_bleed mirror vss vss rppd w=1u l=39u b=0 $ 10 k, helper standing current
+xc_mirror mirror vss cap_cmim w=20u l=20u $ 0.6 pF
+
+* tail sink, 4.0 mA, five units matched to the readout copy
+xq_tail1 tail mirror tail_e1 vss npn13G2 Nx=10 $ 0.8 mA, 80 uA per Nx
+xq_tail2 tail mirror tail_e2 vss npn13G2 Nx=10
+xq_tail3 tail mirror tail_e3 vss npn13G2 Nx=10
+xq_tail4 tail mirror tail_e4 vss npn13G2 Nx=10
+xq_tail5 tail mirror tail_e5 vss npn13G2 Nx=10
+xr_tail1 tail_e1 vss vss rppd w=20u l=19u b=0 $ 250 ohm, 200 mV, same length as the copy resistor
+xr_tail2 tail_e2 vss vss rppd w=20u l=19u b=0
+xr_tail3 tail_e3 vss vss rppd w=20u l=19u b=0
+xr_tail4 tail_e4 vss vss rppd w=20u l=19u b=0
+xr_tail5 tail_e5 vss vss rppd w=20u l=19u b=0
+
+* readout copy, 1:50 of the tail
+xq_copy copy_c copy_b copy_e vss npn13G2 Nx=1 $ 80 uA, one tenth of a tail unit
+xr_copy copy_e vss vss rppd w=2u l=19u b=0 $ 2.5 k, one tenth the width of a tail resistor
+xmn_rd ibias_out rd_h copy_c vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+
+* Switch the copy at its base, not at its collector.
+* A starved collector would pull 80 uA of base current from the mirror line and shift every sink.
+xmn_copy_on copy_b rd_h mirror vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u $ carries 0.1 uA of base current
+xmn_copy_off copy_b rd_l vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+
+* lower-quad sinks, 1.5 mA each
+xq_lqp1 lq_p mirror lqp_e1 vss npn13G2 Nx=10 $ 0.75 mA
+xq_lqp2 lq_p mirror lqp_e2 vss npn13G2 Nx=10
+xr_lqp1 lqp_e1 vss vss rppd w=18.75u l=19u b=0 $ 265 ohm, 200 mV
+xr_lqp2 lqp_e2 vss vss rppd w=18.75u l=19u b=0
+xq_lqn1 lq_n mirror lqn_e1 vss npn13G2 Nx=10
+xq_lqn2 lq_n mirror lqn_e2 vss npn13G2 Nx=10
+xr_lqn1 lqn_e1 vss vss rppd w=18.75u l=19u b=0
+xr_lqn2 lqn_e2 vss vss rppd w=18.75u l=19u b=0
+
+* LO pair sink, 1.5 mA
+xq_ilo1 i_lo mirror ilo_e1 vss npn13G2 Nx=10 $ 0.75 mA
+xq_ilo2 i_lo mirror ilo_e2 vss npn13G2 Nx=10
+xr_ilo1 ilo_e1 vss vss rppd w=18.75u l=19u b=0 $ 265 ohm, 200 mV
+xr_ilo2 ilo_e2 vss vss rppd w=18.75u l=19u b=0
+
+* upper-quad level, vcc - 0.65 V x s
+xmp_uq uq_top pd_h vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8 as=12p ad=12p ps=50u pd=50u $ 30 mV, taken out of R_UQ
+xr_uq uq_top vuq vss rppd w=1u l=9.75u b=0 $ 2.6 k, 0.65 V at 240 uA with the switch
+xr_uqx vuq uq_c vss rppd w=1u l=26.5u b=0 $ 6.9 k, drops the sink node to about 1.0 V
+xq_uq uq_c mirror uq_e vss npn13G2 Nx=3 $ 240 uA, node 0.7 to 1.3 V over the crossings
+xr_euq uq_e vss vss rppd w=6u l=19u b=0 $ 830 ohm, 200 mV
+xc_vuq vuq vss cap_cmim w=30u l=30u $ 1.35 pF
+
+* lower-quad level, two Vbe at 250 uA (1.63 V at tt)
+* The 0.75 V above one Vbe is itself a diode Vbe, so it moves about 50 mV over temperature
+* but follows neither vcc nor the resistor corner.
+xmp_lq lq_top pd_h vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=6p ad=6p ps=26u pd=26u
+xr_lqf lq_top vlq vss rppd w=1u l=17.5u b=0 $ 4.6 k, 365 uA at tt, 250 uA of it in the diodes
+xq_lqd1 vlq vlq lq_mid vss npn13G2 Nx=1 $ 250 uA, Vbe 0.82 V
+xq_lqd2 lq_mid lq_mid vss vss npn13G2 Nx=1
+xc_vlq vlq vss cap_cmim w=30u l=30u $ 1.35 pF
+
+* dump level, 0.2 V below vlq
+xr_dt vlq vdump vss rppd w=1u l=7.5u b=0 $ 2.0 k
+xr_db vdump vss vss rppd w=1u l=56u b=0 $ 14.5 k, 100 uA divider
+xc_vdump vdump vss cap_cmim w=20u l=20u $ 0.6 pF
+
+* gm level, vlq through a transmission gate
+xmn_gm vgm gm_on_h vlq vss sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+xmp_gm vgm gm_off_h vlq vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+xmn_gmoff_pull vgm gm_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xc_vgm vgm vss cap_cmim w=20u l=20u $ 0.6 pF
+
+* power-down base holds
+xmn_pd_mirror mirror pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmn_pd_refx ref_x pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmn_pd_vlq vlq pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmn_pd_mid lq_mid pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmn_pd_vdump vdump pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+* Pull vuq to vss, not vcc. Upper-quad bases at vcc would leave their floating emitters
+* at a leakage-set Vbe close to 0.3 V.
+xmn_pd_vuq vuq pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xc_en_h en_h vss cap_cmim w=10u l=10u $ 0.15 pF
+
+* wire estimates
+cw_tail tail vss 50f $ wire estimate
+cw_lq_p lq_p vss 30f $ wire estimate
+cw_lq_n lq_n vss 30f $ wire estimate
+cw_i_lo i_lo vss 50f $ wire estimate
+cw_vlq vlq vss 50f $ wire estimate
+cw_vuq vuq vss 50f $ wire estimate
+cw_en_h en_h vss 50f $ wire estimate
+
+.ends bias

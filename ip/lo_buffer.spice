@@ -1,0 +1,66 @@
+* LO buffer
+
+.subckt lo_buffer vcclo vss lo_in lo_p lo_n vlq i_lo en_h
+
+* Terminate and couple the LO pin
+* Terminate at 53 ohm because the balance branch adds about 800 ohm in parallel at the pin.
+xrterm lo_in vss vss rppd w=10u l=1.8u $ 53 ohm, 50 ohm match with the balance branch
+xcin lo_in bp cap_cmim w=26u l=26u $ 1.0 pF, 60 ohm at 2.6 GHz against a 4 kohm base
+
+* Bias the pair bases from vlq
+xrbp vlq bp vss rppd w=1u l=19.2u $ 5 kohm, 7 mV drop at 1.5 uA base current
+xrbn vlq bn vss rppd w=1u l=19.2u $ 5 kohm, equal to the driven side
+xcbn bn vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the undriven base
+
+* Single-ended to differential pair
+xqp kp bp dp vss npn13G2 Nx=1 $ 0.75 mA, 0.86 V, fT near 250 GHz at Nx=1
+xqn kn bn dn vss npn13G2 Nx=1 $ same as xqp
+xrdp dp i_lo vss rppd w=4u l=1.6u $ 120 ohm, re + 120 ohm keeps 180 mV pk input linear
+xrdn dn i_lo vss rppd w=4u l=1.6u $ 120 ohm
+
+* Balance the tail
+* The tail RF resistor and the balance branch from the driven base are identical, so the
+* tail node sits at half the input and the pair sees a purely differential drive.
+xrtail i_lo ta vss rppd w=2u l=2.84u $ 400 ohm, REE of the balanced pair
+xctail ta vss cap_cmim w=26u l=26u $ 1.0 pF, DC block
+xrbal bp tb vss rppd w=2u l=2.84u $ 400 ohm, R1 = REE
+xcbal tb i_lo cap_cmim w=26u l=26u $ 1.0 pF, same as xctail
+cw_i_lo i_lo vss 20f $ wire estimate to the bias sink
+
+* Cascode the pair
+* The cascode takes the collector swing, because the pair alone would see 0.45 V of Vce swing
+* on top of a DC window that moves 0.3 V over the supply and temperature corners.
+xqcp tp g kp vss npn13G2 Nx=1 $ 0.66 mA, as xqp
+xqcn tn g kn vss npn13G2 Nx=1 $ as xqcp
+xrkp g kp vss rppd w=1u l=38.6u $ 10 kohm, holds the cascode Vbe at zero in power-down
+xrkn g kn vss rppd w=1u l=38.6u $ 10 kohm, its 86 uA also sets the drop in xrg
+
+* Cascode base level
+* Hold the cascode bases 50 mV below the follower collectors, so that cascode and follower
+* both sit near 0.9 V of Vce and can each take the 0.45 V LO swing.
+xrg f g vss rppd w=2u l=1.98u $ 290 ohm, 50 mV at the two bleed currents
+xcg g vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the cascode bases
+
+* Load and headroom resistors
+xrtop vcclo h vss rppd w=8u l=1.88u $ 70 ohm, puts the follower bases 0.05 V under their collectors
+xch h vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground under the drop
+xrcp h tp vss rppd w=2u l=8.29u $ 1.1 kohm, 0.46 V pk per side from 0.17 V pk input
+xrcn h tn vss rppd w=2u l=8.29u $ 1.1 kohm
+
+* Follower collector drop
+xrfc vcclo f vss rppd w=4u l=3.88u $ 267 ohm, 0.85 V drop at 3.2 mA
+xcf f vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the follower collectors
+
+* Emitter followers
+xqfp f tp lo_p vss npn13G2 Nx=2 $ 1.5 mA, 0.75 mA per Nx
+xqfn f tn lo_n vss npn13G2 Nx=2 $ as xqfp
+xrbfp tp lo_p vss rppd w=1u l=77.5u $ 20 kohm, holds the follower Vbe at zero in power-down
+xrbfn tn lo_n vss rppd w=1u l=77.5u $ 20 kohm
+
+* Switched follower loads
+xrlp lo_p sp vss rppd w=2u l=6.97u $ 930 ohm, 1.5 mA from 1.50 V with the switch
+xrln lo_n sn vss rppd w=2u l=6.97u $ 930 ohm
+xmsp sp en_h vss vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6 $ 70 ohm on
+xmsn sn en_h vss vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6 $ 70 ohm on
+
+.ends lo_buffer

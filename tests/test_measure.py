@@ -1,0 +1,174 @@
+"""Measurement scripts against signals with known answers"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import downconvert
+import netlist
+import rawfile
+import waves
+
+CASES = Path(__file__).resolve().parent / "cases"
+SCRIPTS = Path(__file__).resolve().parents[1] / "benches" / "measure"
+
+
+def test_phasor_reads_amplitude_and_phase():
+    time = np.linspace(0, 100e-9, 20001)
+    values = 0.3 * np.cos(2 * np.pi * 20e6 * time - 0.4) + 0.1 * np.cos(2 * np.pi * 40e6 * time) + 0.05
+    found = waves.phasor(time, values, 20e6, 50e-9, 100e-9)
+    assert abs(found) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(found) == pytest.approx(-0.4, abs=1e-3)
+
+
+def test_phasor_refuses_a_broken_window():
+    time = np.linspace(0, 100e-9, 2001)
+    with pytest.raises(waves.WaveError):
+        waves.phasor(time, np.sin(time), 20e6, 50e-9, 90e-9)
+    with pytest.raises(waves.WaveError):
+        waves.phasor(time, np.sin(time), 20e6, 60e-9, 110e-9)
+
+
+def test_raw_round_trip_and_damage(tmp_path):
+    path = tmp_path / "a.raw"
+    rawfile.write(path, {"time": [0, 1, 2], "v(x)": [1.0, 2.0, 3.0]})
+    assert list(rawfile.read(path)["v(x)"]) == [1.0, 2.0, 3.0]
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(path)
+    path.write_text("garbage\n")
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(path)
+
+
+def test_walker_names_every_npn_with_its_nets():
+    devices = netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "top")
+    assert sorted(devices) == [("xdut.xleft.xq1", "a", "b", "xdut.mid"),
+                               ("xdut.xq3", "xdut.mid", "xdut.mid", "0"),
+                               ("xdut.xright.xq1", "b", "a", "xdut.mid")]
+
+
+def test_walker_refuses_a_missing_top():
+    with pytest.raises(netlist.NetlistError):
+        netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "none")
+
+
+def record(gain, vce_left, vce_right, swap=False):
+    """A window with a 20 MHz IF of known size and two npns of known Vce."""
+    time = np.linspace(0, 100e-9, 40001)
+    half = 0.5 * gain * 0.01 * np.cos(2 * np.pi * 20e6 * time)
+    left = {"@q.xdut.xleft.xq1.qnpn13g2[ic]": np.full_like(time, 1e-3),
+            "v(a)": np.full_like(time, 1.0 + vce_left), "v(xdut.mid)": np.full_like(time, 1.0)}
+    right = {"@q.xdut.xright.xq1.qnpn13g2[ic]": np.full_like(time, 1e-3), "v(b)": np.full_like(time, 1.0 + vce_right)}
+    third = {"@q.xdut.xq3.qnpn13g2[ic]": np.where(time > 60e-9, 1e-3, 0.0)}
+    vectors = {"time": time, "v(if_p)": 2 + half, "v(if_n)": 2 - half,
+               "i(v.xsup.vboard_vcc)": np.full_like(time, -10e-3), "i(v.xsup.vboard_vcclo)": np.full_like(time, -4e-3)}
+    if swap:
+        vectors["v(if_p)"], vectors["v(if_n)"] = vectors["v(if_n)"], vectors["v(if_p)"]
+    return {**vectors, **left, **right, **third}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_gain_and_current_with_known_answers(swap):
+    devices = netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "top")
+    figures, _scan = downconvert.measure(record(4.0, 1.2, 0.9, swap), devices, emf=0.02, frequency=20e6, span=50e-9)
+    # 4 x 10 mV differential against 10 mV available is 12.04 dB
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(4.0), abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(14.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("left, right, worst", [(1.2, 0.9, "xdut.xleft.xq1"), (0.9, 1.2, "xdut.xright.xq1")])
+def test_vce_scan_picks_the_worst_in_either_order(left, right, worst):
+    devices = netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "top")
+    figures, scan = downconvert.measure(record(4.0, left, right), devices, emf=0.02, frequency=20e6, span=50e-9)
+    assert figures["vce_max_v"] == pytest.approx(1.2)
+    assert scan[0][1] == worst
+
+
+def test_vce_scan_ignores_a_device_without_current():
+    devices = netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "top")
+    vectors = record(4.0, 1.2, 0.9)
+    vectors["v(xdut.mid)"] = np.full_like(vectors["time"], 0.5)
+    vectors["@q.xdut.xq3.qnpn13g2[ic]"] = np.zeros_like(vectors["time"])
+    _figures, scan = downconvert.measure(vectors, devices, emf=0.02, frequency=20e6, span=50e-9)
+    assert dict((name, vce) for vce, name in scan)["xdut.xq3"] == -math.inf
+
+
+def test_script_fails_on_missing_and_garbled_input(tmp_path):
+    command = [sys.executable, str(SCRIPTS / "downconvert.py"), "none.raw", "--emf", "0.02",
+               "--netlist", str(CASES / "tiny_hierarchy.spice"), "--master", "top"]
+    assert subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}).returncode != 0
+    (tmp_path / "none.raw").write_text("Title: x\nBinary:\n")
+    assert subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}).returncode != 0
+
+
+def test_script_fails_when_a_probe_is_missing(tmp_path):
+    vectors = record(4.0, 1.2, 0.9)
+    del vectors["v(b)"]
+    rawfile.write(tmp_path / "cut.raw", vectors)
+    command = [sys.executable, str(SCRIPTS / "downconvert.py"), "cut.raw", "--emf", "0.02",
+               "--netlist", str(CASES / "tiny_hierarchy.spice"), "--master", "top"]
+    done = subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode != 0 and "lacks v(b)" in done.stderr
+
+
+def offset_record(off_mv, on_mv, lo2_volts):
+    """LO starts at 12 ns; the IF steps from off_mv to on_mv and 2LO appears on both RF pads."""
+    time = np.linspace(2e-9, 40e-9, 76001)
+    flo = 2.62e9
+    level = np.where(time < 14e-9, off_mv, on_mv) * 1e-3
+    ripple = np.where(time > 12e-9, 0.02 * np.cos(2 * np.pi * 2 * flo * time), 0)
+    pad = np.where(time > 12e-9, lo2_volts * np.cos(2 * np.pi * 2 * flo * time), 0)
+    return {"time": time, "v(if_p)": 2 + level / 2 + ripple, "v(if_n)": 2 - level / 2 + ripple,
+            "v(xrf.pad_p)": pad, "v(xrf.pad_n)": -pad}
+
+
+@pytest.mark.parametrize("off_mv, on_mv", [(3.0, -5.0), (-5.0, 3.0)])
+def test_offset_shift_and_2lo_with_known_answers(off_mv, on_mv):
+    import offset
+    # 10 mV peak on each 50 ohm half is 2 uW, 22.0 dB below -5 dBm
+    figures = offset.measure(offset_record(off_mv, on_mv, 0.01), 2.62e9, 12e-9, -5.0, 8e-9, 16e-9)
+    assert figures["vos_off_mv"] == pytest.approx(off_mv, abs=0.3)
+    assert figures["vos_mv"] == pytest.approx(on_mv, abs=0.01)
+    assert figures["shift_mv"] == pytest.approx(8.0, abs=0.3)
+    assert figures["lo2_dbc"] == pytest.approx(10 * math.log10(2e-6 / 10 ** -0.5 / 1e-3), abs=0.05)
+
+
+def test_offset_script_fails_on_missing_and_short_input(tmp_path):
+    import offset
+    command = [sys.executable, str(SCRIPTS / "offset.py"), "none.raw"]
+    assert subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}).returncode != 0
+    short = offset_record(1.0, 1.0, 0.0)
+    keep = short["time"] < 20e-9
+    rawfile.write(tmp_path / "short.raw", {name: values[keep] for name, values in short.items()})
+    assert subprocess.run([*command[:2], "short.raw"], cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}).returncode != 0
+
+
+def test_noise_figure_of_a_noiseless_circuit_is_the_commutation_loss():
+    import noise
+    # the source alone: inoise^2 = 4kTR, so only the 0.91 dB commutation term is left
+    source = math.sqrt(4 * noise.BOLTZMANN * 300.15 * 100)
+    assert noise.nf_dsb(source, 27, 100) == pytest.approx(-10 * math.log10(8 / math.pi ** 2), abs=1e-6)
+    assert noise.nf_dsb(2 * source, 27, 100) == pytest.approx(6.0206 - 10 * math.log10(8 / math.pi ** 2), abs=1e-3)
+    with pytest.raises(ValueError):
+        noise.nf_dsb(-1.0, 27, 100)
+
+
+def test_noise_script_fails_on_missing_and_garbled_input(tmp_path):
+    command = [sys.executable, str(SCRIPTS / "noise.py"), "noise.log"]
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27"}
+    assert subprocess.run(command, cwd=tmp_path, env=env).returncode != 0
+    (tmp_path / "noise.log").write_text("inoise_rf = nan\n")
+    assert subprocess.run(command, cwd=tmp_path, env=env).returncode != 0
+    (tmp_path / "noise.log").write_text("inoise_rf = 3e-9\n")
+    done = subprocess.run(command, cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert done.returncode == 0 and "nf_dsb_db = " in done.stdout
+
+
+def test_raw_names_device_currents_as_saved(tmp_path):
+    rawfile.write(tmp_path / "d.raw", {"time": [0, 1], "i(@q.x1.qnpn13g2[ic])": [1e-3, 2e-3]})
+    assert list(rawfile.read(tmp_path / "d.raw")["@q.x1.qnpn13g2[ic]"]) == [1e-3, 2e-3]

@@ -1,0 +1,79 @@
+# bhamix
+
+bhamix is an x2 sub-harmonic downconversion mixer hard macro in IHP SG13G2. It is the I channel of a direct-conversion receiver for 5 GHz WLAN, covering 5.25 to 5.775 GHz RF with the LO at half the RF frequency. An RF transconductor with inductive emitter degeneration is AC-coupled into two stacked Gilbert switching quads, which are driven in quadrature at LO/2. The RF current is therefore commutated at 2LO, and no strong LO product lands on the RF frequency to mix itself down to DC. A resistor load and emitter followers deliver the baseband.
+
+```
+            vcc                                   vcclo
+             |                                      |
+ rf_p ---+-[gm pair]--CC--+                 lo_in --[LO buffer]--[RC-CR]--+-- I  (lower quad)
+ rf_n ---+   |  LE (Q=10) |                          50 ohm, S-to-D, EF    +-- Q  (upper quad)
+             |            v
+           tail      [lower quad]--[upper quad]--RL--[IF followers]-- if_p, if_n
+             |            |
+ [bias: vcc-referenced mirrors, level generators, hv switches, level shifters] -- ibias_out
+             ^
+ pd, lo_only, readout (vddl)
+```
+
+The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_hv devices. Every npn is sized from the device tables in `tables/`, and each block has its reasons beside its devices.
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| Switching core | `ip/core.spice` | the future drawn core: `gm`, `quads` and `if_out` with wire-load estimates |
+| Transconductor | `ip/gm.spice` | npn pair of 4 units a side, 100 ohm input termination, collector resistors, coupling capacitors into the lower quad, dump devices for LO-only mode |
+| Switching quads | `ip/quads.spice` | lower quad of 4 units a device on LO I, upper quad of 8 degenerated units a device on LO Q |
+| IF output | `ip/if_out.spice` | 300 ohm loads, emitter followers with bypassed collector resistors and switched loads |
+| LO buffer | `ip/lo_buffer.spice` | 50 ohm termination, single-ended-to-differential pair, emitter followers |
+| RC-CR splitter | `ip/rc_cr.spice` | DC-blocked quadrature splitter biased at the two quad levels |
+| Bias | `ip/bias.spice`, `ip/level_shifter.spice` | reference, degenerated npn mirrors, level generators, 1:50 readout mirror, hv mode switches behind level shifters |
+| Degeneration inductor | `ip/ind_q10.spice` | lumped L with series R for Q = 10 at 5.26 GHz, outside the core |
+| Top level | `ip/bhamix.spice` | the macro with its decoupling |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vcc, vcclo | supply | 3.0 to 3.6 V, core and bias on vcc, LO buffer on vcclo |
+| vss | ground | common ground and substrate |
+| vddl | supply | 1.08 to 1.32 V, logic side of the level shifters |
+| rf_p, rf_n | in | RF from a 100 ohm differential source, AC-coupled on chip |
+| lo_in | in | LO, single-ended, -5 dBm from 50 ohm, AC-coupled and terminated on chip |
+| if_p, if_n | out | baseband from DC-coupled emitter followers |
+| pd, lo_only, readout | in | one-hot mode lines at vddl, all low in normal mode |
+| ibias_out | out | readout current sink, held at 1.2 V by the tester |
+
+## Modes
+
+| Mode | Line high | Effect |
+|---|---|---|
+| Normal | none | everything biased |
+| LO-only | lo_only | the tail current is steered into the dump devices, so the transconductor is off while its collectors keep their level |
+| Bias readout | readout | as normal, and a 1:50 copy of the transconductor tail sinks into ibias_out |
+| Power-down | pd | every mirror and the reference off, follower loads opened, every npn base tied to a rail |
+
+## Using it
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Python 3 and the sign-off tool `signoff`, which the project needs and does not contain. Two commands do all the set-up on a fresh machine:
+
+- `make downconvert` runs the main job, the whole circuit converting RF 5.26 GHz to a 20 MHz IF at typical, and prints the conversion gain.
+- `make test` runs the tests of the measurement scripts.
+
+`make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` rebuilds the device tables. CI (`.ci/run`) runs `make test`, rebuilds the tables and then `signoff run signoff/bhamix.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
+
+## Benches
+
+Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF comes from a 100 ohm differential source and the LO from a 50 ohm source, each through 1 nH bondwires. Every supply and the ground have their own bondwire with Q = 10 at 5.26 GHz. The IF load is 2 kohm differential with 1 pF from each output to ground, and the mode lines are driven by kit stdcell buffers on vddl.
+
+| Bench | Figures | Measurement |
+|---|---|---|
+| `downconvert` | `gain_db`, `idd_ma`, `vce_max_v` | RF -30 dBm at 5.26 GHz, LO -5 dBm at 2.62 GHz. The IF at 20 MHz is taken over the last whole 50 ns period against the available RF voltage (half the source EMF). The supply current is the mean of vcc and vcclo over that period, and the Vce scan covers every npn while its collector current exceeds 10 uA, naming the worst device in the log. |
+| `lo_phase` | `error_deg` | LO fundamental at the quad bases with the RF terminated, at 2.625 and 2.8875 GHz |
+| `offset` | `vos_mv`, `shift_mv`, `lo2_dbc` | one transient a sample, LO source off and then on at -5 dBm, RF terminated |
+| `readout` | `error_pct` | readout mode with ibias_out at 1.2 V, against the tail current over 50 |
+| `noise` | `nf_dsb_db` | an estimate from `.noise` with the LO frozen in one switching state, corrected for square-wave commutation |
