@@ -15,7 +15,7 @@ xbuf_lo lo_only lo_src vddl 0 sg13g2_buf_1
 xbuf_rd readout rd_src vddl 0 sg13g2_buf_1
 xbuf_pd pd pd_src vddl 0 sg13g2_buf_1
 
-xdut vcc 0 vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vuq vgm vdump en_h bias
+xdut vcc 0 vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vuq vgm vdump en_h hdr_off_h bias
 
 * tester on ibias_out
 vib ib_src 0 1.2

@@ -52,8 +52,8 @@ The plan was given to reviewers who had only the requirements and the plan. They
      - low
      - The table uses about -0.9 mV/K, so s runs from 0.73 to 1.27, and R_REF's corner spreads currents from 0.67 to 1.40 times nominal. Every resistor is rppd, so drops follow s.
      - ``make tables`` prints Vbe at -40, 27 and 85 C. The DC level sweep over the four crossings comes with the corner work.
-   * - T1
-     - With the tail switched off in LO-only mode, the transconductor collectors sit at vcc. When the tail turns on again, Vce = 3.6 - 1.89 x - 0.75 at a fraction x of the current, above 1.5 V until x reaches 0.71. Leaving power-down does the same, and no bench looks at the transition.
+   * - S1
+     - With the tail switched off in LO-only mode, the transconductor collectors sit at vcc. When the tail turns on again, Vce = 3.6 - 1.89 x - 0.75 at a fraction x of the current, above 1.5 V until x reaches 0.71. Leaving power-down does the same, and no bench looked at the transition.
      - high
-     - LO-only mode steers the tail into two dump devices whose collectors share the transconductor collectors, so those nodes keep their level through the mode change. Leaving power-down is still open.
-     - ``modes`` bench with a Vce scan through every transition. Not built yet, and listed in ``signoff/pending``.
+     - LO-only mode steers the tail into two dump devices whose collectors share the transconductor collectors, so those nodes keep their level through the mode change. Power-down is sequenced: the loads of the core and the LO buffer hang from switched supplies, the sinks start before vuq and the supplies when leaving power-down, and the order reverses when entering it.
+     - ``transitions`` walks normal, LO-only, normal, power-down and normal at every corner and prints the largest Vce of any npn above 10 uA (project row ``transition_vce``). The crossing at slow_cold and 3.6 V still reaches 1.56 V and is listed in ``signoff/pending``.

@@ -4,22 +4,27 @@
 .include rc_cr.spice
 .include bias.spice
 .include ind_q10.spice
+.include supply_switch.spice
 
 .subckt bhamix vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out
 
-* switching core
-xcore vcc vss rf_p rf_n le_p le_n tail lq_p lq_n lo_ip lo_im lo_qp lo_qn if_p if_n vgm vdump en_h core
+* switching core on its switched supply
+xcore vcc_core vss rf_p rf_n le_p le_n tail lq_p lq_n lo_ip lo_im lo_qp lo_qn if_p if_n vgm vdump en_h core
 
 * degeneration, 1 nH each side sets gain and P1dB
 xle_p le_p tail ind_q10 l=1n
 xle_n le_n tail ind_q10 l=1n
 
 * LO chain
-xlo vcclo vss lo_in lo_p lo_n vlq i_lo en_h lo_buffer
+xlo vcclo_sw vss lo_in lo_p lo_n vlq i_lo en_h lo_buffer
 xsplit vss lo_p lo_n lo_ip lo_im lo_qp lo_qn vlq vuq rc_cr
 
 * bias and modes
-xbias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vuq vgm vdump en_h bias
+xbias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vuq vgm vdump en_h hdr_off_h bias
+
+* load supplies, off in power-down
+xsw_core vcc vss hdr_off_h vcc_core supply_switch w=1200u fingers=60
+xsw_lo vcclo vss hdr_off_h vcclo_sw supply_switch w=800u fingers=40
 
 * supply decoupling
 * 4 x 3.75 pF on each analog supply puts the bondwire resonance near 1.3 GHz, well below the LO
@@ -32,5 +37,9 @@ xdec_vcclo2 vcclo vss cap_cmim w=50u l=50u
 xdec_vcclo3 vcclo vss cap_cmim w=50u l=50u
 xdec_vcclo4 vcclo vss cap_cmim w=50u l=50u
 xdec_vddl vddl vss cap_cmim w=30u l=30u
+xdec_core1 vcc_core vss cap_cmim w=50u l=50u
+xdec_core2 vcc_core vss cap_cmim w=50u l=50u
+xdec_lo1 vcclo_sw vss cap_cmim w=50u l=50u
+xdec_lo2 vcclo_sw vss cap_cmim w=50u l=50u
 
 .ends bhamix

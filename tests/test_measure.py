@@ -172,3 +172,22 @@ def test_noise_script_fails_on_missing_and_garbled_input(tmp_path):
 def test_raw_names_device_currents_as_saved(tmp_path):
     rawfile.write(tmp_path / "d.raw", {"time": [0, 1], "i(@q.x1.qnpn13g2[ic])": [1e-3, 2e-3]})
     assert list(rawfile.read(tmp_path / "d.raw")["@q.x1.qnpn13g2[ic]"]) == [1e-3, 2e-3]
+
+
+def test_transitions_script_reads_the_whole_record(tmp_path):
+    vectors = record(4.0, 0.9, 0.8)
+    # a short excursion early in the record, outside any IF window, must still count
+    vectors["v(a)"] = np.where(vectors["time"] < 5e-9, 1.0 + 1.7, 1.0 + 0.9)
+    rawfile.write(tmp_path / "walk.raw", vectors)
+    command = [sys.executable, str(SCRIPTS / "transitions.py"), "walk.raw",
+               "--netlist", str(CASES / "tiny_hierarchy.spice"), "--master", "top"]
+    done = subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "vce_max_v = 1.7\n" in done.stdout
+    assert "Vce 1.700 V at xdut.xleft.xq1" in done.stdout
+
+
+def test_transitions_script_fails_on_a_missing_record(tmp_path):
+    command = [sys.executable, str(SCRIPTS / "transitions.py"), "none.raw",
+               "--netlist", str(CASES / "tiny_hierarchy.spice"), "--master", "top"]
+    assert subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}).returncode != 0

@@ -12,7 +12,8 @@ xbw_vss 0 vss ind_q10 l=1n
 .ends supplies
 
 * 100 ohm differential RF source, emf is the peak differential EMF
-.subckt rf_source rf_p rf_n emf=0 frf=5.26e9 delay=0
+* Sources start 100 ps into a run, so the first time steps see a quiet circuit.
+.subckt rf_source rf_p rf_n emf=0 frf=5.26e9 delay=100p
 vhalf_p src_p 0 sin(0 {emf/2} {frf} {delay} 0 0)
 vhalf_n src_n 0 sin(0 {emf/2} {frf} {delay} 0 180)
 rsrc_p src_p pad_p 50
@@ -22,7 +23,7 @@ xbw_n pad_n rf_n ind_q10 l=1n
 .ends rf_source
 
 * 50 ohm LO source, emf is the peak EMF, silent until delay
-.subckt lo_source lo_in emf=0.3557 flo=2.62e9 delay=0
+.subckt lo_source lo_in emf=0.3557 flo=2.62e9 delay=100p
 vlo src 0 sin(0 {emf} {flo} {delay} 0 0)
 rsrc src pad 50
 xbw pad lo_in ind_q10 l=1n
@@ -36,11 +37,16 @@ cload_n if_n vss 1p
 .ends if_load
 
 * mode lines from kit buffers on the logic supply
+.subckt mode_buffers pd lo_only readout pd_in lo_only_in readout_in vddl vss
+xbuf_pd pd pd_in vddl vss sg13g2_buf_1
+xbuf_lo_only lo_only lo_only_in vddl vss sg13g2_buf_1
+xbuf_readout readout readout_in vddl vss sg13g2_buf_1
+.ends mode_buffers
+
+* static mode, each level 0 or 1
 .subckt mode_drivers pd lo_only readout vddl vss pd_level=0 lo_only_level=0 readout_level=0
 vpd_in pd_in 0 {pd_level*vddl}
 vlo_only_in lo_only_in 0 {lo_only_level*vddl}
 vreadout_in readout_in 0 {readout_level*vddl}
-xbuf_pd pd pd_in vddl vss sg13g2_buf_1
-xbuf_lo_only lo_only lo_only_in vddl vss sg13g2_buf_1
-xbuf_readout readout readout_in vddl vss sg13g2_buf_1
+xbuffers pd lo_only readout pd_in lo_only_in readout_in vddl vss mode_buffers
 .ends mode_drivers

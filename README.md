@@ -32,8 +32,11 @@ RESULTS_TABLE
 | LO buffer | `ip/lo_buffer.spice` | 50 ohm termination, single-ended-to-differential pair, emitter followers |
 | RC-CR splitter | `ip/rc_cr.spice` | DC-blocked quadrature splitter biased at the two quad levels |
 | Bias | `ip/bias.spice`, `ip/level_shifter.spice` | reference, degenerated npn mirrors, level generators, 1:50 readout mirror, hv mode switches behind level shifters |
+| Switched supply | `ip/supply_switch.spice` | hv PMOS header and discharge NMOS that feed the loads of the core and of the LO buffer |
 | Degeneration inductor | `ip/ind_q10.spice` | lumped L with series R for Q = 10 at 5.26 GHz, outside the core |
 | Top level | `ip/bhamix.spice` | the macro with its decoupling |
+
+`ip/quads.spice` is typed out by `ip/quads.py` (`make netlists`), because its 80 unit devices follow one pattern.
 
 ## Ports
 
@@ -55,7 +58,9 @@ RESULTS_TABLE
 | Normal | none | everything biased |
 | LO-only | lo_only | the tail current is steered into the dump devices, so the transconductor is off while its collectors keep their level |
 | Bias readout | readout | as normal, and a 1:50 copy of the transconductor tail sinks into ibias_out |
-| Power-down | pd | every mirror and the reference off, follower loads opened, every npn base tied to a rail |
+| Power-down | pd | every mirror and the reference off, the load supplies switched off and discharged, follower loads opened, every npn base tied to a rail |
+
+Power-down is sequenced so that no npn carries current at high Vce while it turns on or off. When pd falls, the mirrors start first, vuq follows about 40 ns later, and the load supplies of the core and the LO buffer rise about 40 ns after that on a ramp of some 10 ns. When pd rises, the order is reversed. Allow 200 ns after leaving power-down before you measure.
 
 ## Using it
 
@@ -77,3 +82,8 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 | `offset` | `vos_mv`, `shift_mv`, `lo2_dbc` | one transient a sample, LO source off and then on at -5 dBm, RF terminated |
 | `readout` | `error_pct` | readout mode with ibias_out at 1.2 V, against the tail current over 50 |
 | `noise` | `nf_dsb_db` | an estimate from `.noise` with the LO frozen in one switching state, corrected for square-wave commutation |
+| `transitions` | `vce_max_v`, `pd_supply_ua` | normal, LO-only, normal, power-down and normal with the LO silent, the Vce scan over the whole record, and the supply current late in power-down |
+
+Block benches (`core_op`, `lo_chain`, `bias_modes`) exercise one block with bench-side bias. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`.
+
+Every operating point is found by a 2 us transient from rest (`optran`), because the kit's HBT self-heating model hands the first Newton iteration a NaN. Sign-off notes this for each bench.

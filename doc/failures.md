@@ -29,3 +29,39 @@ At fast_hot the mirror's beta helper settled at 1.35 V of Vce with a 12 kohm col
 ## Readout copy steered into a dummy load
 
 The first readout copy was steered into a resistor to vcc outside readout mode. It spent 80 uA all the time and passed 10 uA at about 3 V of Vce when it turned on. The copy is now switched at its base, and the series NMOS to ibias_out stays.
+
+## Gain at fast_hot below the row
+
+The first whole-circuit `downconvert` runs gave 8.5 dB at tt, 11.7 dB at slow_cold and 3.8 dB at fast_hot (8.4, 11.6 and 3.4 dB once the load supplies were switched). The upper quad carries 150 ohm of emitter degeneration a device, so at fast_hot, with 1.36 times the nominal current, it needs about 300 mV of LO just to steer its current, and the splitter delivers about 350 mV there. The quad then barely commutates. This is left for the corner work, where the degeneration, the LO swing and the offset budget are traded together, and the row stands in `signoff/pending`.
+
+## LO cascode at 1.50 V at slow_cold
+
+In the same runs the LO buffer cascode (`xlo.xqcp`) reached 1.504 V of Vce at slow_cold with the LO swing. With the switched load supplies, whose header drops some 50 mV, the same run gave 1.47 V, so the row is met with little margin.
+
+## High Vce through power-down transitions
+
+The first `transitions` run at tt walked normal, LO-only, normal, power-down and normal. The LO-only changes were clean, because the dump devices keep the transconductor collectors at their level. Entering and leaving power-down, 44 devices passed 10 uA of collector current with 1.7 to 3.3 V of Vce, from the transconductor and both quads to the LO pair, the mirror sinks and the beta helper. Any npn under a resistor drop sees nearly the whole supply while its current is small.
+
+The fix sequences power-down in the bias block. The loads of the core and the LO buffer now hang from switched supplies (`supply_switch`, a large hv PMOS header with a discharge NMOS). Leaving power-down, the sinks start first, then vuq, then the load supplies on a slow ramp. Entering it, the order is reversed. The reference became a stack of two diode-connected npns, and the beta helper was removed, because a helper on its own collector resistor still passed 2.6 V at turn-on. It took five attempts, each run at tt, slow_cold and fast_hot and at the crossings slow_cold at 3.6 V and fast_hot at 3.0 V:
+
+| Attempt | Largest Vce | What failed |
+|---|---|---|
+| two phases of 20 ns, fast header both ways | 2.47 V at tt | upper quad while vuq lagged the rail |
+| three phases of 20 ns, fast header off, slow on | 1.49 V at fast_hot, 1.57 V at slow_cold 3.6 V | LO followers while follower loads opened before the rail fell, then LO follower and cascode against lagging bias nodes |
+| three phases of 100 ns, slow header both ways | not finished | pd exit too slow to simulate, runs stopped after 11 minutes |
+| three phases of 20 ns, slow header both ways | 3.20 V at fast_hot | rail still up when vuq and the sinks went off |
+| three phases of 40 ns, medium header pull-up | 1.47 V at fast_hot, 1.56 V at slow_cold 3.6 V | LO follower and cascode at the 3.6 V, -40 C crossing only |
+
+The last attempt holds the three sign-off corners and the fast_hot 3.0 V crossing. The slow_cold 3.6 V crossing stays open in `signoff/pending`.
+
+## Operating point lost with the helper collector on vlq
+
+One attempt moved the beta helper's collector onto vlq to keep its Vce low at any current. The helper's base then sat about 0.2 V above its collector, so it ran in saturation, and ngspice found no operating point at tt. That attempt was dropped together with the helper.
+
+## Transient start failing at fast_hot
+
+`lo_phase` at fast_hot and 2.8875 GHz stopped with 'timestep too small' 1 fs into the run, while 2.625 GHz passed from the same operating point. The LO and RF sources now start 100 ps into every run, so the first time steps see a quiet circuit, and the run passes.
+
+## Operating point search lost to a NaN
+
+After the power-down sequencing went in, `readout` and `transitions` at fast_hot stopped with 'Transient op failed' on some runs and passed on others with nothing changed but an option. Every run printed 'The temperature limiting function received NaN': the self-heating network of the kit's npn13G2 hands the first Newton iteration a NaN, and the gmin and source stepping that follow then fail at random. Turning self-heating off in every device removed the NaN, which located the cause but is no fix. The configuration now finds every operating point by a 2 us transient from rest (`optran 0 0 0 1n 2u 0`), and adds rshunt of 1e12 ohm. The readout figures at tt were the same to five digits with both methods.
