@@ -19,7 +19,27 @@ The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic, simulated by `signoff run signoff/bhamix.toml` in `.ci/run` on a clean clone (2026-12-23, 783 s on 8 cores). Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt.
+
+| Row | Bench | Limit | Worst | Where | Range over the runs | Status |
+|---|---|---|---|---|---|---|
+| function_tt | downconvert | at least 6 dB | 8.37 dB | tt | | met |
+| conversion_gain | downconvert | at least 6 dB | 3.41 dB | fast_hot | 3.41 to 11.61 dB | missed, in `signoff/pending` |
+| lo_phase_error | lo_phase | at most 3 deg | 0.49 deg | fast_hot, 2.8875 GHz | 0.04 to 0.49 deg | met |
+| offset_sigma | offset | at most 10 mV | 3.46 mV | tt, sigma of 30 | | met |
+| lo_offset_shift | offset | at most 10 mV | 4.15 mV | tt, sample 19 | 0.09 to 4.15 mV | met |
+| readout_error | readout | at most 5 % | 0.48 % | fast_hot | 0.44 to 0.48 % | met |
+| supply_current | downconvert | at most 20 mA at tt | 13.0 mA | tt | | met |
+| vce_max | downconvert | at most 1.5 V | 1.47 V | slow_cold | 1.30 to 1.47 V | met |
+| p1db | model | at least -18 dBm | | | | model not built, in `signoff/pending` |
+| model_gain_agreement | model | at most 0.5 dB | | | | model not built, in `signoff/pending` |
+| lo2_leakage (stretch) | offset | at most -35 dBc | -42.2 dBc | tt, sample 26 | -43.7 to -42.2 dBc | met |
+| nf_dsb (stretch, estimate from .noise) | noise | at most 14 dB | 14.39 dB | fast_hot | 12.49 to 14.39 dB | missed at fast_hot |
+| logic and flow rows | logic, flow | | | | | register not built, in `signoff/pending` |
+| transition_vce (project) | transitions | at most 1.5 V | 1.47 V | fast_hot | 1.40 to 1.47 V | met |
+| powerdown_current (project, LO silent) | transitions | at most 10 uA | 1.76 uA | fast_hot | 1.28 to 1.76 uA | met |
+
+The verdict of that run was SIGNOFF OPEN: every failure stands in `signoff/pending`. The `transitions` bench was also run by hand at the crossings slow_cold at 3.6 V (1.56 V, over the limit, listed) and fast_hot at 3.0 V (1.31 V).
 
 ## Blocks
 

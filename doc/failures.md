@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a design attempt that failed while the first cut was built, with its cause and the fix that followed. The runs named here were block benches at one corner, in local run folders.
+Each entry is a design attempt that failed while the first cut was built, with its cause and the fix that followed. Unless an entry names the CI run, its figures come from `signoff sim` runs of one bench at one corner in local run folders, all on the schematic.
 
 ## Block files started with a plain title line
 
@@ -65,3 +65,7 @@ One attempt moved the beta helper's collector onto vlq to keep its Vce low at an
 ## Operating point search lost to a NaN
 
 After the power-down sequencing went in, `readout` and `transitions` at fast_hot stopped with 'Transient op failed' on some runs and passed on others with nothing changed but an option. Every run printed 'The temperature limiting function received NaN': the self-heating network of the kit's npn13G2 hands the first Newton iteration a NaN, and the gmin and source stepping that follow then fail at random. Turning self-heating off in every device removed the NaN, which located the cause but is no fix. The configuration now finds every operating point by a 2 us transient from rest (`optran 0 0 0 1n 2u 0`), and adds rshunt of 1e12 ohm. The readout figures at tt were the same to five digits with both methods.
+
+## Noise figure estimate over the stretch target at fast_hot
+
+The CI run on a clean clone gave a double-sideband noise figure estimate of 14.39 dB at fast_hot against the 14 dB stretch target (12.49 dB at the best corner). The 300 ohm input termination that sets the gain and compression also adds its own noise, and at fast_hot the weaker commutation of the upper quad lowers the frozen-state gain that the estimate divides by. The row is a stretch row, so it is printed and gates nothing. It is left for the corner work together with the gain at fast_hot.
