@@ -48,24 +48,39 @@ def measure(vectors, devices, emf, frequency, span):
             "vce_max_v": scan[0][0], "if_amplitude_mv": 1e3 * amplitude}, scan
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def record_parser(description):
+    """Arguments shared by the scripts that scan a whole-circuit record."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("raw", help="raw file, relative to SIGNOFF_DIR when that is set")
-    parser.add_argument("--emf", type=float, required=True, help="peak differential RF source EMF (V)")
-    parser.add_argument("--fif", type=float, default=20e6)
-    parser.add_argument("--span", type=float, default=50e-9)
     parser.add_argument("--netlist", default="ip/bhamix.spice")
     parser.add_argument("--top", default="xdut", help="instance name of the macro in the deck")
     parser.add_argument("--master", default="bhamix", help="subcircuit of the macro")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def load(args, name):
+    """The record and the npn13G2 devices of the macro."""
     raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.raw
+    print(f"{name}: reading {raw}")
+    vectors = rawfile.read(raw)
+    devices = netlist.npns(args.netlist, args.top, args.master)
+    print(f"{name}: scanning {len(devices)} npn13G2 devices")
+    return vectors, devices
+
+
+FAULTS = (OSError, KeyError, rawfile.RawError, netlist.NetlistError, waves.WaveError)
+
+
+def main(argv=None):
+    parser = record_parser(__doc__)
+    parser.add_argument("--emf", type=float, required=True, help="peak differential RF source EMF (V)")
+    parser.add_argument("--fif", type=float, default=20e6)
+    parser.add_argument("--span", type=float, default=50e-9)
+    args = parser.parse_args(argv)
     try:
-        print(f"downconvert: reading {raw}")
-        vectors = rawfile.read(raw)
-        devices = netlist.npns(args.netlist, args.top, args.master)
-        print(f"downconvert: scanning {len(devices)} npn13G2 devices")
+        vectors, devices = load(args, "downconvert")
         figures, scan = measure(vectors, devices, args.emf, args.fif, args.span)
-    except (OSError, KeyError, rawfile.RawError, netlist.NetlistError, waves.WaveError) as error:
+    except FAULTS as error:
         print(f"downconvert: cannot measure: {error}", file=sys.stderr)
         return 1
     for vce, name in scan[:5]:
