@@ -54,7 +54,7 @@ set num_threads=1
 save v(vcc) v(vlq) v(vuq) v(vgm) v(vdump) v(en_h) v(tail) v(lq_p) v(lq_n) v(i_lo)
 save i(vi_tail) i(vi_lqp) i(vi_lqn) i(vi_ilo) i(vib) i(vvcc)
 save v(tail_l) v(lqp_l) v(lqn_l) v(ilo_l) v(gm_bp) v(gm_bn)
-save v(xdut.mirror) v(xdut.ref_x) v(xdut.ref_c) v(xdut.ref_e) v(xdut.help_c)
+save v(xdut.mirror) v(xdut.ref_x) v(xdut.ref_e)
 save v(xdut.tail_e1) v(xdut.tail_e2) v(xdut.tail_e3) v(xdut.tail_e4) v(xdut.tail_e5)
 save v(xdut.lqp_e1) v(xdut.lqp_e2) v(xdut.lqn_e1) v(xdut.lqn_e2) v(xdut.ilo_e1) v(xdut.ilo_e2)
 save v(xdut.copy_c) v(xdut.copy_b) v(xdut.copy_e) v(xdut.uq_c) v(xdut.uq_e) v(xdut.lq_mid)
@@ -124,7 +124,7 @@ echo "error_pct = $&error_pct"
 let pd_ivcc_ua = -pd_ivcc * 1e6
 echo "pd_i_vcc_ua = $&pd_ivcc_ua"
 let vbe_ref = v(xdut.mirror) - v(xdut.ref_e)
-let vbe_help = v(xdut.ref_x) - v(xdut.mirror)
+let vbe_refd = v(xdut.ref_x) - v(xdut.mirror)
 let vbe_tail = v(xdut.mirror) - v(xdut.tail_e1)
 let vbe_lq = v(xdut.mirror) - v(xdut.lqp_e1)
 let vbe_copy = v(xdut.copy_b) - v(xdut.copy_e)
@@ -136,7 +136,7 @@ let vbe_dump = v(vdump) - v(tail_l)
 let vbe_lower_quad = v(vlq) - v(lqp_l)
 let vbe_lo_pair = v(vlq) - v(ilo_l)
 let pd_vbe_max = -1
-foreach device ref help tail lq copy uq diode_top diode_low gm dump lower_quad lo_pair
+foreach device ref refd tail lq copy uq diode_top diode_low gm dump lower_quad lo_pair
   meas tran {$device}_pd_vbe max vbe_{$device} from=3.5u to=3.99u
   let peak = {$device}_pd_vbe
   if peak > pd_vbe_max
@@ -146,8 +146,8 @@ end
 echo "pd_vbe_max_v = $&pd_vbe_max"
 
 * largest Vce of a bias npn carrying more than 10 uA
-let vce_ref = (v(xdut.ref_c) - v(xdut.ref_e)) * (v(xdut.ref_e) gt 8.3m)
-let vce_help = (v(xdut.help_c) - v(xdut.mirror)) * ((v(vcc) - v(xdut.help_c)) gt 0.12)
+let vce_ref = (v(xdut.mirror) - v(xdut.ref_e)) * (v(xdut.ref_e) gt 8.3m)
+let vce_refd = (v(xdut.ref_x) - v(xdut.mirror)) * (v(xdut.ref_e) gt 8.3m)
 let vce_tail1 = (v(tail) - v(xdut.tail_e1)) * (v(xdut.tail_e1) gt 2.5m)
 let vce_tail2 = (v(tail) - v(xdut.tail_e2)) * (v(xdut.tail_e2) gt 2.5m)
 let vce_tail3 = (v(tail) - v(xdut.tail_e3)) * (v(xdut.tail_e3) gt 2.5m)
@@ -163,11 +163,11 @@ let vce_copy = (v(xdut.copy_c) - v(xdut.copy_e)) * (v(xdut.copy_e) gt 25m)
 let vce_uq = (v(xdut.uq_c) - v(xdut.uq_e)) * (v(xdut.uq_e) gt 8.3m)
 let vce_diode_top = vbe_diode_top * (vbe_diode_top gt 0.6)
 let vce_diode_low = vbe_diode_low * (vbe_diode_low gt 0.6)
-* Take the settled windows for the limit. A resistor-loaded npn passes 10 uA near vcc as it
-* turns on, so the whole-run peak is printed apart and is not a DC figure.
+* Take the settled windows for the limit, and print the whole-run peak, which includes the
+* power-down transitions, apart from it.
 let vce_max = 0
 let vce_turn_on_peak = 0
-foreach device ref help tail1 tail2 tail3 tail4 tail5 lqp1 lqp2 lqn1 lqn2 ilo1 ilo2 copy uq diode_top diode_low
+foreach device ref refd tail1 tail2 tail3 tail4 tail5 lqp1 lqp2 lqn1 lqn2 ilo1 ilo2 copy uq diode_top diode_low
   let index = 0
   while index < 5
     let from = start + index * 1u
