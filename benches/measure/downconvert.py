@@ -18,7 +18,7 @@ ON_CURRENT = 10e-6
 
 
 def vce_scan(vectors, devices, start, stop):
-    """The largest Vce of each npn while its collector current exceeds 10 uA, worst first."""
+    """The largest Vce of each npn while its collector current exceeds 10 uA, worst first; it fails when none does."""
     time = vectors["time"]
     keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
     found = []
@@ -31,7 +31,10 @@ def vce_scan(vectors, devices, start, stop):
         vce = (level(collector) - level(emitter))[keep]
         on = vectors[current][keep] > ON_CURRENT
         found.append((float(vce[on].max()) if on.any() else -math.inf, device[0]))
-    return sorted(found, reverse=True)
+    found.sort(reverse=True)
+    if not found or found[0][0] == -math.inf:
+        raise waves.WaveError("no npn carries current in the window")
+    return found
 
 
 def measure(vectors, devices, emf, frequency, span):
@@ -42,8 +45,6 @@ def measure(vectors, devices, emf, frequency, span):
     amplitude = abs(waves.phasor(time, if_diff, frequency, start, stop))
     supply = -(vectors["i(v.xsup.vboard_vcc)"] + vectors["i(v.xsup.vboard_vcclo)"])
     scan = vce_scan(vectors, devices, start, stop)
-    if not scan or scan[0][0] == -math.inf:
-        raise waves.WaveError("no npn carries current in the window")
     return {"gain_db": 20 * math.log10(amplitude / (emf / 2)), "idd_ma": 1e3 * waves.mean(time, supply, start, stop),
             "vce_max_v": scan[0][0], "if_amplitude_mv": 1e3 * amplitude}, scan
 

@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
 """Largest Vce of any conducting npn through a sequence of mode changes"""
 
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import downconvert  # noqa: E402
-import waves  # noqa: E402
 
 
 def main(argv=None):
@@ -15,8 +13,6 @@ def main(argv=None):
     try:
         vectors, devices = downconvert.load(args, "transitions")
         scan = downconvert.vce_scan(vectors, devices, vectors["time"][0], vectors["time"][-1])
-        if not scan or scan[0][0] == -math.inf:
-            raise waves.WaveError("no npn carries current in the record")
     except downconvert.FAULTS as error:
         print(f"transitions: cannot measure: {error}", file=sys.stderr)
         return 1
