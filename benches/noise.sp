@@ -7,8 +7,8 @@ bhamix noise estimate with the LO frozen
 vrf src_p 0 dc 0 ac 1
 rsrc_p src_p pad_p 50
 rsrc_n 0 pad_n 50
-xbw_p pad_p rf_p ind_q10 l=1n
-xbw_n pad_n rf_n ind_q10 l=1n
+xbw_p pad_p rf_p bondwire
+xbw_n pad_n rf_n bondwire
 
 * surroundings, LO silent
 xsup vcc vcclo vddl vss supplies

@@ -27,7 +27,7 @@ xsw_core vcc vss hdr_off_h vcc_core supply_switch w=1200u fingers=60
 xsw_lo vcclo vss hdr_off_h vcclo_sw supply_switch w=800u fingers=40
 
 * supply decoupling
-* 4 x 3.75 pF on each analog supply puts the bondwire resonance near 1.3 GHz, well below the LO
+* 15 pF on each analog supply puts the bondwire resonance near 0.9 GHz, well below the LO
 xdec_vcc1 vcc vss cap_cmim w=50u l=50u
 xdec_vcc2 vcc vss cap_cmim w=50u l=50u
 xdec_vcc3 vcc vss cap_cmim w=50u l=50u
@@ -36,7 +36,29 @@ xdec_vcclo1 vcclo vss cap_cmim w=50u l=50u
 xdec_vcclo2 vcclo vss cap_cmim w=50u l=50u
 xdec_vcclo3 vcclo vss cap_cmim w=50u l=50u
 xdec_vcclo4 vcclo vss cap_cmim w=50u l=50u
-xdec_vddl vddl vss cap_cmim w=30u l=30u
+
+* damp the bondwire resonance
+* The supply and ground bondwires have little loss below 1 GHz, so the plain decoupling
+* would resonate with Q near 40 and 660 ohm of peak impedance. A second 15 pF through
+* 16 ohm holds the peak near 28 ohm.
+xdamp_vcc1 vcc dvcc1 cap_cmim w=50u l=50u
+xdamp_vcc2 vcc dvcc2 cap_cmim w=50u l=50u
+xdamp_vcc3 vcc dvcc3 cap_cmim w=50u l=50u
+xdamp_vcc4 vcc dvcc4 cap_cmim w=50u l=50u
+xrdamp_vcc1 dvcc1 vss vss rppd w=10u l=2.25u b=0  $ 64 ohm
+xrdamp_vcc2 dvcc2 vss vss rppd w=10u l=2.25u b=0
+xrdamp_vcc3 dvcc3 vss vss rppd w=10u l=2.25u b=0
+xrdamp_vcc4 dvcc4 vss vss rppd w=10u l=2.25u b=0
+xdamp_vcclo1 vcclo dvcclo1 cap_cmim w=50u l=50u
+xdamp_vcclo2 vcclo dvcclo2 cap_cmim w=50u l=50u
+xdamp_vcclo3 vcclo dvcclo3 cap_cmim w=50u l=50u
+xdamp_vcclo4 vcclo dvcclo4 cap_cmim w=50u l=50u
+xrdamp_vcclo1 dvcclo1 vss vss rppd w=10u l=2.25u b=0  $ 64 ohm
+xrdamp_vcclo2 dvcclo2 vss vss rppd w=10u l=2.25u b=0
+xrdamp_vcclo3 dvcclo3 vss vss rppd w=10u l=2.25u b=0
+xrdamp_vcclo4 dvcclo4 vss vss rppd w=10u l=2.25u b=0
+xdec_vddl vddl dvddl cap_cmim w=30u l=30u
+xrdec_vddl dvddl vss vss rppd w=4u l=0.5u b=0  $ about 45 ohm, damps 1.35 pF against 2 nH
 xdec_core1 vcc_core vss cap_cmim w=50u l=50u
 xdec_core2 vcc_core vss cap_cmim w=50u l=50u
 xdec_lo1 vcclo_sw vss cap_cmim w=50u l=50u

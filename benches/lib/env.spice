@@ -1,14 +1,23 @@
 * bhamix bench surroundings
 
+* bondwire, 1 nH with Q = 10 at 5.26 GHz
+* The loss resistor sits across part of the inductance, so the wire drops nothing at DC and
+* its loss grows with frequency as skin and radiation loss do.
+.subckt bondwire a b
+lfeed a mid 0.521n
+lloss mid b 0.5n
+rloss mid b 79.2
+.ends bondwire
+
 * board supplies through their own bondwires
 .subckt supplies vcc vcclo vddl vss
 vboard_vcc board_vcc 0 {vdd}
 vboard_vcclo board_vcclo 0 {vdd}
 vboard_vddl board_vddl 0 {vddl}
-xbw_vcc board_vcc vcc ind_q10 l=1n
-xbw_vcclo board_vcclo vcclo ind_q10 l=1n
-xbw_vddl board_vddl vddl ind_q10 l=1n
-xbw_vss 0 vss ind_q10 l=1n
+xbw_vcc board_vcc vcc bondwire
+xbw_vcclo board_vcclo vcclo bondwire
+xbw_vddl board_vddl vddl bondwire
+xbw_vss 0 vss bondwire
 .ends supplies
 
 * 100 ohm differential RF source, emf is the peak differential EMF
@@ -18,15 +27,15 @@ vhalf_p src_p 0 sin(0 {emf/2} {frf} {delay} 0 0)
 vhalf_n src_n 0 sin(0 {emf/2} {frf} {delay} 0 180)
 rsrc_p src_p pad_p 50
 rsrc_n src_n pad_n 50
-xbw_p pad_p rf_p ind_q10 l=1n
-xbw_n pad_n rf_n ind_q10 l=1n
+xbw_p pad_p rf_p bondwire
+xbw_n pad_n rf_n bondwire
 .ends rf_source
 
 * 50 ohm LO source, emf is the peak EMF, silent until delay
 .subckt lo_source lo_in emf=0.3557 flo=2.62e9 delay=100p
 vlo src 0 sin(0 {emf} {flo} {delay} 0 0)
 rsrc src pad 50
-xbw pad lo_in ind_q10 l=1n
+xbw pad lo_in bondwire
 .ends lo_source
 
 * baseband load of the next stage
