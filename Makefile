@@ -8,7 +8,7 @@ BENCH ?= downconvert
 CORNER ?= tt
 CONFIG := signoff/bhamix.toml
 
-.PHONY: all setup tables netlists probes sim downconvert test signoff clean
+.PHONY: all setup tables netlists probes sim downconvert test signoff crossings offset-corners clean
 
 all: netlists probes test
 
@@ -46,6 +46,23 @@ test: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# recorded runs outside CI
+CROSSINGS := ss_cold_hv ff_hot_lv tt_hot_hv ss_passives_fast ff_passives_slow
+CROSSING_BENCHES := downconvert lo_phase readout stability transitions core_op lo_chain bias_modes
+JOBS ?= 4
+
+crossings: setup
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		echo "signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner -j 1 > build/crossings/$$bench-$$corner.log 2>&1"; \
+	done; done | xargs -P $(JOBS) -I{} sh -c '{}' || true
+	$(BIN)/python benches/measure/crossings.py build/crossings
+
+offset-corners: setup
+	for corner in slow_cold fast_hot; do \
+		signoff sim $(CONFIG) offset --corner $$corner --samples 30 --out build/offset-$$corner -j $(JOBS) | tee build/offset-$$corner.log; \
+	done
 
 clean:
 	rm -rf build

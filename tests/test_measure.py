@@ -148,25 +148,57 @@ def test_offset_script_fails_on_missing_and_short_input(tmp_path):
     assert subprocess.run([*command[:2], "short.raw"], cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}).returncode != 0
 
 
-def test_noise_figure_of_a_noiseless_circuit_is_the_commutation_loss():
+def test_noise_figure_with_known_answers():
     import noise
-    # the source alone: inoise^2 = 4kTR, so only the 0.91 dB commutation term is left
-    source = math.sqrt(4 * noise.BOLTZMANN * 300.15 * 100)
-    assert noise.nf_dsb(source, 27, 100) == pytest.approx(-10 * math.log10(8 / math.pi ** 2), abs=1e-6)
-    assert noise.nf_dsb(2 * source, 27, 100) == pytest.approx(6.0206 - 10 * math.log10(8 / math.pi ** 2), abs=1e-3)
+    source = 4 * noise.BOLTZMANN * 300.15 * 100
+    # the source alone gives 0 dB, and twice its power at the input gives 3 dB
+    assert noise.nf_dsb(math.sqrt(source), 0.0, 4.0, 27, 100) == pytest.approx(0.0, abs=1e-9)
+    assert noise.nf_dsb(math.sqrt(2 * source), 0.0, 4.0, 27, 100) == pytest.approx(3.0103, abs=1e-3)
+    # IF-side noise equal to the source's share at the output, 2 G^2 kT R, doubles the total
+    assert noise.nf_dsb(math.sqrt(source), 2 * 16 * source / 4, 4.0, 27, 100) == pytest.approx(3.0103, abs=1e-3)
+    # a gain half as large lets the same IF noise count four times as much
+    assert noise.nf_dsb(math.sqrt(source), 2 * 16 * source / 4, 2.0, 27, 100) == pytest.approx(10 * math.log10(5), abs=1e-3)
     with pytest.raises(ValueError):
-        noise.nf_dsb(-1.0, 27, 100)
+        noise.nf_dsb(-1.0, 0.0, 4.0, 27, 100)
+    with pytest.raises(ValueError):
+        noise.nf_dsb(1e-9, 0.0, 0.0, 27, 100)
+
+
+NOISE_PRINT = """frequency = 2.0e+07
+inoise_spectrum = 4.0e-15
+onoise_spectrum = 9.0e-16
+onoise_n.xdut.xif_out.xrl_p.nr1 = 4.0e-16
+onoise_n.xdut.xif_out.xrl_p.nr1_body thermal noise = 3.0e-16
+onoise_q.xdut.xif_out.xq_p1.qnpn13g2 = 1.0e-16
+onoise_q.xdut.xif_out.xq_p1.qnpn13g2_ic = 1.0e-16
+onoise_n.xdut.xgm.xrterm.nr1 = 4.0e-16
+"""
+
+
+def test_noise_keeps_device_totals_and_picks_the_if_side():
+    import noise
+    shares = noise.device_shares(NOISE_PRINT)
+    assert set(shares) == {"n.xdut.xif_out.xrl_p.nr1", "q.xdut.xif_out.xq_p1.qnpn13g2", "n.xdut.xgm.xrterm.nr1"}
+    total, chosen = noise.if_side(shares, ["xif_out"])
+    assert total == pytest.approx(5.0e-16) and len(chosen) == 2
+    with pytest.raises(ValueError):
+        noise.if_side(shares, ["nokit_block"])
 
 
 def test_noise_script_fails_on_missing_and_garbled_input(tmp_path):
-    command = [sys.executable, str(SCRIPTS / "noise.py"), "noise.log"]
+    command = [sys.executable, str(SCRIPTS / "noise.py"), "--emf", "0.02", "--if-side", "xif_out"]
     env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27"}
     assert subprocess.run(command, cwd=tmp_path, env=env).returncode != 0
-    (tmp_path / "noise.log").write_text("inoise_rf = nan\n")
+    (tmp_path / "noise.txt").write_text("inoise_rf = nan\n")
+    (tmp_path / "noise_if.txt").write_text(NOISE_PRINT)
+    rawfile.write(tmp_path / "noise_gain.raw", record(4.0, 1.0, 1.0))
     assert subprocess.run(command, cwd=tmp_path, env=env).returncode != 0
-    (tmp_path / "noise.log").write_text("inoise_rf = 3e-9\n")
+    (tmp_path / "noise.txt").write_text("inoise_rf = 3e-9\n")
     done = subprocess.run(command, cwd=tmp_path, env=env, capture_output=True, text=True)
     assert done.returncode == 0 and "nf_dsb_db = " in done.stdout
+    assert "conversion_gain_db = 12.04" in done.stdout
+    (tmp_path / "noise_gain.raw").write_text("garbage")
+    assert subprocess.run(command, cwd=tmp_path, env=env).returncode != 0
 
 
 def test_raw_names_device_currents_as_saved(tmp_path):
@@ -191,3 +223,21 @@ def test_transitions_script_fails_on_a_missing_record(tmp_path):
     command = [sys.executable, str(SCRIPTS / "transitions.py"), "none.raw",
                "--netlist", str(CASES / "tiny_hierarchy.spice"), "--master", "top"]
     assert subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}).returncode != 0
+
+
+def test_crossings_table_lists_figures_rows_and_failures(tmp_path):
+    import crossings
+    (tmp_path / "readout-ss_cold_hv.log").write_text("readout ss_cold_hv: error_pct=0.5\nrow readout_error, met\n")
+    table = tmp_path / "readout-ss_cold_hv" / "spec"
+    table.mkdir(parents=True)
+    (table / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|\n"
+                                    "| about | at most 5 | 0.5 | % | ss_cold_hv | 0.5 | 0.5 | met on the schematic |\n")
+    (tmp_path / "noise-ff_hot_lv.log").write_text("noise ff_hot_lv: ngspice: Error: stopped\n")
+    (tmp_path / "lo_chain-tt_hot_hv.log").write_text("Traceback\n")
+    lines = {(bench, corner): (figures, rows) for bench, corner, figures, rows in crossings.run_table(tmp_path)}
+    assert lines[("readout", "ss_cold_hv")] == ("error_pct=0.5", "0.5 % (at most 5): met on the schematic")
+    assert lines[("noise", "ff_hot_lv")][0] == "ngspice: Error: stopped"
+    assert lines[("lo_chain", "tt_hot_hv")][0] == "no output"
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(SystemExit):
+        crossings.main([str(tmp_path / "empty")])

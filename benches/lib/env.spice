@@ -2,11 +2,13 @@
 
 * bondwire, 1 nH with Q = 10 at 5.26 GHz
 * The loss resistor sits across part of the inductance, so the wire drops nothing at DC and
-* its loss grows with frequency as skin and radiation loss do.
+* its loss grows with frequency as skin and radiation loss do. The 5 fF of the wire to ground
+* keeps the node between the two inductors from starting a transient with no capacitance.
 .subckt bondwire a b
 lfeed a mid 0.521n
 lloss mid b 0.5n
 rloss mid b 79.2
+cstray mid 0 5f
 .ends bondwire
 
 * board supplies through their own bondwires

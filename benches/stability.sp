@@ -1,0 +1,46 @@
+bhamix follower ring-down
+.include ../ip/bhamix.spice
+.include lib/env.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* surroundings, RF terminated, LO silent, every bondwire in place
+xsup vcc vcclo vddl vss supplies
+xrf rf_p rf_n rf_source emf=0
+xlo lo_in lo_source emf=0
+xload if_p if_n vss if_load
+xmode pd lo_only readout vddl vss mode_drivers
+vhold hold 0 1.2
+rhold hold ibias_out 100
+
+xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out bhamix
+
+* kick each follower base and output in turn
+* 1 mA for 20 ps is 20 fC, some 20 mV on the 1 pF IF nodes. The LO follower bases carry
+* only some 30 fF, so they get a fifth of that to stay linear.
+.param kick=1m kick_small=0.2m
+ikick1 vss xdut.xcore.out_p pulse(0 {kick} 5n 1p 1p 19p 1)
+ikick2 vss if_p pulse(0 {kick} 10n 1p 1p 19p 1)
+ikick3 vss xdut.xcore.out_n pulse(0 {kick} 15n 1p 1p 19p 1)
+ikick4 vss if_n pulse(0 {kick} 20n 1p 1p 19p 1)
+ikick5 vss xdut.xlo.tp pulse(0 {kick_small} 25n 1p 1p 19p 1)
+ikick6 vss xdut.lo_p pulse(0 {kick} 30n 1p 1p 19p 1)
+ikick7 vss xdut.xlo.tn pulse(0 {kick_small} 35n 1p 1p 19p 1)
+ikick8 vss xdut.lo_n pulse(0 {kick} 40n 1p 1p 19p 1)
+
+.save v(xdut.xcore.out_p) v(if_p) v(xdut.xcore.out_n) v(if_n) v(xdut.xlo.tp) v(xdut.lo_p) v(xdut.xlo.tn) v(xdut.lo_n)
+
+.control
+set num_threads=1
+set filetype=binary
+tran 2p 45n 4n 2p
+write stability.raw
+echo "xdut.xcore.out_p 5n" > kicks.txt
+echo "if_p 10n" >> kicks.txt
+echo "xdut.xcore.out_n 15n" >> kicks.txt
+echo "if_n 20n" >> kicks.txt
+echo "xdut.xlo.tp 25n" >> kicks.txt
+echo "xdut.lo_p 30n" >> kicks.txt
+echo "xdut.xlo.tn 35n" >> kicks.txt
+echo "xdut.lo_n 40n" >> kicks.txt
+.endc
+.end
