@@ -4,7 +4,8 @@ bhamix downconvert
 .include lib/npn_save.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* -30 dBm available from 100 ohm is 28.28 mV peak EMF
+* RF level, -30 dBm available from 100 ohm is 28.28 mV peak EMF
+* Rows set other levels through rf_emf (-15 dBm is 0.1591 V), and the script reads the level back from the source nodes.
 .param rf_emf=28.28m
 
 * surroundings
@@ -18,7 +19,7 @@ rhold hold ibias_out 100
 
 xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out bhamix
 
-.save v(if_p) v(if_n) i(v.xsup.vboard_vcc) i(v.xsup.vboard_vcclo)
+.save v(if_p) v(if_n) i(v.xsup.vboard_vcc) i(v.xsup.vboard_vcclo) v(xrf.src_p) v(xrf.src_n)
 
 .control
 set num_threads=1

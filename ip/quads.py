@@ -16,6 +16,18 @@ LOWER_NOTE = "0.375 mA a unit when on, Vbe 0.83 V, fT 215 GHz"
 UPPER_NOTE = "0.19 mA a unit when on, Vbe 0.81 V, fT 150 GHz"
 RESISTOR_NOTE = "1.2 kohm, 225 mV at full current"
 
+# Side of the square MIM between the emitters of each upper unit pair (um)
+BYPASS_SIDE = 18.2
+
+
+def bypass_note():
+    """Capacitance of one bypass MIM and its reason, from the kit's area and edge terms."""
+    farads = 1.5e-15 * BYPASS_SIDE ** 2 + 40e-18 * 4 * BYPASS_SIDE
+    half = 1 / (2 * 3.14159 * 2.62e9 * 2 * farads)
+    corner = 1 / (2 * 3.14159 * 1.2e3 * 2 * farads)
+    return (f"{farads * 1e12:.2f} pF, {half:.0f} ohm a side at 2.62 GHz against 1.2 kohm, "
+            f"corner {corner / 1e6:.0f} MHz above the IF")
+
 
 def lines():
     yield "* stacked switching quads, typed out by ip/quads.py"
@@ -38,6 +50,16 @@ def lines():
             node = f"e_{name}{unit}"
             yield f"xupper_{name}{unit} {collector} {base} {node} vss npn13G2 Nx=1" + (f"  $ {UPPER_NOTE}" if first else "")
             yield f"xrupper_{name}{unit} {node} {emitter} vss rppd w=2u l=9.04u" + (f"  $ {RESISTOR_NOTE}" if first else "")
+            first = False
+    yield ""
+    yield "* emitter bypass of the upper units"
+    yield "* Each MIM joins the emitters of the two units that share a tail, so it shorts the"
+    yield "* degeneration for the LO only. The parked quad keeps its low balanced gain at DC and IF."
+    first = True
+    for pair, (left, right) in (("a", ("ap", "an")), ("b", ("bp", "bn"))):
+        for unit in range(1, UPPER_UNITS + 1):
+            size = f"w={BYPASS_SIDE}u l={BYPASS_SIDE}u"
+            yield f"xcbyp_{pair}{unit} e_{left}{unit} e_{right}{unit} cap_cmim {size}" + (f"  $ {bypass_note()}" if first else "")
             first = False
     yield ""
     yield ".ends quads"

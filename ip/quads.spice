@@ -87,4 +87,24 @@ xrupper_bn7 e_bn7 mid_b vss rppd w=2u l=9.04u
 xupper_bn8 out_p lo_qn e_bn8 vss npn13G2 Nx=1
 xrupper_bn8 e_bn8 mid_b vss rppd w=2u l=9.04u
 
+* emitter bypass of the upper units
+* Each MIM joins the emitters of the two units that share a tail, so it shorts the
+* degeneration for the LO only. The parked quad keeps its low balanced gain at DC and IF.
+xcbyp_a1 e_ap1 e_an1 cap_cmim w=18.2u l=18.2u  $ 0.50 pF, 61 ohm a side at 2.62 GHz against 1.2 kohm, corner 133 MHz above the IF
+xcbyp_a2 e_ap2 e_an2 cap_cmim w=18.2u l=18.2u
+xcbyp_a3 e_ap3 e_an3 cap_cmim w=18.2u l=18.2u
+xcbyp_a4 e_ap4 e_an4 cap_cmim w=18.2u l=18.2u
+xcbyp_a5 e_ap5 e_an5 cap_cmim w=18.2u l=18.2u
+xcbyp_a6 e_ap6 e_an6 cap_cmim w=18.2u l=18.2u
+xcbyp_a7 e_ap7 e_an7 cap_cmim w=18.2u l=18.2u
+xcbyp_a8 e_ap8 e_an8 cap_cmim w=18.2u l=18.2u
+xcbyp_b1 e_bp1 e_bn1 cap_cmim w=18.2u l=18.2u
+xcbyp_b2 e_bp2 e_bn2 cap_cmim w=18.2u l=18.2u
+xcbyp_b3 e_bp3 e_bn3 cap_cmim w=18.2u l=18.2u
+xcbyp_b4 e_bp4 e_bn4 cap_cmim w=18.2u l=18.2u
+xcbyp_b5 e_bp5 e_bn5 cap_cmim w=18.2u l=18.2u
+xcbyp_b6 e_bp6 e_bn6 cap_cmim w=18.2u l=18.2u
+xcbyp_b7 e_bp7 e_bn7 cap_cmim w=18.2u l=18.2u
+xcbyp_b8 e_bp8 e_bn8 cap_cmim w=18.2u l=18.2u
+
 .ends quads

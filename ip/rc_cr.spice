@@ -9,15 +9,18 @@ xrxp vlq xp vss rppd w=1u l=19.2u $ 5 kohm, 5.6 kohm DC path with the I resistor
 xrxn vlq xn vss rppd w=1u l=19.2u $ 5 kohm
 
 * Low-pass to the lower quad (I)
-xrip xp lo_ip vss rppd w=2u l=4.40u $ 600 ohm, input near 420 ohm for the followers
+xrip xp lo_ip vss rppd w=2u l=4.40u $ 600 ohm, splitter input near 310 ohm for the followers
 xrin xn lo_in vss rppd w=2u l=4.40u $ 600 ohm
-xcip lo_ip vss cap_cmim w=8.4u l=8.4u $ 107 fF, with the 40 fF lower-quad load it equals the Q branch total
-xcin lo_in vss cap_cmim w=8.4u l=8.4u $ as xcip
+xcip lo_ip vss cap_cmim w=8.55u l=8.55u $ 111 fF, trimmed so the I time constant equals the Q branch
+xcin lo_in vss cap_cmim w=8.55u l=8.55u $ as xcip
 
 * High-pass to the upper quad (Q)
-xcqp xp lo_qp cap_cmim w=8u l=8u $ 97 fF, 1/(2 pi 600 ohm C) at 2.75 GHz
-xcqn xn lo_qn cap_cmim w=8u l=8u $ 97 fF
-xrqp lo_qp vuq vss rppd w=2u l=4.40u $ 600 ohm, equal to the I resistor
-xrqn lo_qn vuq vss rppd w=2u l=4.40u $ 600 ohm
+* The bypassed upper quad loads lo_qp and lo_qn with some 25 fF more than the lower quad loads
+* the I side. The Q resistor is therefore lower and its capacitor larger, so the quad's share
+* of the Q time constant is small enough to track the I side over the corners.
+xcqp xp lo_qp cap_cmim w=11.1u l=11.1u $ 187 fF, 1.16 times the I swing at 2.75 GHz
+xcqn xn lo_qn cap_cmim w=11.1u l=11.1u $ as xcqp
+xrqp lo_qp vuq vss rppd w=2u l=2.5u $ 359 ohm
+xrqn lo_qn vuq vss rppd w=2u l=2.5u $ as xrqp
 
 .ends rc_cr

@@ -191,3 +191,59 @@ def test_transitions_script_fails_on_a_missing_record(tmp_path):
     command = [sys.executable, str(SCRIPTS / "transitions.py"), "none.raw",
                "--netlist", str(CASES / "tiny_hierarchy.spice"), "--master", "top"]
     assert subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}).returncode != 0
+
+
+def sourced(emf, gain=4.0, vce_left=0.6, vce_right=0.35):
+    """The record above with the RF source nodes at a peak differential EMF of emf."""
+    vectors = record(gain * emf / 0.02, vce_left, vce_right)
+    half = 0.5 * emf * np.sin(2 * np.pi * 5.26e9 * vectors["time"])
+    return {**vectors, "v(xrf.src_p)": half, "v(xrf.src_n)": -half}
+
+
+@pytest.mark.parametrize("emf", [28.28e-3, 0.1591])
+def test_gain_uses_the_emf_of_the_record(emf):
+    devices = netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "top")
+    figures, _scan, _floor = downconvert.survey(sourced(emf), devices, None, 20e6, 50e-9)
+    assert figures["rf_emf_mv"] == pytest.approx(1e3 * emf, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(4.0), abs=0.01)
+
+
+@pytest.mark.parametrize("left, right, lowest", [(0.6, 0.35, "xdut.xright.xq1"), (0.35, 0.6, "xdut.xleft.xq1")])
+def test_vce_floor_picks_the_lowest_in_either_order(left, right, lowest):
+    devices = netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "top")
+    figures, _scan, floor = downconvert.survey(record(4.0, left, right), devices, 0.02, 20e6, 50e-9)
+    assert figures["vce_min_v"] == pytest.approx(0.35)
+    assert floor[0][1] == lowest
+
+
+def test_vce_floor_ignores_a_device_under_100_ua():
+    devices = netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "top")
+    vectors = record(4.0, 0.6, 0.35)
+    vectors["@q.xdut.xright.xq1.qnpn13g2[ic]"] = np.full_like(vectors["time"], 90e-6)
+    _figures, _scan, floor = downconvert.survey(vectors, devices, 0.02, 20e6, 50e-9)
+    assert floor[0] == (pytest.approx(0.6), "xdut.xleft.xq1")
+
+
+def test_vce_floor_fails_when_nothing_conducts():
+    devices = netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "top")
+    vectors = record(4.0, 0.6, 0.35)
+    for name in [name for name in vectors if name.startswith("@q.")]:
+        vectors[name] = np.full_like(vectors["time"], 50e-6)
+    with pytest.raises(waves.WaveError):
+        downconvert.vce_floor(vectors, devices, 50e-9, 100e-9)
+
+
+def test_script_prints_the_floor_and_fails_without_the_source(tmp_path):
+    command = [sys.executable, str(SCRIPTS / "downconvert.py"), "rec.raw",
+               "--netlist", str(CASES / "tiny_hierarchy.spice"), "--master", "top"]
+    rawfile.write(tmp_path / "rec.raw", sourced(0.1591))
+    done = subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "vce_min_v = 0.35" in done.stdout and "lowest device xdut.xright.xq1" in done.stdout
+    cut = sourced(0.1591)
+    del cut["v(xrf.src_n)"]
+    rawfile.write(tmp_path / "rec.raw", cut)
+    done = subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode != 0 and "lacks v(xrf.src_n)" in done.stderr
+    (tmp_path / "rec.raw").write_text("Title: x\nBinary:\n")
+    assert subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}).returncode != 0
