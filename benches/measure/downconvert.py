@@ -61,7 +61,18 @@ def source_emf(vectors, frequency, start, stop):
     missing = [name for name in SOURCE if name not in vectors]
     if missing:
         raise waves.WaveError(f"the raw file lacks {', '.join(missing)}, so the RF level is unknown")
-    emf = abs(waves.phasor(vectors["time"], vectors[SOURCE[0]] - vectors[SOURCE[1]], frequency, start, stop))
+
+    # Fit the sine on the simulator's own time points, because interpolating a 5.26 GHz
+    # wave between 5 ps steps reads its amplitude about 0.2 % low.
+    time = vectors["time"]
+    keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    if keep.sum() < 8:
+        raise waves.WaveError(f"only {keep.sum()} points of the RF source in the window")
+    phase = 2 * np.pi * frequency * time[keep]
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
+    values = (vectors[SOURCE[0]] - vectors[SOURCE[1]])[keep]
+    (cosine, sine, _offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    emf = math.hypot(cosine, sine)
     if not emf > 0:
         raise waves.WaveError("the RF source is silent in the window")
     return emf
