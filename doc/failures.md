@@ -69,3 +69,24 @@ After the power-down sequencing went in, `readout` and `transitions` at fast_hot
 ## Noise figure estimate over the stretch target at fast_hot
 
 The CI run on a clean clone gave a double-sideband noise figure estimate of 14.39 dB at fast_hot against the 14 dB stretch target (12.49 dB at the best corner). The 300 ohm input termination that sets the gain and compression also adds its own noise, and at fast_hot the weaker commutation of the upper quad lowers the frozen-state gain that the estimate divides by. The row is a stretch row, so it is printed and gates nothing. It is left for the corner work together with the gain at fast_hot.
+
+## Upper-quad bypass and the splitter balance
+
+The gain at fast_hot was restored by bypassing the upper-quad degeneration for the LO alone. A 0.5 pF MIM joins the emitters of each ap/an and bp/bn unit pair (`xcbyp_a1` to `xcbyp_b8`), which leaves about 61 ohm a side at 2.62 GHz in place of 1.2 kohm, while the 133 MHz corner keeps the full degeneration at DC and at the 20 MHz IF. The undegenerated quad then loads `lo_qp` and `lo_qn` with roughly 25 fF more than before, so the Q time constant of the splitter grew and the Q swing fell. The splitter was rebalanced in four steps, each run with `lo_phase` at tt, slow_cold and fast_hot on the schematic:
+
+| Attempt | Q branch | I padding | Phase error | Q swing | Run folder |
+|---|---|---|---|---|---|
+| bypass, splitter unchanged | 600 ohm, 97 fF | 107 fF | 3.39 to 4.48 deg | 330 to 356 mV | `/work/runs/gain/a1_lo_phase_t5` |
+| lower Q resistor | 464 ohm, 125 fF | 107 fF | 0.70 to 0.88 deg at 2.625 GHz | 350 to 382 mV | `/work/runs/gain/a2_lo_phase_c1` |
+| lower still, more Q swing | 359 ohm, 187 fF | 107 fF | 0.57 and 0.58 deg at 2.625 GHz, slow_cold did not start | 396 and 420 mV | `/work/runs/gain/a2_lo_phase_c2` |
+| I padding trimmed (kept) | 359 ohm, 187 fF | 111 fF | 0.02 to 0.11 deg | 396 to 423 mV | `/work/runs/gain/a3_lo_phase_c3` |
+
+The first attempt is the failure. The kept splitter gives 0.17 and 0.21 deg at ff, 85 C and 3.0 V (`/work/runs/gain/a3_lo_phase_ff30`). With it, `downconvert` gives 11.89 dB at tt, 13.01 dB at slow_cold, 10.53 dB at fast_hot (`/work/runs/gain/a3_downconvert`) and 10.24 dB at ff, 85 C and 3.0 V (`/work/runs/gain/a3_downconvert_ff30`), against 3.57 dB at fast_hot before the change (`/work/runs/gain/a0_downconvert_base`).
+
+## LO phase bench stops at its first time step
+
+On the surroundings with the lossy bondwires, `lo_phase` stops with 'Timestep too small' within 2 fs of its start at tt and fast_hot, on the unchanged design as well (`/work/runs/gain/a0_lo_phase_base`). With a maximum step of 5 ps in place of 1 ps, as `downconvert` uses, every corner runs, and slow_cold gives the same error to 0.0001 deg with either step. The LO phase figures above come from a copy of the bench with `tran 5p 12n 6n 5p`. The operating point by transient runs the LO and RF sources as well, so the 2 us run ends with the LO source near its negative peak while the following transient starts it from zero. That jump is the likely cause, and it also stopped one `downconvert` run at slow_cold with RF at -15 dBm (`/work/runs/gain/a4_downconvert_m15_sc`).
+
+## Lowest Vce in the LO chain
+
+The new Vce floor (smallest Vce of any npn carrying more than 100 uA in the measured period) is below 0.3 V in the LO chain and its bias. At fast_hot the LO cascode `xlo.xqcp` reaches 0.21 V and the LO current sinks `xbias.xq_ilo1` and `xbias.xq_ilo2` 0.28 V, and at slow_cold the LO pair `xlo.xqp` reaches 0.23 V. The unchanged design gives the same figures within 6 mV (`/work/runs/gain/a0_downconvert_base`), so they do not come from the quad or splitter change. Every device of the switching core stays at 0.49 V or more.
