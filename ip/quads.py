@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out ip/quads.spice, the stacked switching quads, unit by unit"""
 
+import math
 from pathlib import Path
 
 LOWER_UNITS = 4
@@ -16,15 +17,18 @@ LOWER_NOTE = "0.375 mA a unit when on, Vbe 0.83 V, fT 215 GHz"
 UPPER_NOTE = "0.19 mA a unit when on, Vbe 0.81 V, fT 150 GHz"
 RESISTOR_NOTE = "1.2 kohm, 225 mV at full current"
 
-# Side of the square MIM between the emitters of each upper unit pair (um)
+# Side in um of the square MIM between the emitters of each upper unit pair, 0.5 pF.
+# At the LO it leaves about 61 ohm of each 1.2 kohm, so the quad commutates with the 350 to
+# 420 mV the splitter delivers at every corner. Its corner near 130 MHz keeps the whole
+# degeneration at DC and IF, where it holds the LO-enable offset step.
 BYPASS_SIDE = 18.2
 
 
 def bypass_note():
     """Capacitance of one bypass MIM and its reason, from the kit's area and edge terms."""
     farads = 1.5e-15 * BYPASS_SIDE ** 2 + 40e-18 * 4 * BYPASS_SIDE
-    half = 1 / (2 * 3.14159 * 2.62e9 * 2 * farads)
-    corner = 1 / (2 * 3.14159 * 1.2e3 * 2 * farads)
+    half = 1 / (2 * math.pi * 2.62e9 * 2 * farads)
+    corner = 1 / (2 * math.pi * 1.2e3 * 2 * farads)
     return (f"{farads * 1e12:.2f} pF, {half:.0f} ohm a side at 2.62 GHz against 1.2 kohm, "
             f"corner {corner / 1e6:.0f} MHz above the IF")
 
