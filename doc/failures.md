@@ -81,12 +81,18 @@ The gain at fast_hot was restored by bypassing the upper-quad degeneration for t
 | lower still, more Q swing | 359 ohm, 187 fF | 107 fF | 0.57 and 0.58 deg at 2.625 GHz, slow_cold did not start | 396 and 420 mV | `/work/runs/gain/a2_lo_phase_c2` |
 | I padding trimmed (kept) | 359 ohm, 187 fF | 111 fF | 0.02 to 0.11 deg | 396 to 423 mV | `/work/runs/gain/a3_lo_phase_c3` |
 
-The first attempt is the failure. The kept splitter gives 0.17 and 0.21 deg at ff, 85 C and 3.0 V (`/work/runs/gain/a3_lo_phase_ff30`). With it, `downconvert` gives 11.89 dB at tt, 13.01 dB at slow_cold, 10.53 dB at fast_hot (`/work/runs/gain/a3_downconvert`) and 10.24 dB at ff, 85 C and 3.0 V (`/work/runs/gain/a3_downconvert_ff30`), against 3.57 dB at fast_hot before the change (`/work/runs/gain/a0_downconvert_base`).
+The first attempt is the failure. The kept design, rerun on its final commit, gives 0.02 to 0.11 deg at the three corners (`/work/runs/gain/a7_lo_phase`) and 0.17 and 0.21 deg at ff, 85 C and 3.0 V (`/work/runs/gain/a7_lo_phase_ff30`). Its conversion gain is 11.89 dB at tt, 13.01 dB at slow_cold, 10.53 dB at fast_hot (`/work/runs/gain/a6_downconvert`) and 10.24 dB at ff, 85 C and 3.0 V (`/work/runs/gain/a6_downconvert_ff30`), against 3.57 dB at fast_hot before the change (`/work/runs/gain/a0_downconvert_base`). Over 30 seeds at tt the offset sigma is 3.49 mV and the worst LO-enable shift 5.29 mV (`/work/runs/gain/a5_offset`).
 
-## LO phase bench stops at its first time step
+## Transient start after the operating point
 
-On the surroundings with the lossy bondwires, `lo_phase` stops with 'Timestep too small' within 2 fs of its start at tt and fast_hot, on the unchanged design as well (`/work/runs/gain/a0_lo_phase_base`). With a maximum step of 5 ps in place of 1 ps, as `downconvert` uses, every corner runs, and slow_cold gives the same error to 0.0001 deg with either step. The LO phase figures above come from a copy of the bench with `tran 5p 12n 6n 5p`. The operating point by transient runs the LO and RF sources as well, so the 2 us run ends with the LO source near its negative peak while the following transient starts it from zero. That jump is the likely cause, and it also stopped one `downconvert` run at slow_cold with RF at -15 dBm (`/work/runs/gain/a4_downconvert_m15_sc`).
+On the surroundings with the lossy bondwires, `lo_phase` stops with 'Timestep too small' within 2 fs of its start at tt and fast_hot, on the unchanged design as well (`/work/runs/gain/a0_lo_phase_base`). With a maximum step of 5 ps in place of 1 ps, as `downconvert` uses, every corner runs, and slow_cold gives the same error to 0.0001 deg with either step. The LO phase figures above therefore come from a copy of the bench with `tran 5p 12n 6n 5p`.
+
+`downconvert` at slow_cold with RF at -15 dBm stops the same way (`/work/runs/gain/a6_downconvert`). Its deck and initial solution differ from the passing -30 dBm run only in the RF amplitude, which is still zero at the start, so the start is marginal rather than wrong. The sources are silent in the solution that the transient operating point hands over, so a source jump is not the cause. A copy with 10 fF from each bondwire's inner node to ground ran that case (11.67 dB, largest Vce 1.483 V, lowest 0.232 V at `xlo.xqp`, `/work/runs/gain/exp_m15_sc_cmid`) and `lo_phase` at tt and slow_cold with 1 ps steps, but `lo_phase` at fast_hot still stopped (`/work/runs/gain/exp_lo_phase_cmid`).
 
 ## Lowest Vce in the LO chain
 
 The new Vce floor (smallest Vce of any npn carrying more than 100 uA in the measured period) is below 0.3 V in the LO chain and its bias. At fast_hot the LO cascode `xlo.xqcp` reaches 0.21 V and the LO current sinks `xbias.xq_ilo1` and `xbias.xq_ilo2` 0.28 V, and at slow_cold the LO pair `xlo.xqp` reaches 0.23 V. The unchanged design gives the same figures within 6 mV (`/work/runs/gain/a0_downconvert_base`), so they do not come from the quad or splitter change. Every device of the switching core stays at 0.49 V or more.
+
+## Lower quad close to the Vce limit at -15 dBm
+
+With RF at -15 dBm (`rf_emf` of 0.1591 V), the largest Vce at fast_hot is 1.494 V on the lower quad (`xlower_d1` to `xlower_d4`), 6 mV under the limit, while the same corner at -30 dBm peaks at 1.453 V on the LO follower (`/work/runs/gain/a6_downconvert`). The lower-quad emitters follow the RF current at that level. Its Vce is set by vuq less vlq and the upper-quad emitter drop, so more margin needs a lower vuq from the bias block. The gain at -15 dBm is 11.32 dB at tt, 10.21 dB at fast_hot and 9.65 dB at ff, 85 C and 3.0 V (`/work/runs/gain/a6_downconvert_ff30`).
