@@ -21,8 +21,10 @@ xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out b
 
 .control
 set num_threads=1
-* settle 8 ns, keep the last 4 ns for the fit
-tran 1p 12n 6n 1p
+* settle 6 ns and fit the last 6 ns
+* A 1 ps step failed to start at tt and fast_hot on the Q = 10 bondwires, and 5 ps, some 70
+* points a period, gives the same phase to 0.0001 deg.
+tran 5p 12n 6n 5p
 let vi = v(xdut.lo_ip) - v(xdut.lo_im)
 let vq = v(xdut.lo_qp) - v(xdut.lo_qn)
 let flo_hz = vi*0 + flo
