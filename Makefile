@@ -25,7 +25,7 @@ tables: setup
 
 # type out the regular netlists
 netlists: setup
-	$(BIN)/python ip/quads.py
+	$(BIN)/python ip/core.py
 
 # regenerate the npn probe list of the whole-circuit benches
 probes: setup

@@ -4,6 +4,8 @@ core operating point and conversion gain
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .include ../ip/core.spice
+.include ../ip/gm.spice
+.include ../ip/if_out.spice
 
 .param lo_only=0
 .param prf_dbm=-30
@@ -18,7 +20,20 @@ vcore vcc 0 {vdd}
 vbench vcc_bench 0 {vdd}
 
 * device under test
-xdut vcc 0 rf_p rf_n le_p le_n tail lq_p lq_n lo_ip lo_in lo_qp lo_qn if_p if_n vgm vdump en_h core
+xcore vcc 0 base_p base_n le_p le_n gm_col_p gm_col_n lq_p lq_n lo_ip lo_in lo_qp lo_qn
++ out_p out_n ef_col_p ef_col_n if_p if_n core
+xgm vcc 0 rf_p rf_n base_p base_n gm_col_p gm_col_n lq_p lq_n vgm vdump tail gm
+xif_out vcc 0 out_p out_n ef_col_p ef_col_n if_p if_n en_h if_out
+
+* core wire estimates
+cw_lq_p lq_p 0 20f
+cw_lq_n lq_n 0 20f
+cw_lo_ip lo_ip 0 15f
+cw_lo_in lo_in 0 15f
+cw_lo_qp lo_qp 0 15f
+cw_lo_qn lo_qn 0 15f
+cw_out_p out_p 0 10f
+cw_out_n out_n 0 10f
 
 * degeneration inductors, Q = 10 at 5.26 GHz
 lle_p le_p le_pr 1n
@@ -96,9 +111,9 @@ set num_threads=1
 option reltol=1e-4 method=gear
 
 * device list for the Vce scan
-set devices = ( xdut.xgm.xq_p1 xdut.xgm.xq_p2 xdut.xgm.xq_p3 xdut.xgm.xq_p4 xdut.xgm.xq_n1 xdut.xgm.xq_n2 xdut.xgm.xq_n3 xdut.xgm.xq_n4 xdut.xgm.xdump_p1 xdut.xgm.xdump_p2 xdut.xgm.xdump_p3 xdut.xgm.xdump_p4 xdut.xgm.xdump_n1 xdut.xgm.xdump_n2 xdut.xgm.xdump_n3 xdut.xgm.xdump_n4 xdut.xquads.xlower_a1 xdut.xquads.xlower_a2 xdut.xquads.xlower_a3 xdut.xquads.xlower_a4 xdut.xquads.xlower_b1 xdut.xquads.xlower_b2 xdut.xquads.xlower_b3 xdut.xquads.xlower_b4 xdut.xquads.xlower_c1 xdut.xquads.xlower_c2 xdut.xquads.xlower_c3 xdut.xquads.xlower_c4 xdut.xquads.xlower_d1 xdut.xquads.xlower_d2 xdut.xquads.xlower_d3 xdut.xquads.xlower_d4 xdut.xquads.xupper_ap1 xdut.xquads.xupper_ap2 xdut.xquads.xupper_ap3 xdut.xquads.xupper_ap4 xdut.xquads.xupper_ap5 xdut.xquads.xupper_ap6 xdut.xquads.xupper_ap7 xdut.xquads.xupper_ap8 xdut.xquads.xupper_an1 xdut.xquads.xupper_an2 xdut.xquads.xupper_an3 xdut.xquads.xupper_an4 xdut.xquads.xupper_an5 xdut.xquads.xupper_an6 xdut.xquads.xupper_an7 xdut.xquads.xupper_an8 xdut.xquads.xupper_bp1 xdut.xquads.xupper_bp2 xdut.xquads.xupper_bp3 xdut.xquads.xupper_bp4 xdut.xquads.xupper_bp5 xdut.xquads.xupper_bp6 xdut.xquads.xupper_bp7 xdut.xquads.xupper_bp8 xdut.xquads.xupper_bn1 xdut.xquads.xupper_bn2 xdut.xquads.xupper_bn3 xdut.xquads.xupper_bn4 xdut.xquads.xupper_bn5 xdut.xquads.xupper_bn6 xdut.xquads.xupper_bn7 xdut.xquads.xupper_bn8 xdut.xif_out.xq_p1 xdut.xif_out.xq_p2 xdut.xif_out.xq_p3 xdut.xif_out.xq_p4 xdut.xif_out.xq_n1 xdut.xif_out.xq_n2 xdut.xif_out.xq_n3 xdut.xif_out.xq_n4 xqtail xqlq_p xqlq_n )
-set collectors = ( xdut.xgm.col_p xdut.xgm.col_p xdut.xgm.col_p xdut.xgm.col_p xdut.xgm.col_n xdut.xgm.col_n xdut.xgm.col_n xdut.xgm.col_n xdut.xgm.col_p xdut.xgm.col_p xdut.xgm.col_p xdut.xgm.col_p xdut.xgm.col_n xdut.xgm.col_n xdut.xgm.col_n xdut.xgm.col_n xdut.xquads.mid_a xdut.xquads.mid_a xdut.xquads.mid_a xdut.xquads.mid_a xdut.xquads.mid_b xdut.xquads.mid_b xdut.xquads.mid_b xdut.xquads.mid_b xdut.xquads.mid_b xdut.xquads.mid_b xdut.xquads.mid_b xdut.xquads.mid_b xdut.xquads.mid_a xdut.xquads.mid_a xdut.xquads.mid_a xdut.xquads.mid_a xdut.out_p xdut.out_p xdut.out_p xdut.out_p xdut.out_p xdut.out_p xdut.out_p xdut.out_p xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_n xdut.out_p xdut.out_p xdut.out_p xdut.out_p xdut.out_p xdut.out_p xdut.out_p xdut.out_p xdut.xif_out.col_p xdut.xif_out.col_p xdut.xif_out.col_p xdut.xif_out.col_p xdut.xif_out.col_n xdut.xif_out.col_n xdut.xif_out.col_n xdut.xif_out.col_n tail lq_p lq_n )
-set emitters = ( le_p le_p le_p le_p le_n le_n le_n le_n tail tail tail tail tail tail tail tail lq_p lq_p lq_p lq_p lq_p lq_p lq_p lq_p lq_n lq_n lq_n lq_n lq_n lq_n lq_n lq_n xdut.xquads.e_ap1 xdut.xquads.e_ap2 xdut.xquads.e_ap3 xdut.xquads.e_ap4 xdut.xquads.e_ap5 xdut.xquads.e_ap6 xdut.xquads.e_ap7 xdut.xquads.e_ap8 xdut.xquads.e_an1 xdut.xquads.e_an2 xdut.xquads.e_an3 xdut.xquads.e_an4 xdut.xquads.e_an5 xdut.xquads.e_an6 xdut.xquads.e_an7 xdut.xquads.e_an8 xdut.xquads.e_bp1 xdut.xquads.e_bp2 xdut.xquads.e_bp3 xdut.xquads.e_bp4 xdut.xquads.e_bp5 xdut.xquads.e_bp6 xdut.xquads.e_bp7 xdut.xquads.e_bp8 xdut.xquads.e_bn1 xdut.xquads.e_bn2 xdut.xquads.e_bn3 xdut.xquads.e_bn4 xdut.xquads.e_bn5 xdut.xquads.e_bn6 xdut.xquads.e_bn7 xdut.xquads.e_bn8 if_p if_p if_p if_p if_n if_n if_n if_n etail elq_p elq_n )
+set devices = ( xcore.xgm_p1 xcore.xgm_p2 xcore.xgm_p3 xcore.xgm_p4 xcore.xgm_n1 xcore.xgm_n2 xcore.xgm_n3 xcore.xgm_n4 xgm.xdump_p1 xgm.xdump_p2 xgm.xdump_p3 xgm.xdump_p4 xgm.xdump_n1 xgm.xdump_n2 xgm.xdump_n3 xgm.xdump_n4 xcore.xlower_a1 xcore.xlower_a2 xcore.xlower_a3 xcore.xlower_a4 xcore.xlower_b1 xcore.xlower_b2 xcore.xlower_b3 xcore.xlower_b4 xcore.xlower_c1 xcore.xlower_c2 xcore.xlower_c3 xcore.xlower_c4 xcore.xlower_d1 xcore.xlower_d2 xcore.xlower_d3 xcore.xlower_d4 xcore.xupper_ap1 xcore.xupper_ap2 xcore.xupper_ap3 xcore.xupper_ap4 xcore.xupper_ap5 xcore.xupper_ap6 xcore.xupper_ap7 xcore.xupper_ap8 xcore.xupper_an1 xcore.xupper_an2 xcore.xupper_an3 xcore.xupper_an4 xcore.xupper_an5 xcore.xupper_an6 xcore.xupper_an7 xcore.xupper_an8 xcore.xupper_bp1 xcore.xupper_bp2 xcore.xupper_bp3 xcore.xupper_bp4 xcore.xupper_bp5 xcore.xupper_bp6 xcore.xupper_bp7 xcore.xupper_bp8 xcore.xupper_bn1 xcore.xupper_bn2 xcore.xupper_bn3 xcore.xupper_bn4 xcore.xupper_bn5 xcore.xupper_bn6 xcore.xupper_bn7 xcore.xupper_bn8 xcore.xef_p1 xcore.xef_p2 xcore.xef_p3 xcore.xef_p4 xcore.xef_n1 xcore.xef_n2 xcore.xef_n3 xcore.xef_n4 xqtail xqlq_p xqlq_n )
+set collectors = ( gm_col_p gm_col_p gm_col_p gm_col_p gm_col_n gm_col_n gm_col_n gm_col_n gm_col_p gm_col_p gm_col_p gm_col_p gm_col_n gm_col_n gm_col_n gm_col_n xcore.mid_a xcore.mid_a xcore.mid_a xcore.mid_a xcore.mid_b xcore.mid_b xcore.mid_b xcore.mid_b xcore.mid_b xcore.mid_b xcore.mid_b xcore.mid_b xcore.mid_a xcore.mid_a xcore.mid_a xcore.mid_a out_p out_p out_p out_p out_p out_p out_p out_p out_n out_n out_n out_n out_n out_n out_n out_n out_n out_n out_n out_n out_n out_n out_n out_n out_p out_p out_p out_p out_p out_p out_p out_p ef_col_p ef_col_p ef_col_p ef_col_p ef_col_n ef_col_n ef_col_n ef_col_n tail lq_p lq_n )
+set emitters = ( le_p le_p le_p le_p le_n le_n le_n le_n tail tail tail tail tail tail tail tail lq_p lq_p lq_p lq_p lq_p lq_p lq_p lq_p lq_n lq_n lq_n lq_n lq_n lq_n lq_n lq_n xcore.e_ap1 xcore.e_ap2 xcore.e_ap3 xcore.e_ap4 xcore.e_ap5 xcore.e_ap6 xcore.e_ap7 xcore.e_ap8 xcore.e_an1 xcore.e_an2 xcore.e_an3 xcore.e_an4 xcore.e_an5 xcore.e_an6 xcore.e_an7 xcore.e_an8 xcore.e_bp1 xcore.e_bp2 xcore.e_bp3 xcore.e_bp4 xcore.e_bp5 xcore.e_bp6 xcore.e_bp7 xcore.e_bp8 xcore.e_bn1 xcore.e_bn2 xcore.e_bn3 xcore.e_bn4 xcore.e_bn5 xcore.e_bn6 xcore.e_bn7 xcore.e_bn8 if_p if_p if_p if_p if_n if_n if_n if_n etail elq_p elq_n )
 let count = 75
 
 * operating point
@@ -113,14 +128,14 @@ print op_converged
 let tail_v = v(tail)
 let lq_p_v = v(lq_p)
 let lq_n_v = v(lq_n)
-let gm_col_v = v(xdut.xgm.col_p)
-let mid_a_v = v(xdut.xquads.mid_a)
-let upper_e_v = v(xdut.xquads.e_ap1)
-let out_p_v = v(xdut.out_p)
-let out_n_v = v(xdut.out_n)
+let gm_col_v = v(gm_col_p)
+let mid_a_v = v(xcore.mid_a)
+let upper_e_v = v(xcore.e_ap1)
+let out_p_v = v(out_p)
+let out_n_v = v(out_n)
 let if_p_v = v(if_p)
 let if_n_v = v(if_n)
-let follower_col_v = v(xdut.xif_out.col_p)
+let follower_col_v = v(ef_col_p)
 let idd_op_ma = -1000*i(vcore)
 print tail_v lq_p_v lq_n_v gm_col_v mid_a_v upper_e_v out_p_v out_n_v if_p_v if_n_v follower_col_v idd_op_ma
 

@@ -1,5 +1,5 @@
-* RF transconductor
-.subckt gm vcc vss rf_p rf_n le_p le_n tail lq_p lq_n vgm vdump
+* transconductor surroundings
+.subckt gm vcc vss rf_p rf_n base_p base_n col_p col_n lq_p lq_n vgm vdump tail
 
 * input coupling
 xcin_p rf_p base_p cap_cmim w=44.7u l=44.7u  $ 3 pF, 10 ohm at 5.26 GHz
@@ -14,16 +14,6 @@ xrterm base_p base_n vss rppd w=2u l=2.1u  $ 300 ohm differential
 * base bias from vgm
 xrbias_p vgm base_p vss rppd w=1u l=19u  $ 5 kohm, 14 mV drop at 2.7 uA base current
 xrbias_n vgm base_n vss rppd w=1u l=19u
-
-* pair, four units a side
-xq_p1 col_p base_p le_p vss npn13G2 Nx=1  $ 0.5 mA a unit, Vbe 0.845 V, fT 245 GHz
-xq_p2 col_p base_p le_p vss npn13G2 Nx=1
-xq_p3 col_p base_p le_p vss npn13G2 Nx=1
-xq_p4 col_p base_p le_p vss npn13G2 Nx=1
-xq_n1 col_n base_n le_n vss npn13G2 Nx=1
-xq_n2 col_n base_n le_n vss npn13G2 Nx=1
-xq_n3 col_n base_n le_n vss npn13G2 Nx=1
-xq_n4 col_n base_n le_n vss npn13G2 Nx=1
 
 * collector loads
 * The collectors sit 0.1 V lower than a plain 1.5 V drop. In LO-only mode the dump devices

@@ -1,9 +1,5 @@
-* IF load and followers
-.subckt if_out vcc vss out_p out_n if_p if_n en_h
-
-* load resistors
-xrl_p vcc out_p vss rppd w=6u l=6.71u  $ 300 ohm, 40 um2 for the offset budget
-xrl_n vcc out_n vss rppd w=6u l=6.71u
+* IF output surroundings
+.subckt if_out vcc vss out_p out_n col_p col_n if_p if_n en_h
 
 * feedthrough filter
 xcl_p vcc out_p cap_cmim w=25.8u l=25.8u  $ 1 pF, pole at 530 MHz with RL
@@ -14,16 +10,6 @@ xrc_p vcc col_p vss rppd w=2u l=4.4u  $ 600 ohm, collector at vcc - 0.3 V x s
 xrc_n vcc col_n vss rppd w=2u l=4.4u
 xcc_p col_p vss cap_cmim w=36.5u l=36.5u  $ 2 pF, AC ground at the collector
 xcc_n col_n vss cap_cmim w=36.5u l=36.5u
-
-* followers, four units a side
-xq_p1 col_p out_p if_p vss npn13G2 Nx=1  $ 0.125 mA a unit, Vbe 0.795 V, four units for Vbe matching
-xq_p2 col_p out_p if_p vss npn13G2 Nx=1
-xq_p3 col_p out_p if_p vss npn13G2 Nx=1
-xq_p4 col_p out_p if_p vss npn13G2 Nx=1
-xq_n1 col_n out_n if_n vss npn13G2 Nx=1
-xq_n2 col_n out_n if_n vss npn13G2 Nx=1
-xq_n3 col_n out_n if_n vss npn13G2 Nx=1
-xq_n4 col_n out_n if_n vss npn13G2 Nx=1
 
 * switched emitter loads
 xre_p if_p sw_p vss rppd w=1u l=15.4u  $ 4.05 kohm, 0.5 mA from a 2.05 V output

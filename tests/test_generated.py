@@ -15,8 +15,8 @@ def test_probe_list_is_fresh(monkeypatch):
     assert committed[1:] == netlist.save_lines("ip/bhamix.spice", "xdut", "bhamix")
 
 
-def test_quads_netlist_is_fresh():
-    spec = importlib.util.spec_from_file_location("quads", ROOT / "ip/quads.py")
-    quads = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(quads)
-    assert (ROOT / "ip/quads.spice").read_text() == quads.text()
+def test_core_netlist_is_fresh():
+    spec = importlib.util.spec_from_file_location("core", ROOT / "ip/core.py")
+    core = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(core)
+    assert (ROOT / "ip/core.spice").read_text() == core.text()
