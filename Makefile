@@ -8,7 +8,7 @@ BENCH ?= downconvert
 CORNER ?= tt
 CONFIG := signoff/bhamix.toml
 
-.PHONY: all setup tables netlists probes sim downconvert test signoff clean
+.PHONY: all setup tables netlists probes layout sim downconvert test signoff clean
 
 all: netlists probes test
 
@@ -26,6 +26,11 @@ tables: setup
 # type out the regular netlists
 netlists: setup
 	$(BIN)/python ip/core.py
+
+# draw the switching core and plot it
+# KLayout must run the script, because the kit's PCells load with its macros.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 # regenerate the npn probe list of the whole-circuit benches
 probes: setup

@@ -16,16 +16,6 @@ xcore vcc_core vss base_p base_n le_p le_n gm_col_p gm_col_n lq_p lq_n lo_ip lo_
 xgm vcc_core vss rf_p rf_n base_p base_n gm_col_p gm_col_n lq_p lq_n vgm vdump tail gm
 xif_out vcc_core vss out_p out_n ef_col_p ef_col_n if_p if_n en_h if_out
 
-* core wire estimates
-cw_lq_p lq_p vss 20f
-cw_lq_n lq_n vss 20f
-cw_lo_ip lo_ip vss 15f
-cw_lo_im lo_im vss 15f
-cw_lo_qp lo_qp vss 15f
-cw_lo_qn lo_qn vss 15f
-cw_out_p out_p vss 10f
-cw_out_n out_n vss 10f
-
 * degeneration, 1 nH each side sets gain and P1dB
 xle_p le_p tail ind_q10 l=1n
 xle_n le_n tail ind_q10 l=1n

@@ -33,14 +33,18 @@ C_TRACKS = (1.5, 2.5)
 B_TRACKS = (-1.5, -2.5)
 E_TRACKS = (0.4, -0.4)
 
+# The upper quad spreads its LO and output pairs, because they run the full array width.
+UPPER_C_TRACKS = (1.5, 3.5)
+UPPER_B_TRACKS = ((-1.3, -2.9), (-1.3, -3.3))
+
 # unit terminal taps
 C_TAP = (-0.5, 1.14)
 B_TAP = (-0.5, -1.13)
 E_COLUMN = 1.9
 
 # spines outside the arrays, one net each
-LEFT_SPINES = {"out_p": -6.0, "lo_qp": -7.0, "mid_a": -8.0, "lq_p": -9.0, "lo_ip": -10.0}
-RIGHT_SPINES = {"out_n": 104.0, "lo_qn": 105.0, "mid_b": 106.0, "lq_n": 107.0, "lo_in": 108.0}
+LEFT_SPINES = {"out_p": -6.0, "lo_qp": -8.0, "mid_a": -10.0, "lq_p": -12.0, "lo_ip": -14.0}
+RIGHT_SPINES = {"out_n": 104.0, "lo_qn": 106.0, "mid_b": 108.0, "lq_n": 110.0, "lo_in": 112.0}
 SPINES = {**LEFT_SPINES, **RIGHT_SPINES}
 VSS_SPINE = -4.5
 
@@ -73,7 +77,7 @@ UPPER_Y = LOWER_Y + 2 * ROW_PITCH
 RESISTOR1_Y = UPPER_Y + 4.9
 RESISTOR2_Y = RESISTOR1_Y + 12.0
 UPPER2_Y = RESISTOR2_Y + 13.6
-MID_TRACKS = {"mid_a": RESISTOR1_Y + 10.3, "mid_b": RESISTOR1_Y + 11.1}
+MID_TRACKS = {"mid_a": RESISTOR1_Y + 10.0, "mid_b": RESISTOR1_Y + 12.8}
 CAP_BASE = UPPER_Y - 3.1
 CAP_PITCH = 21.0
 NARROW_FIRST = 4
@@ -128,9 +132,10 @@ class Canvas:
     def tap(self, net, x, y):
         self.tracks.setdefault((net, round(y, 3)), []).append(x)
 
-    def label(self, level, x, y, net):
+    def label(self, level, x, y, net, port=True):
         layer, _datatype = METAL[level]
-        self.square((layer, 2), x, y, 0.2)
+        if port:
+            self.square((layer, 2), x, y, 0.2)
         self.top.shapes(self.layer((layer, 25))).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
 
     def kit_cell(self, path, name):
@@ -159,7 +164,7 @@ def column_x(column):
     return UNIT_PITCH * column
 
 
-def npn_row(canvas, npn, row, first_column, y, nets, emitter=None):
+def npn_row(canvas, npn, row, first_column, y, nets, emitter=None, c_tracks=C_TRACKS, b_tracks=B_TRACKS):
     """Place one row of units and tap their terminals; emitter(x, y, code) replaces the track tap."""
     for index, code in enumerate(row):
         x = column_x(first_column + index)
@@ -170,14 +175,14 @@ def npn_row(canvas, npn, row, first_column, y, nets, emitter=None):
         collector, base, emitter_net = nets[code]
 
         # collector up to its track
-        track = y + C_TRACKS[C_ORDER[collector]]
+        track = y + c_tracks[C_ORDER[collector]]
         canvas.square(VIA[1], x + C_TAP[0], y + C_TAP[1], VIA_SIZE)
         canvas.box(METAL[2], x + C_TAP[0] - WIRE / 2, y + 1.02, x + C_TAP[0] + WIRE / 2, track + WIRE / 2)
         canvas.via(2, x + C_TAP[0], track)
         canvas.tap(collector, x + C_TAP[0], track)
 
         # base down to its track
-        track = y + B_TRACKS[B_ORDER[base]]
+        track = y + b_tracks[B_ORDER[base]]
         canvas.square(VIA[1], x + B_TAP[0], y + B_TAP[1], VIA_SIZE)
         canvas.box(METAL[2], x + B_TAP[0] - WIRE / 2, track - WIRE / 2, x + B_TAP[0] + WIRE / 2, y - 1.02)
         canvas.via(2, x + B_TAP[0], track)
@@ -254,6 +259,7 @@ def upper_quad(canvas, npn):
             canvas.square(VIA[1], x + offset, contact, VIA_SIZE)
             canvas.stack(x + offset, contact, 2, 4)
             straps[f"{code}{index}"] = (x + offset, contact)
+            canvas.label(4, x + offset, contact, f"e_{code}{index}", port=False)
 
             # far end to the mid track
             mid = UPPER[code][2]
@@ -264,8 +270,8 @@ def upper_quad(canvas, npn):
             canvas.tap(mid, x + offset, track)
         return emitter
 
-    npn_row(canvas, npn, rows[0], 0, UPPER_Y, UPPER, emitter_for(0, UPPER_Y))
-    npn_row(canvas, npn, rows[1], 0, UPPER2_Y, UPPER, emitter_for(1, UPPER2_Y))
+    npn_row(canvas, npn, rows[0], 0, UPPER_Y, UPPER, emitter_for(0, UPPER_Y), UPPER_C_TRACKS, UPPER_B_TRACKS[0])
+    npn_row(canvas, npn, rows[1], 0, UPPER2_Y, UPPER, emitter_for(1, UPPER2_Y), UPPER_C_TRACKS, UPPER_B_TRACKS[1])
     ring_taps(canvas, 0, len(rows[0]), [UPPER_Y])
     ring_taps(canvas, 0, len(rows[1]), [UPPER2_Y])
     bypass(canvas, straps)
@@ -335,8 +341,7 @@ def route_tracks(canvas):
             canvas.label(3, left, y, net)
     for net, (low, high) in spans.items():
         canvas.vertical(4, SPINES[net], low, high)
-        if net != "mid_a" and net != "mid_b":
-            canvas.label(4, SPINES[net], high, net)
+        canvas.label(4, SPINES[net], high, net, port=net not in MID_TRACKS)
 
 
 def build():

@@ -1,0 +1,31 @@
+bhamix core conversion gain, short
+.include ../ip/bhamix.spice
+.include lib/env.spice
+.include lib/npn_save.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* -30 dBm available from 100 ohm is 28.28 mV peak EMF
+.param rf_emf=28.28m
+
+* surroundings
+* The LO sits at 2.58 GHz, so the IF is 100 MHz and one IF period takes 10 ns.
+xsup vcc vcclo vddl vss supplies
+xrf rf_p rf_n rf_source emf={rf_emf} frf=5.26e9
+xlo lo_in lo_source emf=0.3557 flo=2.58e9
+xload if_p if_n vss if_load
+xmode pd lo_only readout vddl vss mode_drivers
+vhold hold 0 1.2
+rhold hold ibias_out 100
+
+xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out bhamix
+
+.save v(if_p) v(if_n) i(v.xsup.vboard_vcc) i(v.xsup.vboard_vcclo)
+
+.control
+set num_threads=1
+set filetype=binary
+* settle 30 ns, then keep one whole IF period and a little more
+tran 5p 42n 30n 5p
+write core_gain.raw
+.endc
+.end
