@@ -21,7 +21,6 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOP_VIA1 = (125, 0)
 
 UNIT_PITCH = 5.8
-ROW_PITCH = 6.21
 RING_LOW, RING_HIGH = -2.88, 3.33
 WIRE = 0.4
 VIA_SIZE = 0.19
@@ -29,13 +28,11 @@ PAD = 0.39
 CONTACT_PITCH = 0.5
 
 # track offsets from the row centre
-C_TRACKS = (1.5, 2.5)
-B_TRACKS = (-1.5, -2.5)
+# Rows do not abut and the tracks of a pair are 1.5 um apart, because the pairs couple
+# differentially over the whole array width.
+C_TRACKS = (1.9, 3.4)
+B_TRACKS = (-1.9, -3.4)
 E_TRACKS = (0.4, -0.4)
-
-# The upper quad spreads its LO and output pairs, because they run the full array width.
-UPPER_C_TRACKS = (1.5, 3.5)
-UPPER_B_TRACKS = ((-1.3, -2.9), (-1.3, -3.3))
 
 # unit terminal taps
 C_TAP = (-0.5, 1.14)
@@ -70,10 +67,11 @@ LOAD_ROW = ("p", "n", "n", "p")
 
 # vertical plan
 FOLLOWER_Y = 0.0
-LOAD_Y = 7.0
-GM_Y = 19.0
-LOWER_Y = GM_Y + ROW_PITCH
-UPPER_Y = LOWER_Y + 2 * ROW_PITCH
+LOAD_Y = 8.0
+ROW_SPACING = 8.5
+GM_Y = 20.6
+LOWER_Y = GM_Y + ROW_SPACING
+UPPER_Y = LOWER_Y + 2 * ROW_SPACING
 RESISTOR1_Y = UPPER_Y + 4.9
 RESISTOR2_Y = RESISTOR1_Y + 12.0
 UPPER2_Y = RESISTOR2_Y + 13.6
@@ -164,7 +162,7 @@ def column_x(column):
     return UNIT_PITCH * column
 
 
-def npn_row(canvas, npn, row, first_column, y, nets, emitter=None, c_tracks=C_TRACKS, b_tracks=B_TRACKS):
+def npn_row(canvas, npn, row, first_column, y, nets, emitter=None):
     """Place one row of units and tap their terminals; emitter(x, y, code) replaces the track tap."""
     for index, code in enumerate(row):
         x = column_x(first_column + index)
@@ -175,14 +173,14 @@ def npn_row(canvas, npn, row, first_column, y, nets, emitter=None, c_tracks=C_TR
         collector, base, emitter_net = nets[code]
 
         # collector up to its track
-        track = y + c_tracks[C_ORDER[collector]]
+        track = y + C_TRACKS[C_ORDER[collector]]
         canvas.square(VIA[1], x + C_TAP[0], y + C_TAP[1], VIA_SIZE)
         canvas.box(METAL[2], x + C_TAP[0] - WIRE / 2, y + 1.02, x + C_TAP[0] + WIRE / 2, track + WIRE / 2)
         canvas.via(2, x + C_TAP[0], track)
         canvas.tap(collector, x + C_TAP[0], track)
 
         # base down to its track
-        track = y + b_tracks[B_ORDER[base]]
+        track = y + B_TRACKS[B_ORDER[base]]
         canvas.square(VIA[1], x + B_TAP[0], y + B_TAP[1], VIA_SIZE)
         canvas.box(METAL[2], x + B_TAP[0] - WIRE / 2, track - WIRE / 2, x + B_TAP[0] + WIRE / 2, y - 1.02)
         canvas.via(2, x + B_TAP[0], track)
@@ -270,8 +268,8 @@ def upper_quad(canvas, npn):
             canvas.tap(mid, x + offset, track)
         return emitter
 
-    npn_row(canvas, npn, rows[0], 0, UPPER_Y, UPPER, emitter_for(0, UPPER_Y), UPPER_C_TRACKS, UPPER_B_TRACKS[0])
-    npn_row(canvas, npn, rows[1], 0, UPPER2_Y, UPPER, emitter_for(1, UPPER2_Y), UPPER_C_TRACKS, UPPER_B_TRACKS[1])
+    npn_row(canvas, npn, rows[0], 0, UPPER_Y, UPPER, emitter_for(0, UPPER_Y))
+    npn_row(canvas, npn, rows[1], 0, UPPER2_Y, UPPER, emitter_for(1, UPPER2_Y))
     ring_taps(canvas, 0, len(rows[0]), [UPPER_Y])
     ring_taps(canvas, 0, len(rows[1]), [UPPER2_Y])
     bypass(canvas, straps)
@@ -314,7 +312,7 @@ def bypass(canvas, straps):
 def loads(canvas):
     resistor = canvas.pcell("rppd", LOAD_RESISTOR)
     vcc_track = LOAD_Y + LOAD_RESISTOR_L + 1.2
-    out_tracks = {"out_p": LOAD_Y - 1.3, "out_n": LOAD_Y - 2.1}
+    out_tracks = {"out_p": LOAD_Y - 1.3, "out_n": LOAD_Y - 2.9}
     for index, side in enumerate(LOAD_ROW):
         x = column_x(6 + index)
         canvas.place(resistor, x - LOAD_RESISTOR_W / 2, LOAD_Y)
@@ -358,8 +356,8 @@ def build():
     print("layout: transconductor pair and lower quad")
     npn_row(canvas, npn, GM_ROW, NARROW_FIRST, GM_Y, GM)
     for index, row in enumerate(LOWER_ROWS):
-        npn_row(canvas, npn, row, NARROW_FIRST, LOWER_Y + ROW_PITCH * index, LOWER)
-    rings += ring_taps(canvas, NARROW_FIRST, len(GM_ROW), [GM_Y, LOWER_Y, LOWER_Y + ROW_PITCH])
+        npn_row(canvas, npn, row, NARROW_FIRST, LOWER_Y + ROW_SPACING * index, LOWER)
+    rings += ring_taps(canvas, NARROW_FIRST, len(GM_ROW), [GM_Y, LOWER_Y, LOWER_Y + ROW_SPACING])
 
     # upper quad, resistors and bypass
     print("layout: upper quad, emitter resistors and bypass capacitors")

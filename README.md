@@ -45,10 +45,9 @@ The verdict of that run was SIGNOFF OPEN: every failure stands in `signoff/pendi
 
 | Block | File | Contents |
 |---|---|---|
-| Switching core | `ip/core.spice` | the future drawn core: `gm`, `quads` and `if_out` with wire-load estimates |
-| Transconductor | `ip/gm.spice` | npn pair of 4 units a side, 100 ohm input termination, collector resistors, coupling capacitors into the lower quad, dump devices for LO-only mode |
-| Switching quads | `ip/quads.spice` | lower quad of 4 units a device on LO I, upper quad of 8 degenerated units a device on LO Q |
-| IF output | `ip/if_out.spice` | 300 ohm loads, emitter followers with bypassed collector resistors and switched loads |
+| Switching core (drawn) | `ip/core.spice` | every drawn device: the transconductor pair of 4 units a side, the lower quad of 4 units a device on LO I, the upper quad of 8 units a device on LO Q with a 1.2 kohm emitter resistor a unit and 0.5 pF bypass capacitors across each unit pair, the 300 ohm load resistors in two halves a side, and the IF followers of 4 units a side |
+| Transconductor | `ip/gm.spice` | schematic parts around the drawn pair: input coupling and termination, base bias resistors, collector resistors, coupling capacitors into the lower quad, dump devices for LO-only mode |
+| IF output | `ip/if_out.spice` | schematic parts around the drawn loads and followers: 1 pF feedthrough capacitors, bypassed follower collector resistors, switched emitter loads |
 | LO buffer | `ip/lo_buffer.spice` | 50 ohm termination, single-ended-to-differential pair, emitter followers |
 | RC-CR splitter | `ip/rc_cr.spice` | DC-blocked quadrature splitter biased at the two quad levels |
 | Bias | `ip/bias.spice`, `ip/level_shifter.spice` | reference, degenerated npn mirrors, level generators, 1:50 readout mirror, hv mode switches behind level shifters |
@@ -56,7 +55,22 @@ The verdict of that run was SIGNOFF OPEN: every failure stands in `signoff/pendi
 | Degeneration inductor | `ip/ind_q10.spice` | lumped L with series R for Q = 10 at 5.26 GHz, outside the core |
 | Top level | `ip/bhamix.spice` | the macro with its decoupling |
 
-`ip/quads.spice` is typed out by `ip/quads.py` (`make netlists`), because its 80 unit devices follow one pattern.
+`ip/core.spice` is typed out by `ip/core.py` (`make netlists`), because its units follow one pattern. It is one flat subcircuit, so the extracted layout keeps its device and net names, and `ip/bhamix.spice` places it beside `gm` and `if_out`.
+
+## Layout
+
+`make layout` draws the switching core with KLayout into `build/gds/core.gds` (`layout/core.py`) and plots it to `doc/core_layout.png`. Run it before `signoff run`, which reads the GDS. The npn13G2 units come from the kit's fixed-cell library, and the resistors and MIMs from the kit's PCells. Every array has a dummy unit at each end of each row.
+
+| Part | Placement |
+|---|---|
+| Transconductor pair | one row, interdigitated p n n p p n n p |
+| Lower quad | two rows, a b c d d c b a over c d a b b a d c, common centroid |
+| Upper quad | two rows of four tiles, ap an bn bp over bp bn an ap, common centroid, each emitter resistor in line with its unit |
+| Bypass capacitors | four levels of MIMs over the upper quad, each fed by Metal4 straps from its two emitter resistors |
+| Load resistors | p n n p, cross-coupled |
+| IF followers | one row, p n n p p n n p |
+
+Terminals reach Metal3 tracks along each row, and nets shared between arrays run on Metal4 spines at the sides. The substrate rings of the units are contacted along every row and tied to one vss spine. `signoff run signoff/core.toml` checks the core alone (DRC, LVS, extraction and its gain row), and `signoff/bhamix.toml` simulates the extracted core in every whole-circuit row.
 
 ## Ports
 
@@ -98,6 +112,7 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 | Bench | Figures | Measurement |
 |---|---|---|
 | `downconvert` | `gain_db`, `idd_ma`, `vce_max_v` | RF -30 dBm at 5.26 GHz, LO -5 dBm at 2.62 GHz. The IF at 20 MHz is taken over the last whole 50 ns period against the available RF voltage (half the source EMF). The supply current is the mean of vcc and vcclo over that period, and the Vce scan covers every npn while its collector current exceeds 10 uA, naming the worst device in the log. |
+| `core_gain` | `gain_db`, `idd_ma`, `vce_max_v` | as `downconvert`, with the LO at 2.58 GHz for a 100 MHz IF, so one IF period after 30 ns of settling suffices. It carries the gain row of `signoff/core.toml`, where the core is extracted and everything else is schematic. |
 | `lo_phase` | `error_deg` | LO fundamental at the quad bases with the RF terminated, at 2.625 and 2.8875 GHz |
 | `offset` | `vos_mv`, `shift_mv`, `lo2_dbc` | one transient a sample, LO source off and then on at -5 dBm, RF terminated |
 | `readout` | `error_pct` | readout mode with ibias_out at 1.2 V, against the tail current over 50 |

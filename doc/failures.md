@@ -69,3 +69,11 @@ After the power-down sequencing went in, `readout` and `transitions` at fast_hot
 ## Noise figure estimate over the stretch target at fast_hot
 
 The CI run on a clean clone gave a double-sideband noise figure estimate of 14.39 dB at fast_hot against the 14 dB stretch target (12.49 dB at the best corner). The 300 ohm input termination that sets the gain and compression also adds its own noise, and at fast_hot the weaker commutation of the upper quad lowers the frozen-state gain that the estimate divides by. The row is a stretch row, so it is printed and gates nothing. It is left for the corner work together with the gain at fast_hot.
+
+## Contacts of abutting rings on two grids
+
+The first DRC of the drawn core found 232 Cnt.b markers along the ring that the lower and the upper quad share. Each array placed its ring contacts from its own left edge, and the upper quad starts four columns further left, so two sets of contacts 0.2 um apart landed on the shared ring. Ring contacts now sit on one grid for the whole core.
+
+## Extracted core 1.5 dB below its schematic
+
+The first extracted core gave 9.82 dB of conversion gain at tt in `downconvert` (run `/work/runs/layout/downconvert_tt_extracted`) against 11.33 dB for the schematic with the bypass capacitors (`/work/runs/layout/downconvert_tt_bypass`). The tracks of each pair ran 0.6 um apart over the whole array width, so mid_a and mid_b coupled by 17 fF, lo_qp and lo_qn by 12 fF, and out_p and out_n by 16 fF. The spines were 1 um apart. Spreading the upper-quad pairs, the mid tracks and the spines gave 10.03 dB (`/work/runs/layout/downconvert_tt_extracted2`). The rows then stopped abutting, so the tracks of every pair are 1.5 um apart and no row's track faces the next row's track at 0.4 um.
