@@ -22,9 +22,10 @@ TOP_VIA1 = (125, 0)
 
 UNIT_PITCH = 5.8
 RING_LOW, RING_HIGH = -2.88, 3.33
-WIRE = 0.4
+WIRE = 0.3
 VIA_SIZE = 0.19
-PAD = 0.39
+PAD = WIRE
+STACK_PAD = 0.4
 CONTACT_PITCH = 0.5
 
 # track offsets from the row centre
@@ -62,7 +63,9 @@ E_ORDER = {"le_p": 0, "le_n": 1, "lq_p": 0, "lq_n": 1, "if_p": 0, "if_n": 1}
 GM_ROW = "D p n n p p n n p D".split()
 LOWER_ROWS = ("D a b c d d c b a D".split(), "D c d a b b a d c D".split())
 FOLLOWER_ROW = "D p n n p p n n p D".split()
-UPPER_TILE = ("ap an bn bp".split(), "bp bn an ap".split())
+# Each tile holds one side of the quad, so a bypass MIM only ever covers straps of its own
+# side. Side a sits in the end tiles and side b in the middle ones, both rows alike.
+UPPER_TILES = ("ap an an ap".split(), "bp bn bn bp".split(), "bp bn bn bp".split(), "ap an an ap".split())
 LOAD_ROW = ("p", "n", "n", "p")
 
 # vertical plan
@@ -117,15 +120,16 @@ class Canvas:
     def vertical(self, level, x, y1, y2, width=WIRE):
         self.box(METAL[level], x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
-    def via(self, level, x, y, lower_pad=True):
+    def via(self, level, x, y, lower_pad=True, upper_pad=PAD):
         self.square(VIA[level], x, y, VIA_SIZE)
         if lower_pad:
             self.square(METAL[level], x, y, PAD)
-        self.square(METAL[level + 1], x, y, PAD)
+        self.square(METAL[level + 1], x, y, upper_pad)
 
-    def stack(self, x, y, low, high, lower_pad=True):
+    def stack(self, x, y, low, high):
+        # Pads inside a stack meet the minimum metal area, which a plain pad misses.
         for level in range(low, high):
-            self.via(level, x, y, lower_pad or level > low)
+            self.via(level, x, y, True, STACK_PAD)
 
     def tap(self, net, x, y):
         self.tracks.setdefault((net, round(y, 3)), []).append(x)
@@ -230,8 +234,8 @@ def upper_quad(canvas, npn):
     rows = []
     for row in range(2):
         units = ["D"]
-        for tile in range(4):
-            units += UPPER_TILE[row]
+        for tile in UPPER_TILES:
+            units += tile
         units.append("D")
         rows.append(units)
     counters = [{code: 0 for code in UPPER}, {code: 0 for code in UPPER}]
@@ -281,11 +285,13 @@ def bypass(canvas, straps):
     pairs = (("ap", "an"), ("bp", "bn"))
     for unit in range(1, 9):
         row = 0 if unit <= 4 else 1
-        for which, (top, bottom) in enumerate(pairs):
-            level = 2 * row + which
-            centre = CAP_BASE + CAP_PITCH * level + BYPASS_SIDE / 2
+        for top, bottom in pairs:
             top_x, top_y = straps[f"{top}{unit}"]
             bottom_x, bottom_y = straps[f"{bottom}{unit}"]
+
+            # one level for each row and plate side, so that the MIMs of a level never touch
+            level = 2 * row + (0 if top_x < bottom_x else 1)
+            centre = CAP_BASE + CAP_PITCH * level + BYPASS_SIDE / 2
             if top_x < bottom_x:
                 mim_x = top_x + 1.6
             else:
@@ -383,6 +389,7 @@ def plot():
     view.load_layout(str(GDS))
     view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
+    view.set_config("text-visible", "false")
     view.zoom_fit()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(PLOT), 700, 700)

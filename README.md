@@ -65,8 +65,8 @@ The verdict of that run was SIGNOFF OPEN: every failure stands in `signoff/pendi
 |---|---|
 | Transconductor pair | one row, interdigitated p n n p p n n p |
 | Lower quad | two rows, a b c d d c b a over c d a b b a d c, common centroid |
-| Upper quad | two rows of four tiles, ap an bn bp over bp bn an ap, common centroid, each emitter resistor in line with its unit |
-| Bypass capacitors | four levels of MIMs over the upper quad, each fed by Metal4 straps from its two emitter resistors |
+| Upper quad | two equal rows of four tiles, ap an an ap at the ends and bp bn bn bp in the middle, common centroid, each emitter resistor in line with its unit |
+| Bypass capacitors | four levels of MIMs over the upper quad, each fed by Metal4 straps from its two emitter resistors, and each over straps of its own quad side only |
 | Load resistors | p n n p, cross-coupled |
 | IF followers | one row, p n n p p n n p |
 
