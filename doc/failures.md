@@ -76,4 +76,10 @@ The first DRC of the drawn core found 232 Cnt.b markers along the ring that the 
 
 ## Extracted core 1.5 dB below its schematic
 
-The first extracted core gave 9.82 dB of conversion gain at tt in `downconvert` (run `/work/runs/layout/downconvert_tt_extracted`) against 11.33 dB for the schematic with the bypass capacitors (`/work/runs/layout/downconvert_tt_bypass`). The tracks of each pair ran 0.6 um apart over the whole array width, so mid_a and mid_b coupled by 17 fF, lo_qp and lo_qn by 12 fF, and out_p and out_n by 16 fF. The spines were 1 um apart. Spreading the upper-quad pairs, the mid tracks and the spines gave 10.03 dB (`/work/runs/layout/downconvert_tt_extracted2`). The rows then stopped abutting, so the tracks of every pair are 1.5 um apart and no row's track faces the next row's track at 0.4 um.
+The first extracted core gave 9.82 dB of conversion gain at tt in `downconvert` (run `/work/runs/layout/downconvert_tt_extracted`) against 11.33 dB for the schematic with the bypass capacitors (`/work/runs/layout/downconvert_tt_bypass`). The tracks of each pair ran 0.6 um apart over the whole array width, so mid_a and mid_b coupled by 17 fF, lo_qp and lo_qn by 12 fF, and out_p and out_n by 16 fF. The spines were 1 um apart. Spreading the upper-quad pairs, the mid tracks and the spines gave 10.03 dB (`/work/runs/layout/downconvert_tt_extracted2`). The rows then stopped abutting, so the tracks of every pair are 1.5 um apart and no row's track faces the next row's track at 0.4 um, which gave 10.18 dB (`/work/runs/layout/downconvert_tt_extracted3`).
+
+Lumped capacitors on the schematic in `core_gain` at tt (12.26 dB, `/work/runs/layout/core_gain_tt_schematic`) then showed where the rest went. 35 fF on each upper-quad LO line and 18 fF on each lower one cost 0.38 dB (`core_gain_tt_schematic_A`), 40 fF on mid_a and mid_b 0.17 dB (`core_gain_tt_schematic_B`), and the extracted coupling between the emitter nodes of the two quad sides 0.30 dB (`core_gain_tt_schematic_C`). The Metal4 straps of one side ran under the bypass MIMs of the other, so e_an and e_bn coupled by 27 fF in all. Each upper-quad tile now holds one side only (ap an an ap at the ends, bp bn bn bp in the middle), so a MIM covers straps of its own side, and the tracks are 0.3 um wide. The extracted core then gave 11.40 dB in `core_gain` (`/work/runs/layout/core_gain_tt4`) and 10.62 dB in `downconvert` (`/work/runs/layout/downconvert_tt_extracted4`), 0.7 dB below the schematic. The remainder is mostly the 30 fF on each upper-quad LO line, whose tracks cross the whole array.
+
+## Vce probes of merged units read zero on the extracted core
+
+The extracted core keeps the schematic's name only for an npn13G2 that is alone on its nets. The units of the transconductor pair, the lower quad and the followers are parallel, so LVS merges them and the extracted netlist calls them X65 and so on. ngspice then saves `@q.xdut.xcore.xgm_p1.qnpn13g2[ic]` and the other 31 probes of these units as vectors of zeros without an error, and the Vce scan of `downconvert` takes them for devices that never conduct (`/work/runs/layout/downconvert_tt_extracted`, `xef_p1`, `xgm_p1` and `xlower_a1` all zero). Their collector and emitter nets do resolve. This is not mended yet.
