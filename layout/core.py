@@ -1,8 +1,8 @@
 """Switching core layout"""
 
+import importlib.util
 import math
 import os
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -12,10 +12,13 @@ KIT_CELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg
 GDS = ROOT / "build/gds/core.gds"
 PLOT = ROOT / "doc/core_layout.png"
 
-# upper-quad bypass, kept equal to BYPASS_SIDE of ip/core.py
-BYPASS_SIDE = 18.2
+# bypass size from the netlist generator
+_spec = importlib.util.spec_from_file_location("core_netlist", ROOT / "ip/core.py")
+_netlist = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_netlist)
+BYPASS_SIDE = float(_netlist.BYPASS_SIDE.removesuffix("u"))
 
-ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
+CONT = (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOP_VIA1 = (125, 0)
@@ -240,7 +243,7 @@ def upper_quad(canvas, npn):
         rows.append(units)
     counters = [{code: 0 for code in UPPER}, {code: 0 for code in UPPER}]
 
-    def emitter_for(row, y):
+    def emitter_for(row):
         def emitter(x, unit_y, code):
             counters[row][code] += 1
             index = counters[row][code] + 4 * row
@@ -272,8 +275,8 @@ def upper_quad(canvas, npn):
             canvas.tap(mid, x + offset, track)
         return emitter
 
-    npn_row(canvas, npn, rows[0], 0, UPPER_Y, UPPER, emitter_for(0, UPPER_Y))
-    npn_row(canvas, npn, rows[1], 0, UPPER2_Y, UPPER, emitter_for(1, UPPER2_Y))
+    npn_row(canvas, npn, rows[0], 0, UPPER_Y, UPPER, emitter_for(0))
+    npn_row(canvas, npn, rows[1], 0, UPPER2_Y, UPPER, emitter_for(1))
     ring_taps(canvas, 0, len(rows[0]), [UPPER_Y])
     ring_taps(canvas, 0, len(rows[1]), [UPPER2_Y])
     bypass(canvas, straps)
@@ -398,5 +401,4 @@ def plot():
 
 if __name__ == "__main__":
     build()
-    if "--no-plot" not in sys.argv:
-        plot()
+    plot()
