@@ -83,3 +83,7 @@ Lumped capacitors on the schematic in `core_gain` at tt (12.26 dB, `/work/runs/l
 ## Vce probes of merged units read zero on the extracted core
 
 The extracted core keeps the schematic's name only for an npn13G2 that is alone on its nets. The units of the transconductor pair, the lower quad and the followers are parallel, so LVS merges them and the extracted netlist calls them X65 and so on. ngspice then saves `@q.xdut.xcore.xgm_p1.qnpn13g2[ic]` and the other 31 probes of these units as vectors of zeros without an error, and the Vce scan of `downconvert` takes them for devices that never conduct (`/work/runs/layout/downconvert_tt_extracted`, `xef_p1`, `xgm_p1` and `xlower_a1` all zero). Their collector and emitter nets do resolve. This is not mended yet.
+
+## LO phase error of 6.2 degrees on the extracted core
+
+`lo_phase` at tt gave 6.19 degrees of I/Q error on the extracted core (`/work/runs/layout/lo_phase_tt_extracted4`) against 4.06 degrees on the schematic with the bypass capacitors and the old wire estimates (`/work/runs/layout/lo_phase_tt_bypass`), and the Q amplitude fell from 350 to 320 mV. The extracted LO-Q lines carry about 30 fF each (lo_qp 30.2 fF, lo_qn 32.8 fF with coupling), against 16.5 fF on each LO-I line and the 15 fF of the old estimates, because the Q tracks cross the whole upper quad twice. The splitter has to be balanced for these loads. At fast_hot `lo_phase` stops at its first time step (xbias.xq_ilo1) on the extracted core, on the schematic and on the circuit before the core moved (`/work/runs/layout/lo_phase_fast_hot_orig`), and at tt the circuit before the move stops there too (`/work/runs/layout/lo_phase_tt_orig`).
