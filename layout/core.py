@@ -83,7 +83,7 @@ RESISTOR2_Y = RESISTOR1_Y + 12.0
 UPPER2_Y = RESISTOR2_Y + 13.6
 MID_TRACKS = {"mid_a": RESISTOR1_Y + 10.0, "mid_b": RESISTOR1_Y + 12.8}
 CAP_BASE = UPPER_Y - 3.1
-CAP_PITCH = 21.0
+CAP_PITCH = BYPASS_SIDE + 2.8
 NARROW_FIRST = 4
 UPPER_RESISTOR = {"w": "2u", "l": "9.04u", "b": "0"}
 UPPER_RESISTOR_L = 9.04
@@ -284,6 +284,9 @@ def upper_quad(canvas, npn):
 
 def bypass(canvas, straps):
     """Draw each bypass MIM beside its top-plate strap and over its bottom-plate strap."""
+    # A MIM wider than this reaches the top-plate island of the next tile on its level.
+    if BYPASS_SIDE > 4 * UNIT_PITCH - 3.2:
+        raise SystemExit(f"layout: a {BYPASS_SIDE} um bypass MIM does not fit a tile of four units")
     mim = canvas.pcell("cmim", {"w": f"{BYPASS_SIDE}u", "l": f"{BYPASS_SIDE}u"})
     pairs = (("ap", "an"), ("bp", "bn"))
     for unit in range(1, 9):
