@@ -30,8 +30,8 @@ ifreeze_q xdut.lo_qn xdut.lo_qp dc 0
 * sense the differential RF current into the loads
 * A large capacitor in series with a 0 V source shorts the load nodes at RF for the frozen run
 * and is shrunk to nothing for the other runs. hsense turns the current into a noiseless voltage.
-vsense xdut.xcore.out_p short 0
-cshort short xdut.xcore.out_n 1e-18
+vsense xdut.out_p short 0
+cshort short xdut.out_n 1e-18
 hsense sense 0 vsense 1
 
 .control

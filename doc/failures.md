@@ -96,3 +96,21 @@ The new Vce floor (smallest Vce of any npn carrying more than 100 uA in the meas
 ## Lower quad close to the Vce limit at -15 dBm
 
 With RF at -15 dBm (`rf_emf` of 0.1591 V), the largest Vce at fast_hot is 1.494 V on the lower quad (`xlower_d1` to `xlower_d4`), 6 mV under the limit, while the same corner at -30 dBm peaks at 1.453 V on the LO follower (`/work/runs/gain/a6_downconvert`). The lower-quad emitters follow the RF current at that level. Its Vce is set by vuq less vlq and the upper-quad emitter drop, so more margin needs a lower vuq from the bias block. The gain at -15 dBm is 11.32 dB at tt, 10.21 dB at fast_hot and 9.65 dB at ff, 85 C and 3.0 V (`/work/runs/gain/a6_downconvert_ff30`).
+
+## Contacts of abutting rings on two grids
+
+The first DRC of the drawn core found 232 Cnt.b markers along the ring that the lower and the upper quad share. Each array placed its ring contacts from its own left edge, and the upper quad starts four columns further left, so two sets of contacts 0.2 um apart landed on the shared ring. Ring contacts now sit on one grid for the whole core.
+
+## Extracted core 1.5 dB below its schematic
+
+The first extracted core gave 9.82 dB of conversion gain at tt in `downconvert` (run `/work/runs/layout/downconvert_tt_extracted`) against 11.33 dB for the schematic with the bypass capacitors (`/work/runs/layout/downconvert_tt_bypass`). The tracks of each pair ran 0.6 um apart over the whole array width, so mid_a and mid_b coupled by 17 fF, lo_qp and lo_qn by 12 fF, and out_p and out_n by 16 fF. The spines were 1 um apart. Spreading the upper-quad pairs, the mid tracks and the spines gave 10.03 dB (`/work/runs/layout/downconvert_tt_extracted2`). The rows then stopped abutting, so the tracks of every pair are 1.5 um apart and no row's track faces the next row's track at 0.4 um, which gave 10.18 dB (`/work/runs/layout/downconvert_tt_extracted3`).
+
+Lumped capacitors on the schematic in `core_gain` at tt (12.26 dB, `/work/runs/layout/core_gain_tt_schematic`) then showed where the rest went. 35 fF on each upper-quad LO line and 18 fF on each lower one cost 0.38 dB (`core_gain_tt_schematic_A`), 40 fF on mid_a and mid_b 0.17 dB (`core_gain_tt_schematic_B`), and the extracted coupling between the emitter nodes of the two quad sides 0.30 dB (`core_gain_tt_schematic_C`). The Metal4 straps of one side ran under the bypass MIMs of the other, so e_an and e_bn coupled by 27 fF in all. Each upper-quad tile now holds one side only (ap an an ap at the ends, bp bn bn bp in the middle), so a MIM covers straps of its own side, and the tracks are 0.3 um wide. The extracted core then gave 11.40 dB in `core_gain` (`/work/runs/layout/core_gain_tt4`) and 10.62 dB in `downconvert` (`/work/runs/layout/downconvert_tt_extracted4`), 0.7 dB below the schematic. The remainder is mostly the 30 fF on each upper-quad LO line, whose tracks cross the whole array.
+
+## Vce probes of merged units read zero on the extracted core
+
+The extracted core keeps the schematic's name only for an npn13G2 that is alone on its nets. The units of the transconductor pair, the lower quad and the followers are parallel, so LVS merges them and the extracted netlist calls them X65 and so on. ngspice then saves `@q.xdut.xcore.xgm_p1.qnpn13g2[ic]` and the other 31 probes of these units as vectors of zeros without an error, and the Vce scan of `downconvert` takes them for devices that never conduct (`/work/runs/layout/downconvert_tt_extracted`, `xef_p1`, `xgm_p1` and `xlower_a1` all zero). Their collector and emitter nets do resolve. This is not mended yet.
+
+## LO phase error of 6.2 degrees on the extracted core
+
+`lo_phase` at tt gave 6.19 degrees of I/Q error on the extracted core (`/work/runs/layout/lo_phase_tt_extracted4`) against 4.06 degrees on the schematic with the bypass capacitors and the old wire estimates (`/work/runs/layout/lo_phase_tt_bypass`), and the Q amplitude fell from 350 to 320 mV. The extracted LO-Q lines carry about 30 fF each (lo_qp 30.2 fF, lo_qn 32.8 fF with coupling), against 16.5 fF on each LO-I line and the 15 fF of the old estimates, because the Q tracks cross the whole upper quad twice. The splitter has to be balanced for these loads. At fast_hot `lo_phase` stops at its first time step (xbias.xq_ilo1) on the extracted core, on the schematic and on the circuit before the core moved (`/work/runs/layout/lo_phase_fast_hot_orig`), and at tt the circuit before the move stops there too (`/work/runs/layout/lo_phase_tt_orig`).
