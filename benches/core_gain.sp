@@ -2,6 +2,7 @@ bhamix core conversion gain, short
 .include ../ip/bhamix.spice
 .include lib/env.spice
 .include lib/npn_save.spice
+.include ../build/probes/npn_save_extracted.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * -30 dBm available from 100 ohm is 28.28 mV peak EMF

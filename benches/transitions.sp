@@ -2,6 +2,7 @@ bhamix Vce through mode changes
 .include ../ip/bhamix.spice
 .include lib/env.spice
 .include lib/npn_save.spice
+.include ../build/probes/npn_save_extracted.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * surroundings, RF terminated, LO silent so the steps stay long between edges

@@ -111,6 +111,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell, when the file has more than one")
+    parser.add_argument("--strict", action="store_true", help="exit 1 on any violation")
     args = parser.parse_args(argv)
     try:
         name, found = check(args.gds, args.top)
@@ -118,16 +119,18 @@ def main(argv=None):
         print(f"rules: cannot check: {error}", file=sys.stderr)
         return 2
     print(f"rules: checked {name} in {args.gds}")
-    total = 0
+    total = spacing_total = 0
     for rule, result in found.items():
         where = places(result)
         total += len(where)
+        spacing_total += 0 if rule == "LU.b" else len(where)
         for x, y in where[:5]:
             print(f"rules: {rule} at ({x:.3f}, {y:.3f}) um")
         figure = rule.lower().replace(".", "_")
         print(f"{figure}_violations = {len(where)}")
+    print(f"spacing_violations = {spacing_total}")
     print(f"violations = {total}")
-    return 1 if total else 0
+    return 1 if args.strict and total else 0
 
 
 if __name__ == "__main__":

@@ -93,9 +93,25 @@ def test_vce_scan_ignores_a_device_without_current():
     devices = netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "top")
     vectors = record(4.0, 1.2, 0.9)
     vectors["v(xdut.mid)"] = np.full_like(vectors["time"], 0.5)
-    vectors["@q.xdut.xq3.qnpn13g2[ic]"] = np.zeros_like(vectors["time"])
+    vectors["@q.xdut.xq3.qnpn13g2[ic]"] = np.full_like(vectors["time"], 1e-12)
     _figures, scan = downconvert.measure(vectors, devices, emf=0.02, frequency=20e6, span=50e-9)
     assert dict((name, vce) for vce, name in scan)["xdut.xq3"] == -math.inf
+
+
+def test_vce_scan_refuses_a_probe_that_missed():
+    devices = netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "top")
+    vectors = record(4.0, 1.2, 0.9)
+    vectors["@q.xdut.xq3.qnpn13g2[ic]"] = np.zeros_like(vectors["time"])
+    with pytest.raises(waves.WaveError, match="probe missed"):
+        downconvert.measure(vectors, devices, emf=0.02, frequency=20e6, span=50e-9)
+
+
+def test_walker_takes_the_first_definition_like_ngspice(tmp_path):
+    simulated = tmp_path / "cells.spice"
+    simulated.write_text("* cells as simulated\n.subckt pair vcc out in tail\nX7 out in tail vss npn13g2 nx=1\n.ends pair\n")
+    devices = netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "top", [simulated])
+    assert ("xdut.xleft.x7", "a", "b", "xdut.mid") in devices
+    assert not any(name.endswith("xq1") for name, *_nets in devices)
 
 
 def test_script_fails_on_missing_and_garbled_input(tmp_path):

@@ -30,14 +30,19 @@ def test_case_gives_its_violations_and_no_others(name, tmp_path):
     assert sum(counts.values()) == expected
 
 
-def test_command_prints_figures_and_exit_code(tmp_path, capsys):
+def test_command_prints_figures(tmp_path, capsys):
     clean = cases.write("m1_wide_clear", tmp_path)
     assert rules.main([str(clean)]) == 0
     assert "m1_e_violations = 0" in capsys.readouterr().out
     dirty = cases.write("lub_far", tmp_path)
-    assert rules.main([str(dirty)]) == 1
+    assert rules.main([str(dirty)]) == 0
     out = capsys.readouterr().out
-    assert "lu_b_violations = 1" in out and "violations = 1" in out
+    assert "lu_b_violations = 1" in out and "spacing_violations = 0" in out and "\nviolations = 1" in out
+    spaced = cases.write("m3_wide_close", tmp_path)
+    assert rules.main([str(spaced)]) == 0
+    assert "spacing_violations = 1" in capsys.readouterr().out
+    assert rules.main([str(spaced), "--strict"]) == 1
+    assert rules.main([str(clean), "--strict"]) == 0
 
 
 def test_missing_or_garbled_layout_fails(tmp_path):

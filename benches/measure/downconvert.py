@@ -28,6 +28,9 @@ def traces(vectors, devices, start, stop):
         missing = [name for name in (current, collector, emitter) if name != "0" and name not in vectors]
         if missing:
             raise waves.WaveError(f"{device[0]}: the raw file lacks {', '.join(missing)}")
+        # ngspice saves a probe of a device that the netlist does not hold as zeros, without a word.
+        if not np.any(vectors[current]):
+            raise waves.WaveError(f"{device[0]}: its collector current is zero over the whole record, so the probe missed")
         level = lambda name: np.zeros_like(time) if name == "0" else vectors[name]
         yield device[0], (level(collector) - level(emitter))[keep], vectors[current][keep]
 
@@ -118,7 +121,10 @@ def load(args, name):
     raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.raw
     print(f"{name}: reading {raw}")
     vectors = rawfile.read(raw)
-    devices = netlist.npns(args.netlist, args.top, args.master)
+    # Read the cells as simulated first, so an extracted core gives its own device names.
+    simulated = Path(os.environ.get("SIGNOFF_DIR", ".")) / "cells.spice"
+    first = [simulated] if simulated.is_file() else []
+    devices = netlist.npns(args.netlist, args.top, args.master, first)
     print(f"{name}: scanning {len(devices)} npn13G2 devices")
     return vectors, devices
 

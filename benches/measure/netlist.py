@@ -44,14 +44,17 @@ def cards(path, seen=()):
             yield card
 
 
-def subcircuits(path):
-    """Subcircuit definitions by lower-case name: (ports, instance cards), and the top-level cards."""
+def subcircuits(path, first=()):
+    """Subcircuit definitions by lower-case name: (ports, instance cards), and the top-level cards.
+    The files in first are read ahead of path, and as in ngspice the first definition of a name wins."""
     found, top, current = {}, [], None
-    for card in cards(path):
+    ahead = [card for name in first for card in cards(name) if not card.lower().startswith((".include", ".lib"))]
+    for card in [*ahead, *cards(path)]:
         words = card.lower().split()
         if words[0] == ".subckt":
             ports = [word for word in words[2:] if "=" not in word and word != "params:"]
-            current = found.setdefault(words[1], (ports, []))
+            # a later definition of the same name is read and dropped
+            current = found.setdefault(words[1], (ports, [])) if words[1] not in found else (ports, [])
         elif words[0] == ".ends":
             current = None
         elif words[0].startswith("x"):
@@ -67,10 +70,10 @@ def instance(words):
     return words[0], plain[:-1], plain[-1]
 
 
-def npns(path, top, master):
+def npns(path, top, master, first=()):
     """Every npn13G2 in an instance top of master whose nets carry the port names, as ngspice names them:
     (device path, collector, base, emitter)."""
-    found, _cards_at_top = subcircuits(path)
+    found, _cards_at_top = subcircuits(path, first)
     if master.lower() not in found:
         raise NetlistError(f"{path}: no subcircuit {master}")
     devices = []
@@ -79,10 +82,12 @@ def npns(path, top, master):
         name, nodes, master = instance(words)
         here = f"{prefix}.{name}" if prefix else name
         nets = ["0" if node in ("0", "gnd") else ports.get(node, f"{prefix}.{node}" if prefix else node) for node in nodes]
-        if master == NPN:
+        if master.lower() == NPN:
             if len(nets) != 4:
                 raise NetlistError(f"{here}: npn13G2 takes 4 nodes")
-            devices.append((here, *nets[:3]))
+            # a dummy with every terminal on one net carries nothing
+            if len(set(nets[:3])) > 1:
+                devices.append((here, *nets[:3]))
             return
         if master not in found:
             return
@@ -103,9 +108,9 @@ def vector_names(device):
     return f"@q.{path}.qnpn13g2[ic]", voltage(collector), voltage(emitter)
 
 
-def save_lines(path, top, master):
+def save_lines(path, top, master, first=()):
     lines = set()
-    for device in npns(path, top, master):
+    for device in npns(path, top, master, first):
         current, collector, emitter = vector_names(device)
         lines.add(f".save {current}")
         lines.update(f".save {node}" for node in (collector, emitter) if node != "0")
@@ -113,7 +118,7 @@ def save_lines(path, top, master):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: netlist.py NETLIST INSTANCE SUBCIRCUIT")
-    for line in save_lines(*sys.argv[1:]):
+    if len(sys.argv) < 4:
+        sys.exit("usage: netlist.py NETLIST INSTANCE SUBCIRCUIT [FIRST ...]")
+    for line in save_lines(*sys.argv[1:4], sys.argv[4:]):
         print(line)
