@@ -201,8 +201,17 @@ def test_noise_keeps_device_totals_and_picks_the_if_side():
         noise.if_side(shares, ["nokit_block"])
 
 
+CORE_CASE = CASES / "core_if_side.spice"
+
+
+def test_noise_finds_the_core_if_side_by_its_nets():
+    import noise
+    assert sorted(noise.core_if_devices(CORE_CASE)) == ["x12", "x7", "xrl_p"]
+
+
 def test_noise_script_fails_on_missing_and_garbled_input(tmp_path):
-    command = [sys.executable, str(SCRIPTS / "noise.py"), "--emf", "0.02", "--if-side", "xif_out"]
+    command = [sys.executable, str(SCRIPTS / "noise.py"), "--emf", "0.02", "--if-side", "xif_out",
+               "--netlist", str(CORE_CASE)]
     env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27"}
     assert subprocess.run(command, cwd=tmp_path, env=env).returncode != 0
     (tmp_path / "noise.txt").write_text("inoise_rf = nan\n")

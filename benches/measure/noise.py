@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist  # noqa: E402
 import rawfile  # noqa: E402
 import waves  # noqa: E402
 
@@ -46,6 +47,24 @@ def if_side(shares, patterns):
     return sum(chosen.values()), chosen
 
 
+def core_if_devices(path, first=()):
+    """Instance names of the drawn core's IF side, found by their nets so that extracted names
+    serve too: load resistors from vcc to out_p or out_n, and followers on ef_col_p or ef_col_n."""
+    found, _top = netlist.subcircuits(path, first)
+    if "core" not in found:
+        raise ValueError(f"{path}: no subcircuit core")
+    chosen = []
+    for words in found["core"][1]:
+        name, nodes, master = netlist.instance(words)
+        load = master == "rppd" and set(nodes[:2]) in ({"vcc", "out_p"}, {"vcc", "out_n"})
+        follower = master == netlist.NPN and nodes[0] in ("ef_col_p", "ef_col_n")
+        if load or follower:
+            chosen.append(name)
+    if not chosen:
+        raise ValueError(f"{path}: no load resistor or follower in the core")
+    return chosen
+
+
 def if_gain(path, emf, frequency, span):
     vectors = rawfile.read(path)
     time = vectors["time"]
@@ -56,7 +75,9 @@ def if_gain(path, emf, frequency, span):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--emf", type=float, required=True, help="peak RF EMF of the gain run (V)")
-    parser.add_argument("--if-side", nargs="+", required=True, help="patterns of the IF-side device names")
+    parser.add_argument("--if-side", nargs="+", required=True, help="patterns of the IF-side device names outside the core")
+    parser.add_argument("--netlist", default="ip/bhamix.spice")
+    parser.add_argument("--core", default="xdut.xcore", help="instance path of the drawn core")
     parser.add_argument("--source-ohms", type=float, default=100.0)
     parser.add_argument("--fif", type=float, default=20e6)
     parser.add_argument("--span", type=float, default=50e-9)
@@ -69,7 +90,10 @@ def main(argv=None):
             raise ValueError(f"{len(found)} inoise_rf lines in noise.txt, one expected")
         inoise_rf = float(found[0])
         shares = device_shares((folder / "noise_if.txt").read_text())
-        if_noise, chosen = if_side(shares, args.if_side)
+        simulated = folder / "cells.spice"
+        core = core_if_devices(args.netlist, [simulated] if simulated.is_file() else [])
+        patterns = [*args.if_side, *(re.escape(f"{args.core}.{name}.") for name in core)]
+        if_noise, chosen = if_side(shares, patterns)
         gain = if_gain(folder / "noise_gain.raw", args.emf, args.fif, args.span)
         figure = nf_dsb(inoise_rf, if_noise, gain, temp, args.source_ohms)
     except (OSError, KeyError, ValueError, rawfile.RawError, waves.WaveError) as error:
