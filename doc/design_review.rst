@@ -31,7 +31,7 @@ The plan was given to reviewers who had only the requirements and the plan. They
      - A positive real part of the impedance into every follower to 20 GHz fails on any stable follower with a capacitive load (about -1.3 kohm at 5 GHz).
      - medium
      - Each follower is kicked with a 20 ps current pulse, all bondwires in place, and must ring down below 1% within 2 ns at every corner.
-     - ``stability`` bench with a copy that has 5 nH in series with an IF follower base, which must fail. Not built yet.
+     - ``stability`` kicks each IF and LO follower base and output with 1 mA for 20 ps (0.2 mA at the LO follower bases) and prints what is left 2 ns later (project row ``follower_ringdown``, at most 1 %). The copy with 5 nH in series with an IF follower base fails it (37 % left at tt, found by hand in a copy), but that copy oscillates through the 2 us transient that finds the operating point and does not finish in 30 minutes, so it is listed in ``signoff/pending`` instead of being a planted fault.
    * - R5
      - The offset budget was understated. With 4 upper-quad units at 250 mV of LO, the root-two of a load difference and 3.8 mV of Vbe sigma for one unit, the total was about 6.9 mV.
      - medium
@@ -41,7 +41,7 @@ The plan was given to reviewers who had only the requirements and the plan. They
      - In power-down the LO followers' bases sat at vcclo, and with the I branch pulled to ground they would conduct several mA against a 10 uA limit. A conducting follower also passed the old 1 kohm hold rule.
      - medium
      - AC coupling removes the DC path. In power-down every base is tied to a rail through at most 10 kohm, no npn has more than 0.3 V of Vbe, and the supply takes at most 10 uA.
-     - ``modes`` bench in power-down at fast_hot with the LO running. Not built yet; ``bias_modes`` shows the bias block alone.
+     - ``powerdown`` holds the macro in power-down with the LO at -5 dBm at every corner and prints the supply current (project row ``powerdown_lo_current``) and the largest Vbe of any npn (``powerdown_vbe``). The ``modes`` bench through the register is still to come.
    * - R7
      - The CI time was too low (each offset sample takes about 110 s), and no fault was planted in the layout.
      - low
@@ -57,3 +57,38 @@ The plan was given to reviewers who had only the requirements and the plan. They
      - high
      - LO-only mode steers the tail into two dump devices whose collectors share the transconductor collectors, so those nodes keep their level through the mode change. Power-down is sequenced: the loads of the core and the LO buffer hang from switched supplies, the sinks start before vuq and the supplies when leaving power-down, and the order reverses when entering it.
      - ``transitions`` walks normal, LO-only, normal, power-down and normal at every corner and prints the largest Vce of any npn above 10 uA (project row ``transition_vce``). The crossing at slow_cold and 3.6 V still reaches 1.56 V and is listed in ``signoff/pending``.
+
+Review of the first circuit
+===========================
+
+The first whole circuit was read by one reviewer with the netlists, benches and the records of a CI run. Each finding was repaired in the corner and core work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Entering or leaving power-down with the LO running, the LO follower was expected near 1.6 V of Vce at about 0.5 mA while its supply ramps, because the LO moves about 0.4 V between follower and cascode. ``transitions`` ran with the LO silent and could not see it.
+     - high
+     - The sequencer holds each LO follower base to its own collector from pd rising until one delay stage after pd falls, so the LO swing stays off the chain while its supply moves.
+     - ``pd_edges`` leaves and enters power-down with the LO at -5 dBm at every corner and scans every npn above 10 uA (project row ``pd_edge_vce``).
+   * - C2
+     - The upper-quad emitter drop follows the supply and temperature while the LO swing does not, so the quad barely commutated at fast_hot (3.4 dB of gain) and the gain spread over 8 dB across the corners.
+     - high
+     - A 0.5 pF MIM between the emitters of each upper-quad unit pair bypasses the degeneration at the LO and keeps it at DC and the IF, and the splitter was rebalanced for the heavier Q load.
+     - ``conversion_gain`` at every corner on the extracted core, ``downconvert`` at ff, 85 C and 3.0 V in the crossings, ``lo_offset_shift`` over 30 seeds, ``lo_phase_error`` at both band edges, and the project row ``vce_min`` for saturation.
+   * - C3
+     - The supply and ground bondwires dropped 40 to 55 mV each through their series loss resistor, so no supply corner reached the die.
+     - medium
+     - Each bondwire carries its loss resistor across part of its inductance (Q = 10 at 5.26 GHz, no DC drop). The undamped supply resonance that this uncovered (660 ohm peak) is damped on die by a second 15 pF through 16 ohm on each analog supply.
+     - Every row rerun on the new surroundings.
+   * - C4
+     - The frozen noise run read the output above the load pole, which over-counted the followers, while the ideal 2/pi correction under-counted a quad that switches at 0.45 of ideal.
+     - low
+     - ``noise`` takes the RF-side noise as the differential current into the shorted load nodes with the LO frozen, adds the IF-side devices' own noise from a second run at 20 MHz, and refers both through the conversion gain of a transient in the same run. It stays labelled as an estimate.
+     - ``noise`` (stretch row ``nf_dsb``).
