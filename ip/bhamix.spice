@@ -16,11 +16,11 @@ xle_p le_p tail ind_q10 l=1n
 xle_n le_n tail ind_q10 l=1n
 
 * LO chain
-xlo vcclo_sw vss lo_in lo_p lo_n vlq i_lo en_h lo_buffer
+xlo vcclo_sw vss lo_in lo_p lo_n vlo_bias i_lo en_h hold_h hold_l lo_buffer
 xsplit vss lo_p lo_n lo_ip lo_im lo_qp lo_qn vlq vuq rc_cr
 
 * bias and modes
-xbias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vuq vgm vdump en_h hdr_off_h bias
+xbias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vlo_bias vuq vgm vdump en_h hdr_off_h hold_h hold_l bias
 
 * load supplies, off in power-down
 xsw_core vcc vss hdr_off_h vcc_core supply_switch w=1200u fingers=60

@@ -1,17 +1,16 @@
 * Bias and mode control
 
 .include level_shifter.spice
+.include sequencer.spice
 
-.subckt bias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vuq vgm vdump en_h hdr_off_h
+.subckt bias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vlo_bias vuq vgm vdump en_h hdr_off_h hold_h hold_l
 
 * mode lines to vcc level
 xls_pd vcc vss vddl pd pd_h level_shifter
 xls_lo vcc vss vddl lo_only lo_h level_shifter
 xls_rd vcc vss vddl readout rd_h level_shifter
 
-* enable and gm control gates
-xmn_en en_h sinks_off_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u $ drives every follower switch gate
-xmp_en en_h sinks_off_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+* gm control gates
 xmn_nor_lo gm_on_h lo_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmn_nor_pd gm_on_h pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_nor_lo nor_mid lo_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
@@ -21,44 +20,8 @@ xmp_gmoff gm_off_h gm_on_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps
 xmn_rdl rd_l rd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_rdl rd_l rd_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 
-* power-down sequencing
-* Leaving power-down, the sinks start first, vuq follows about 40 ns later and the switched
-* load supplies 40 ns after that, on a slow ramp. Entering it, the order is reversed. Every npn
-* then gains or loses its current with its collector held low, so no resistor-loaded branch
-* passes through high Vce at low current.
-xr_dly1 pd_h pd_rc1 vss rppd w=0.5u l=380u b=0 $ 200 kohm, with 0.3 pF about 40 ns
-xc_dly1 pd_rc1 vss cap_cmim w=14u l=14u
-xmn_dly1a pd_d1b pd_rc1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmp_dly1a pd_d1b pd_rc1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmn_dly1b pd_d1 pd_d1b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmp_dly1b pd_d1 pd_d1b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xr_dly2 pd_d1 pd_rc2 vss rppd w=0.5u l=380u b=0 $ same again
-xc_dly2 pd_rc2 vss cap_cmim w=14u l=14u
-xmn_dly2a pd_d2b pd_rc2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmp_dly2a pd_d2b pd_rc2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmn_dly2b pd_d2 pd_d2b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmp_dly2b pd_d2 pd_d2b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-
-* sinks off once pd_h and its 80 ns copy are both high
-xmn_and_a and_mid pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmn_and_b nand_h pd_d2 and_mid vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmp_and_a nand_h pd_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmp_and_b nand_h pd_d2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmn_and_o sinks_off_h nand_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmp_and_o sinks_off_h nand_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
-
-* load supplies off while either is high
-xmn_or_a nor_h pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmn_or_b nor_h pd_d2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmp_or_a or_mid pd_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
-xmp_or_b nor_h pd_d2 or_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
-
-* Drive the header gates up in a few ns and down slowly, so the load supplies rise over about
-* 10 ns. The bias nodes, dragged down by forward base-collector junctions while the rail is
-* low, then recover nearly as fast as the rail rises. The rail must be down well inside the
-* 40 ns before vuq goes, so the pull-up is not made weaker.
-xmn_or_o hdr_off_h nor_h vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u $ weak, about 5 pF of header gate
-xmp_or_o hdr_off_h nor_h vcc vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u $ rail down in about 10 ns
+* power-down sequence
+xseq vcc vss pd_h pd_d1 sinks_off_h en_h hdr_off_h hold_h hold_l sequencer
 
 * reference, (vcc - 2 Vbe) over xr_ref plus xr_eref, 240 uA at tt
 xmp_ref ref_top sinks_off_h vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8 as=12p ad=12p ps=50u pd=50u $ about 130 ohm, 2% of R_REF
@@ -122,7 +85,8 @@ xc_vuq vuq vss cap_cmim w=30u l=30u $ 1.35 pF
 * The 0.75 V above one Vbe is itself a diode Vbe, so it moves about 50 mV over temperature
 * but follows neither vcc nor the resistor corner.
 xmp_lq lq_top sinks_off_h vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=6p ad=6p ps=26u pd=26u
-xr_lqf lq_top vlq vss rppd w=1u l=17.5u b=0 $ 4.6 k, 365 uA at tt, 250 uA of it in the diodes
+xr_lqf lq_top vlo_bias vss rppd w=1u l=17.04u b=0 $ 4.48 k, 365 uA at tt, 250 uA of it in the diodes
+xr_lqt vlo_bias vlq vss rppd w=4u l=1.6u b=0 $ 120 ohm, LO pair bias 44 mV x s higher, keeps its sink at 0.3 V
 xq_lqd1 vlq vlq lq_mid vss npn13G2 Nx=1 $ 250 uA, Vbe 0.82 V
 xq_lqd2 lq_mid lq_mid vss vss npn13G2 Nx=1
 xc_vlq vlq vss cap_cmim w=30u l=30u $ 1.35 pF
@@ -144,6 +108,10 @@ xmn_pd_refx ref_x sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=
 xmn_pd_vlq vlq sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmn_pd_mid lq_mid sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmn_pd_vdump vdump sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+* Hold the gm and LO pair tails at vss
+* Left floating, they drift to some -0.3 V, and a running LO then lifts the LO pair to 0.47 V of Vbe.
+xmn_pd_tail tail sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmn_pd_ilo i_lo sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 * Pull vuq to vss, not vcc. Upper-quad bases at vcc would leave their floating emitters
 * at a leakage-set Vbe close to 0.3 V.
 xmn_pd_vuq vuq pd_d1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u

@@ -1,6 +1,6 @@
 * LO buffer
 
-.subckt lo_buffer vcclo vss lo_in lo_p lo_n vlq i_lo en_h
+.subckt lo_buffer vcclo vss lo_in lo_p lo_n vlq i_lo en_h hold_h hold_l
 
 * Terminate and couple the LO pin
 * Terminate at 53 ohm because the balance branch adds about 800 ohm in parallel at the pin.
@@ -30,26 +30,35 @@ cw_i_lo i_lo vss 20f $ wire estimate to the bias sink
 * Cascode the pair
 * The cascode takes the collector swing, because the pair alone would see 0.45 V of Vce swing
 * on top of a DC window that moves 0.3 V over the supply and temperature corners.
-xqcp tp g kp vss npn13G2 Nx=1 $ 0.66 mA, as xqp
+xqcp tp g kp vss npn13G2 Nx=1 $ 0.75 mA, as xqp
 xqcn tn g kn vss npn13G2 Nx=1 $ as xqcp
-xrkp g kp vss rppd w=1u l=38.6u $ 10 kohm, holds the cascode Vbe at zero in power-down
-xrkn g kn vss rppd w=1u l=38.6u $ 10 kohm, its 86 uA also sets the drop in xrg
+xrkp f kp vss rppd w=1u l=38.6u $ 10 kohm, 80 to 110 uA of the pair current, holds kp in power-down
+xrkn f kn vss rppd w=1u l=38.6u $ 10 kohm
 
-* Cascode base level
-* Hold the cascode bases 50 mV below the follower collectors, so that cascode and follower
-* both sit near 0.9 V of Vce and can each take the 0.45 V LO swing.
-xrg f g vss rppd w=2u l=1.98u $ 290 ohm, 50 mV at the two bleed currents
-xcg g vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the cascode bases
+* Bias the cascode bases from the collector common mode
+* The cascode Vce then sits at its own Vbe whatever the corner. Taken from the follower collector
+* instead, it ran from 0.6 V at fast_hot to 1.07 V at slow_cold and saturated under the LO swing.
+xrsp tp g vss rppd w=1u l=61.8u $ 16 kohm, 8.7 kohm base path to vss in power-down
+xrsn tn g vss rppd w=1u l=61.8u $ 16 kohm
+xcg g vss cap_cmim w=8u l=8u $ 97 fF, 0.8 ns, so g keeps up with a 10 ns supply ramp
 
 * Load and headroom resistors
-xrtop vcclo h vss rppd w=8u l=1.88u $ 70 ohm, puts the follower bases 0.05 V under their collectors
+xrtop vcclo h vss rppd w=16u l=1.88u $ 35 ohm, lifts the pair collectors clear of saturation at slow_cold
 xch h vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground under the drop
-xrcp h tp vss rppd w=2u l=8.29u $ 1.1 kohm, 0.46 V pk per side from 0.17 V pk input
-xrcn h tn vss rppd w=2u l=8.29u $ 1.1 kohm
+xrcp h tp vss rppd w=2u l=9.49u $ 1.26 kohm, 0.46 V pk per side with the sense resistor and hold switches
+xrcn h tn vss rppd w=2u l=9.49u $ 1.26 kohm
 
 * Follower collector drop
-xrfc vcclo f vss rppd w=4u l=3.88u $ 267 ohm, 0.85 V drop at 3.2 mA
+xrfc vcclo f vss rppd w=4u l=4.41u $ 303 ohm, 0.9 V drop at 3.2 mA
 xcf f vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the follower collectors
+
+* Hold the follower bases on their collectors while the supply moves
+* Follower and cascode Vce then both sit near one Vbe. Left alone, the follower current collapses
+* with the rail, its collector stays high, and the follower reaches 1.6 V under the LO swing.
+xmh_np tp hold_h f vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u $ conducts near the bottom of the ramp
+xmh_pp tp hold_l f vcclo sg13_hv_pmos w=6u l=0.45u ng=1 as=3p ad=3p ps=13u pd=13u $ conducts near the top
+xmh_nn tn hold_h f vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmh_pn tn hold_l f vcclo sg13_hv_pmos w=6u l=0.45u ng=1 as=3p ad=3p ps=13u pd=13u
 
 * Emitter followers
 xqfp f tp lo_p vss npn13G2 Nx=2 $ 1.5 mA, 0.75 mA per Nx

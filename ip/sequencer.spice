@@ -1,0 +1,72 @@
+* Power-down sequencer
+
+.subckt sequencer vcc vss pd_h pd_d1 sinks_off_h en_h hdr_off_h hold_h hold_l
+
+* Leaving power-down, the sinks start first, vuq follows about 40 ns later, the switched
+* load supplies 40 ns after that on a slow ramp, and the LO hold lets go 80 ns later again.
+* Entering it, the hold comes on and the load supplies go off at once, and the rest follows
+* in reverse. Every npn then gains or loses its current with its collector held low, and
+* the LO swing stays off the LO chain while its supply moves.
+
+* delay stage 1
+xr_dly1 pd_h pd_rc1 vss rppd w=0.5u l=380u b=0 $ 200 kohm, with 0.3 pF about 40 ns
+xc_dly1 pd_rc1 vss cap_cmim w=14u l=14u
+xmn_dly1a pd_d1b pd_rc1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_dly1a pd_d1b pd_rc1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_dly1b pd_d1 pd_d1b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_dly1b pd_d1 pd_d1b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+
+* delay stage 2
+xr_dly2 pd_d1 pd_rc2 vss rppd w=0.5u l=380u b=0
+xc_dly2 pd_rc2 vss cap_cmim w=14u l=14u
+xmn_dly2a pd_d2b pd_rc2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_dly2a pd_d2b pd_rc2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_dly2b pd_d2 pd_d2b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_dly2b pd_d2 pd_d2b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+
+* delay stage 3
+* Give the hold twice the delay, because the LO pair bases settle some 40 ns after the rail.
+xr_dly3 pd_d2 pd_rc3 vss rppd w=0.5u l=380u b=0
+xc_dly3 pd_rc3 vss cap_cmim w=20u l=20u $ 0.6 pF, about 80 ns
+xmn_dly3a pd_d3b pd_rc3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_dly3a pd_d3b pd_rc3 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_dly3b pd_d3 pd_d3b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_dly3b pd_d3 pd_d3b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+
+* Turn the sinks off once pd_h and its 80 ns copy are both high
+xmn_and_a and_mid pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_and_b nand_h pd_d2 and_mid vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmp_and_a nand_h pd_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmp_and_b nand_h pd_d2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_and_o sinks_off_h nand_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmp_and_o sinks_off_h nand_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+
+* Enable the follower loads while the sinks run
+xmn_en en_h sinks_off_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u $ drives every follower switch gate
+xmp_en en_h sinks_off_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+
+* Turn the load supplies off while pd_h or its 80 ns copy is high
+xmn_or_a nor_h pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_or_b nor_h pd_d2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmp_or_a or_mid pd_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+xmp_or_b nor_h pd_d2 or_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+
+* Drive the header gates up in a few ns and down slowly, so the load supplies rise over about
+* 10 ns. The bias nodes, dragged down by forward base-collector junctions while the rail is
+* low, then recover nearly as fast as the rail rises. The rail must be down well inside the
+* 40 ns before vuq goes, so the pull-up is not made weaker.
+xmn_or_o hdr_off_h nor_h vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u $ weak, about 5 pF of header gate
+xmp_or_o hdr_off_h nor_h vcc vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u $ rail down in about 10 ns
+
+* Hold the LO chain while pd_h, its 80 ns copy or its 160 ns copy is high
+* The 80 ns copy bridges the gap that a power-down shorter than the delay chain would leave.
+xmn_hold_a hold_l pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmn_hold_b hold_l pd_d2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmn_hold_c hold_l pd_d3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_hold_a hold_mid1 pd_h vcc vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
+xmp_hold_b hold_mid2 pd_d2 hold_mid1 vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
+xmp_hold_c hold_l pd_d3 hold_mid2 vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
+xmn_hold_o hold_h hold_l vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_hold_o hold_h hold_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+
+.ends sequencer

@@ -69,3 +69,24 @@ After the power-down sequencing went in, `readout` and `transitions` at fast_hot
 ## Noise figure estimate over the stretch target at fast_hot
 
 The CI run on a clean clone gave a double-sideband noise figure estimate of 14.39 dB at fast_hot against the 14 dB stretch target (12.49 dB at the best corner). The 300 ohm input termination that sets the gain and compression also adds its own noise, and at fast_hot the weaker commutation of the upper quad lowers the frozen-state gain that the estimate divides by. The row is a stretch row, so it is printed and gates nothing. It is left for the corner work together with the gain at fast_hot.
+
+## Power-down with the LO running
+
+The first `powerdown` run at tt (pd high, LO at -5 dBm, RF terminated) drew 1.48 uA, but the LO pair (`xlo.xqp`) reached 0.47 V of Vbe and the transconductor 0.31 V (run `/work/runs/lochain/pd_a_tt`, schematic). The tails of the transconductor and of the LO pair float in power-down, and the 2 us transient that finds the operating point left them near -0.3 V, so the LO peak on the pair base added to that offset. Two small NMOS switches now hold `tail` and `i_lo` at vss while the sinks are off. The rerun gave 0.10 V and 1.48 uA (`pd_b_tt`).
+
+## Power-down edges with the LO running
+
+The `pd_edges` bench leaves and enters power-down with the LO at -5 dBm and scans Vce over the whole record. The first attempts put a transmission gate across the LO collectors (`tp`, `tn`), held on from pd rising until one delay stage after the rail came up.
+
+| Attempt | Largest Vce | What failed | Run |
+|---|---|---|---|
+| gate across the collectors, power-down of 100 ns | 1.60 V at tt, `xlo.xqfp` | the short power-down left the third delay stage half charged, so the hold let go 10 ns after the ramp while the pair bases were still settling, and the hold also dropped out for 20 ns inside power-down | `edges_a_tt` |
+| the same, bench starting in power-down, hold also on while the 80 ns copy is high | 1.56 V at tt, 1.59 V at fast_hot, `xlo.xqfp` | the gate left a third of the swing. While the rail falls, the follower current collapses with its base, so its collector stays near the rail and the follower Vce rises by some 0.5 V. At fast_hot the hold also let go before the pair bases had settled. | `edges_b_tt`, `edges_b_fast_hot` |
+| each follower base tied to its own collector by a gate, cascode bases on the collector common mode, no bleed into the cascode emitters | 1.71 V at tt, `xlo.xqfp` | the follower already sat at 1.64 V in normal mode, because without the bleed the collector drop grew by 0.2 V (see below) | `edges_c_tt` |
+| the same with the bleed from the follower collector | 1.48 V at tt, 1.62 V at fast_hot, `xlo.xqfp` | both edges held, but the hold let go 15 ns after the rail came up, while the pair bases were still 60 to 100 mV apart, so the collectors started 0.2 V apart under the full swing | `edges_d_tt`, `edges_d_fast_hot` |
+
+The hold now ties each follower base to its own collector, so follower and cascode both sit near one Vbe whatever the rail does, and its delay stage has twice the capacitor of the others.
+
+## LO cascode base from the collector common mode
+
+With the cascode bases taken from the collector common mode through two 16 kohm resistors, and the 10 kohm bleed resistors taken off the cascode bases and returned to vss through 100 kohm, `downconvert` at fast_hot gave 1.75 V on the LO follower and 2.27 dB of gain (run `dc_c_fh`, schematic). The bleed had carried about 90 uA of each pair current past its cascode, so without it the collector drop grew by 0.2 V. The bleed resistors now run from the follower collector to the cascode emitters, which restores the drop, and the next run gave 1.45 V (`dc_d_fh`).
