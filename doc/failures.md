@@ -72,7 +72,9 @@ The CI run on a clean clone gave a double-sideband noise figure estimate of 14.3
 
 ## Power-down with the LO running
 
-The first `powerdown` run at tt (pd high, LO at -5 dBm, RF terminated) drew 1.48 uA, but the LO pair (`xlo.xqp`) reached 0.47 V of Vbe and the transconductor 0.31 V (run `/work/runs/lochain/pd_a_tt`, schematic). The tails of the transconductor and of the LO pair float in power-down, and the 2 us transient that finds the operating point left them near -0.3 V, so the LO peak on the pair base added to that offset. Two small NMOS switches now hold `tail` and `i_lo` at vss while the sinks are off. The rerun gave 0.10 V and 1.48 uA (`pd_b_tt`).
+The run folders named from here on are under `/work/runs/lochain/`, and every figure in them is from the schematic.
+
+The first `powerdown` run at tt (pd high, LO at -5 dBm, RF terminated) drew 1.48 uA, but the LO pair (`xlo.xqp`) reached 0.47 V of Vbe and the transconductor 0.31 V (run `pd_a_tt`). The tails of the transconductor and of the LO pair float in power-down, and the 2 us transient that finds the operating point left them near -0.3 V, so the LO peak on the pair base added to that offset. Two small NMOS switches now hold `tail` and `i_lo` at vss while the sinks are off. The rerun gave 0.10 V and 1.48 uA (`pd_b_tt`).
 
 ## Power-down edges with the LO running
 
@@ -85,8 +87,21 @@ The `pd_edges` bench leaves and enters power-down with the LO at -5 dBm and scan
 | each follower base tied to its own collector by a gate, cascode bases on the collector common mode, no bleed into the cascode emitters | 1.71 V at tt, `xlo.xqfp` | the follower already sat at 1.64 V in normal mode, because without the bleed the collector drop grew by 0.2 V (see below) | `edges_c_tt` |
 | the same with the bleed from the follower collector | 1.48 V at tt, 1.62 V at fast_hot, `xlo.xqfp` | both edges held, but the hold let go 15 ns after the rail came up, while the pair bases were still 60 to 100 mV apart, so the collectors started 0.2 V apart under the full swing | `edges_d_tt`, `edges_d_fast_hot` |
 
-The hold now ties each follower base to its own collector, so follower and cascode both sit near one Vbe whatever the rail does, and its delay stage has twice the capacitor of the others.
+The hold now ties each follower base to its own collector, so follower and cascode both sit near one Vbe whatever the rail does, and its delay stage has twice the capacitor of the others. With that, `pd_edges` gave 1.35 V at tt, 1.43 V at fast_hot, 1.34 V at slow_cold and 1.24 V at fast_hot and 3.0 V, and the LO chain's own worst was 1.43 V on `xlo.xqfp` at fast_hot (runs `fin_edges_tt`, `fin_edges_fh`, `fin_edges_sc`, `fin_edges_fh30`).
+
+## LO chain Vce below 0.3 V
+
+The first `downconvert` runs on the present surroundings put three parts of the LO chain below 0.3 V while they carried more than 100 uA (runs `dc_base_fh` and `dc_base_sc`, schematic): the cascode `xlo.xqcp` at 0.21 V and the LO pair sink `xbias.xq_ilo1` at 0.28 V at fast_hot, and the pair `xlo.xqp` at 0.24 V at slow_cold. The cascode bases were taken from the follower collector, whose drop follows the follower current and hardly moves with the corner, while the collector drop of the cascode follows s. The cascode DC Vce therefore ran from 0.61 V at fast_hot to 1.07 V at slow_cold under a swing of 0.45 V. The cascode bases now sit on the collector common mode, the pair bias sits 120 ohm up the vlq feed, and the load top resistor was halved, which gave 0.33 V (sink) at fast_hot and 0.30 V (pair) at slow_cold as the lowest figures of the chain (`dc_g_fh`, `dc_g_sc`).
 
 ## LO cascode base from the collector common mode
 
 With the cascode bases taken from the collector common mode through two 16 kohm resistors, and the 10 kohm bleed resistors taken off the cascode bases and returned to vss through 100 kohm, `downconvert` at fast_hot gave 1.75 V on the LO follower and 2.27 dB of gain (run `dc_c_fh`, schematic). The bleed had carried about 90 uA of each pair current past its cascode, so without it the collector drop grew by 0.2 V. The bleed resistors now run from the follower collector to the cascode emitters, which restores the drop, and the next run gave 1.45 V (`dc_d_fh`).
+
+## LO swing lost to the hold switches
+
+With the hold gates on the follower bases, 1.22 kohm collector resistors and a 16 kohm sense resistor on each collector, `downconvert` at tt gave 8.15 dB against 8.56 dB before the change, with 2.8% less LO swing at the follower bases (run `dc_f_tt`). The gates add some 8 fF to each collector. The collector resistors are now 1.26 kohm, and the follower collector resistor grew to 303 ohm to keep the follower Vce where it was.
+
+## Operating point at slow_cold and 3.6 V
+
+At slow_cold and 3.6 V the 2 us transient that finds the operating point stops with 'timestep too small' in `pd_edges`, `powerdown` and `transitions` (runs `fin_edges_sc36`, `fin_pd_sc36`, `fin_tr_sc36`). It fails in the same way on the circuit from before this work, once the bondwires carry their loss across part of the inductance (run `bis_base_tr`, `transitions` on that commit), so the crossing has no figure on the present surroundings. The same decks run at tt, slow_cold, fast_hot and fast_hot at 3.0 V.
+
