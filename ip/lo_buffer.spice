@@ -30,7 +30,7 @@ cw_i_lo i_lo vss 20f $ wire estimate to the bias sink
 * Cascode the pair
 * The cascode takes the collector swing, because the pair alone would see 0.45 V of Vce swing
 * on top of a DC window that moves 0.3 V over the supply and temperature corners.
-xqcp tp g kp vss npn13G2 Nx=1 $ 0.75 mA, as xqp
+xqcp tp g kp vss npn13G2 Nx=1 $ 0.66 mA, the pair current less the bleed
 xqcn tn g kn vss npn13G2 Nx=1 $ as xqcp
 xrkp f kp vss rppd w=1u l=38.6u $ 10 kohm, 80 to 110 uA of the pair current, holds kp in power-down
 xrkn f kn vss rppd w=1u l=38.6u $ 10 kohm
