@@ -23,7 +23,7 @@ rbond lo_s lo_w 3.3
 lbond lo_w lo_pin 1n
 
 * Chain under test
-xbuf vcclo vss lo_pin lo_p lo_n vlq i_lo en_h lo_buffer
+xbuf vcclo vss lo_pin lo_p lo_n vlq i_lo en_h vss vcclo lo_buffer
 xsplit vss lo_p lo_n lo_ip lo_in lo_qp lo_qn vlq vuq rc_cr
 
 * Level vlq, one Vbe plus 0.8 V
