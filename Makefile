@@ -61,7 +61,7 @@ signoff: setup
 
 # recorded runs outside CI
 CROSSINGS := ss_cold_hv ff_hot_lv tt_hot_hv ss_passives_fast ff_passives_slow
-CROSSING_BENCHES := downconvert lo_phase readout stability transitions core_op lo_chain bias_modes
+CROSSING_BENCHES := downconvert lo_phase readout stability transitions pd_edges powerdown core_op lo_chain bias_modes
 JOBS ?= 4
 
 crossings: setup
