@@ -46,11 +46,11 @@ extracted-probes: setup layout
 	  $(BIN)/python benches/measure/netlist.py ip/bhamix.spice xdut bhamix build/extracted/core.spice; } > build/probes/npn_save_extracted.spice
 
 # one bench at one corner
-sim: setup
+sim: setup extracted-probes
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER) -j 2
 
 # the main job: conversion gain at typical
-downconvert: setup
+downconvert: setup extracted-probes
 	signoff sim $(CONFIG) downconvert --corner tt --out build/sim/downconvert-tt -j 1 | grep -E "gain_db|downconvert tt"
 
 test: setup

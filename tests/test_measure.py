@@ -45,6 +45,14 @@ def test_raw_round_trip_and_damage(tmp_path):
         rawfile.read(path)
 
 
+def test_raw_data_may_start_with_bytes_that_look_blank(tmp_path):
+    import struct
+    first = struct.unpack("<d", b"\n \t\n\x00\x00\x00\x00")[0]
+    rawfile.write(tmp_path / "b.raw", {"time": [first, 1.0], "v(x)": [2.0, 3.0]})
+    found = rawfile.read(tmp_path / "b.raw")
+    assert list(found["time"]) == [first, 1.0] and list(found["v(x)"]) == [2.0, 3.0]
+
+
 def test_walker_names_every_npn_with_its_nets():
     devices = netlist.npns(CASES / "tiny_hierarchy.spice", "xdut", "top")
     assert sorted(devices) == [("xdut.xleft.xq1", "a", "b", "xdut.mid"),

@@ -13,7 +13,9 @@ class RawError(Exception):
 def read(path):
     """The vectors of the first plot of a binary ngspice raw file, by lower-case name."""
     data = Path(path).read_bytes()
-    match = re.search(rb"\nBinary:\s*\n", data)
+    # The data starts right after this line, so no white space may be taken past its end:
+    # the first bytes of a double can look like blanks.
+    match = re.search(rb"\nBinary:[ \t]*\n", data)
     if not match:
         raise RawError(f"{path}: no Binary: section (write it with filetype=binary)")
     header = data[:match.start()].decode(errors="replace")

@@ -98,26 +98,33 @@ Power-down is sequenced so that no npn carries current at high Vce while it turn
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Python 3 and the sign-off tool `signoff`, which the project needs and does not contain. Two commands do all the set-up on a fresh machine:
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, KLayout, Python 3 and the sign-off tool `signoff`, which the project needs and does not contain. Two commands do all the set-up on a fresh machine:
 
-- `make downconvert` runs the main job, the whole circuit converting RF 5.26 GHz to a 20 MHz IF at typical, and prints the conversion gain.
-- `make test` runs the tests of the measurement scripts.
+- `make downconvert` runs the main job, the whole circuit converting RF 5.26 GHz to a 20 MHz IF at typical, and prints the conversion gain. It draws and extracts the core first.
+- `make test` runs the tests of the measurement and rule scripts.
 
-`make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` rebuilds the device tables. CI (`.ci/run`) runs `make test`, rebuilds the tables and then `signoff run signoff/bhamix.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
+`make layout` draws the core, and `make extracted-probes` extracts it and lists the device probes of the extracted core that the Vce scans read. Run both before `signoff`, because every whole-circuit row simulates the extracted core. `make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` rebuilds the device tables. Two recorded targets run outside CI: `make crossings` runs the benches at the crossings of the supply, temperature and process ranges (configuration `benches/crossings.toml`), and `make offset-corners` runs the offset bench over 30 seeds at slow_cold and fast_hot.
+
+CI (`.ci/run`) runs `make test`, rebuilds the tables, draws the core, checks it with the project's own rule script (`layout/rules.py`, LU.b and the wide-line spacing rules), and then runs `signoff run` on `signoff/bhamix.toml` and `signoff/core.toml`. Its last line for each configuration is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Benches
 
-Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF comes from a 100 ohm differential source and the LO from a 50 ohm source, each through 1 nH bondwires. Every supply and the ground have their own bondwire with Q = 10 at 5.26 GHz. The IF load is 2 kohm differential with 1 pF from each output to ground, and the mode lines are driven by kit stdcell buffers on vddl.
+Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF comes from a 100 ohm differential source and the LO from a 50 ohm source, each through 1 nH bondwires. Every supply and the ground have their own bondwire. A bondwire is 1 nH with its loss resistor across half of the inductance, so it has Q = 10 at 5.26 GHz and no DC drop. The IF load is 2 kohm differential with 1 pF from each output to ground, and the mode lines are driven by kit stdcell buffers on vddl.
 
 | Bench | Figures | Measurement |
 |---|---|---|
-| `downconvert` | `gain_db`, `idd_ma`, `vce_max_v` | RF -30 dBm at 5.26 GHz, LO -5 dBm at 2.62 GHz. The IF at 20 MHz is taken over the last whole 50 ns period against the available RF voltage (half the source EMF). The supply current is the mean of vcc and vcclo over that period, and the Vce scan covers every npn while its collector current exceeds 10 uA, naming the worst device in the log. |
-| `core_gain` | `gain_db`, `idd_ma`, `vce_max_v` | as `downconvert`, with the LO at 2.58 GHz for a 100 MHz IF, so one IF period after 30 ns of settling suffices. It carries the gain row of `signoff/core.toml`, where the core is extracted and everything else is schematic. |
+| `downconvert` | `gain_db`, `idd_ma`, `vce_max_v`, `vce_min_v` | RF -30 dBm at 5.26 GHz (and -15 dBm through the `rf_emf` parameter), LO -5 dBm at 2.62 GHz. The IF at 20 MHz is taken over the last whole 50 ns period against the available RF voltage, which is fitted from the source's own nodes. The supply current is the mean of vcc and vcclo over that period. The Vce scan covers every npn while its collector current exceeds 10 uA for the largest Vce and 100 uA for the smallest, and names the worst device in the log. |
+| `core_gain` | as `downconvert` | the same with the LO at 2.58 GHz for a 100 MHz IF, so one IF period after 30 ns of settling suffices. It carries the gain row of `signoff/core.toml`. |
 | `lo_phase` | `error_deg` | LO fundamental at the quad bases with the RF terminated, at 2.625 and 2.8875 GHz |
 | `offset` | `vos_mv`, `shift_mv`, `lo2_dbc` | one transient a sample, LO source off and then on at -5 dBm, RF terminated |
 | `readout` | `error_pct` | readout mode with ibias_out at 1.2 V, against the tail current over 50 |
-| `noise` | `nf_dsb_db` | an estimate from `.noise` with the LO frozen in one switching state, corrected for square-wave commutation |
+| `noise` | `nf_dsb_db` | an estimate from `.noise`, described below |
+| `stability` | `ringdown_pct` | a 20 ps current kick at each IF and LO follower base and output in turn (1 mA, and 0.2 mA at the small LO follower bases), LO silent, and what is left of the first swing 2 ns later |
 | `transitions` | `vce_max_v`, `pd_supply_ua` | normal, LO-only, normal, power-down and normal with the LO silent, the Vce scan over the whole record, and the supply current late in power-down |
+| `pd_edges` | `vce_max_v` | leaving and entering power-down with the LO at -5 dBm, the Vce scan over the whole record |
+| `powerdown` | `pd_supply_ua`, `vbe_max_v` | power-down with the LO at -5 dBm, the supply current and the largest Vbe of any npn over the last 26 LO periods |
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The `noise` bench first measures the conversion gain with a transient. It then freezes both quads in one switching state with noiseless bench currents, shorts the load nodes differentially at 5.26 GHz, and takes the noise of the source, the transconductor and the frozen quads as the current into that short, referred to the RF input. A second `.noise` run at 20 MHz gives the noise of the load resistors, the followers and their loads at the output, and the estimate refers both through the measured conversion gain over two sidebands. Noise folded from the harmonics of 2LO and the extra noise of the quads while they switch are not counted.
 
 Block benches (`core_op`, `lo_chain`, `bias_modes`) exercise one block with bench-side bias. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`.
 
