@@ -109,11 +109,11 @@ Lumped capacitors on the schematic in `core_gain` at tt (12.26 dB, `/work/runs/l
 
 ## Vce probes of merged units read zero on the extracted core
 
-The extracted core keeps the schematic's name only for an npn13G2 that is alone on its nets. The units of the transconductor pair, the lower quad and the followers are parallel, so LVS merges them and the extracted netlist calls them X65 and so on. ngspice then saves `@q.xdut.xcore.xgm_p1.qnpn13g2[ic]` and the other 31 probes of these units as vectors of zeros without an error, and the Vce scan of `downconvert` takes them for devices that never conduct (`/work/runs/layout/downconvert_tt_extracted`, `xef_p1`, `xgm_p1` and `xlower_a1` all zero). Their collector and emitter nets do resolve. This is not mended yet.
+The extracted core keeps the schematic's name only for an npn13G2 that is alone on its nets. The units of the transconductor pair, the lower quad and the followers are parallel, so LVS merges them and the extracted netlist calls them X65 and so on. ngspice then saves `@q.xdut.xcore.xgm_p1.qnpn13g2[ic]` and the other 31 probes of these units as vectors of zeros without an error, and the Vce scan of `downconvert` takes them for devices that never conduct (`/work/runs/layout/downconvert_tt_extracted`, `xef_p1`, `xgm_p1` and `xlower_a1` all zero). Their collector and emitter nets do resolve. The scan now reads the cells as simulated (`cells.spice` of the run) ahead of `ip/bhamix.spice`, so it names each extracted unit as ngspice does (`xdut.xcore.x77`), `make extracted-probes` saves those names, and a probe whose current is zero over the whole record fails the scan. `downconvert` at tt on the extracted core then scanned every unit (run `/work/runs/lead/ext-downconvert-tt`).
 
 ## LO phase error of 6.2 degrees on the extracted core
 
-`lo_phase` at tt gave 6.19 degrees of I/Q error on the extracted core (`/work/runs/layout/lo_phase_tt_extracted4`) against 4.06 degrees on the schematic with the bypass capacitors and the old wire estimates (`/work/runs/layout/lo_phase_tt_bypass`), and the Q amplitude fell from 350 to 320 mV. The extracted LO-Q lines carry about 30 fF each (lo_qp 30.2 fF, lo_qn 32.8 fF with coupling), against 16.5 fF on each LO-I line and the 15 fF of the old estimates, because the Q tracks cross the whole upper quad twice. The splitter has to be balanced for these loads. At fast_hot `lo_phase` stops at its first time step (xbias.xq_ilo1) on the extracted core, on the schematic and on the circuit before the core moved (`/work/runs/layout/lo_phase_fast_hot_orig`), and at tt the circuit before the move stops there too (`/work/runs/layout/lo_phase_tt_orig`).
+`lo_phase` at tt gave 6.19 degrees of I/Q error on the extracted core (`/work/runs/layout/lo_phase_tt_extracted4`) against 4.06 degrees on the schematic with the bypass capacitors and the old wire estimates (`/work/runs/layout/lo_phase_tt_bypass`), and the Q amplitude fell from 350 to 320 mV. The extracted LO-Q lines carry about 30 fF each (lo_qp 30.2 fF, lo_qn 32.8 fF with coupling), against 16.5 fF on each LO-I line and the 15 fF of the old estimates, because the Q tracks cross the whole upper quad twice. The splitter has to be balanced for these loads. With the splitter rebalanced for the bypassed quad (the Q branch at 359 ohm and 187 fF), the extracted core gives 1.41 and 1.33 degrees at tt (`/work/runs/lead/ext-lo_phase-tt`), inside the 3 degree limit but above the 1.5 degree design target at ff, 85 C and 3.0 V (1.53 degrees in the crossings run). The Q lines still carry about twice the I lines' wiring. At fast_hot `lo_phase` stops at its first time step (xbias.xq_ilo1) on the extracted core, on the schematic and on the circuit before the core moved (`/work/runs/layout/lo_phase_fast_hot_orig`), and at tt the circuit before the move stops there too (`/work/runs/layout/lo_phase_tt_orig`).
 
 ## Power-down with the LO running
 
@@ -150,3 +150,21 @@ With the hold gates on the follower bases, 1.22 kohm collector resistors and a 1
 
 At slow_cold and 3.6 V the 2 us transient that finds the operating point stops with 'timestep too small' in `pd_edges`, `powerdown` and `transitions` (runs `fin_edges_sc36`, `fin_pd_sc36`, `fin_tr_sc36`). It fails in the same way on the circuit from before this work, once the bondwires carry their loss across part of the inductance (run `bis_base_tr`, `transitions` on that commit), so the crossing has no figure on the present surroundings. The same decks run at tt, slow_cold, fast_hot and fast_hot at 3.0 V.
 
+
+## Undamped supply resonance on lossless-at-DC bondwires
+
+With the loss resistor of each supply and ground bondwire moved across half of its inductance, the bondwires keep Q = 10 at 5.26 GHz but have almost no loss near 1 GHz. The first `downconvert` at tt on these surroundings stopped in its operating-point transient with the supplies swinging to -5 and +16 V (run `/work/runs/base/downconvert-tt`). The 15 pF of decoupling on each analog supply and the 2 nH of its supply and ground wires resonate near 0.9 GHz, and a small-signal calculation puts the peak impedance at 660 ohm. A second 15 pF on each supply through 16 ohm holds it near 28 ohm, and vddl's 1.35 pF now sits behind about 45 ohm. The same run then gave 8.56 dB (`/work/runs/base2/dc-tt`).
+
+A 5 fF capacitor from the node between each bondwire's two inductors to ground was needed as well, because `stability` at fast_hot stopped with 'timestep too small' on that node, which had no capacitance, at its first time step (`/work/runs/lead/stab-ff`). The run then passed (`/work/runs/lead/stab-ff2`).
+
+## Oscillating follower copy too slow for a planted fault
+
+A copy with 5 nH in series with the base of the p-side IF follower oscillates, so `stability` fails on it as it should: 37 % of the kick was left after 2 ns on `if_p` and 8.9 % on the load node at tt, with 16 mV of oscillation before the first kick (`/work/runs/lead/stab-fault2-tt`, found with a 200 ns operating-point transient in the deck). With the 2 us operating-point transient that every bench uses, the oscillation ran through the whole transient and the run was stopped after 30 minutes (`/work/runs/lead/stab-fault3-tt`). A 200 ns or 600 ns transient in the deck left the unfaulted circuit unsettled, so its transient stopped at the first step on vcc (`/work/runs/lead/stabvar_200n`, `/work/runs/lead/stab-tt3`). The fault stays in `signoff/pending`.
+
+## Upper quad frozen half-way in the noise estimate
+
+After the splitter was rebalanced, the 333 uA bench current that freezes the upper quad gave only 0.24 V of differential drive through the 359 ohm Q resistors, which left the quad half switched and raised the RF-side input noise from 2.73 to 3.45 nV/rtHz (`/work/runs/lead/ext-noise-tt`). The freeze current is now 560 uA, 0.40 V of drive (`/work/runs/lead/ext-noise2-tt`, 7.36 dB at tt).
+
+## Raw files whose data starts with a blank-looking byte
+
+`downconvert` at fast_hot with RF at -15 dBm reported 'binary data is cut short' (`/work/runs/lead/m-dc-fh`). The raw reader took any white space after the `Binary:` line, and the first double of that record began with such a byte. It now takes the line end alone, and a test writes a record whose first bytes are a newline, a blank and a tab.
