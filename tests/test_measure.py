@@ -267,10 +267,13 @@ def test_crossings_table_lists_figures_rows_and_failures(tmp_path):
                                     "| about | at most 5 | 0.5 | % | ss_cold_hv | 0.5 | 0.5 | met on the schematic |\n")
     (tmp_path / "noise-ff_hot_lv.log").write_text("noise ff_hot_lv: ngspice: Error: stopped\n")
     (tmp_path / "lo_chain-tt_hot_hv.log").write_text("Traceback\n")
+    (tmp_path / "lo_phase-tt_hot_hv.log").write_text("lo_phase tt_hot_hv flo=2.6e9: error_deg=1.2\n"
+                                                     "lo_phase tt_hot_hv flo=2.9e9: error_deg=1.4\n")
     lines = {(bench, corner): (figures, rows) for bench, corner, figures, rows in crossings.run_table(tmp_path)}
     assert lines[("readout", "ss_cold_hv")] == ("error_pct=0.5", "0.5 % (at most 5): met on the schematic")
     assert lines[("noise", "ff_hot_lv")][0] == "ngspice: Error: stopped"
     assert lines[("lo_chain", "tt_hot_hv")][0] == "no output"
+    assert lines[("lo_phase", "tt_hot_hv")][0] == "flo=2.6e9: error_deg=1.2; flo=2.9e9: error_deg=1.4"
     (tmp_path / "empty").mkdir()
     with pytest.raises(SystemExit):
         crossings.main([str(tmp_path / "empty")])

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
+FIGURES = re.compile(r"^(\w+) (\w+)((?: \w+=[^ :]+)*): (.*)$")
 
 
 def run_table(folder):
@@ -14,7 +14,10 @@ def run_table(folder):
     for log in sorted(Path(folder).glob("*.log")):
         bench, corner = log.stem.rsplit("-", 1)
         text = log.read_text(errors="replace").splitlines()
-        printed = [FIGURES.match(line)[3] for line in text if line.startswith(f"{bench} {corner}:")]
+        # one line for each run, with the swept parameters after the corner
+        matches = [FIGURES.match(line) for line in text]
+        printed = [f"{match[3].strip()}: {match[4]}" if match[3] else match[4]
+                   for match in matches if match and match[1] == bench and match[2] == corner]
         if not printed:
             lines.append((bench, corner, "no output", ""))
             continue
