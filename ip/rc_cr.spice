@@ -11,8 +11,8 @@ xrxn vlq xn vss rppd w=1u l=19.2u $ 5 kohm
 * Low-pass to the lower quad (I)
 xrip xp lo_ip vss rppd w=2u l=4.40u $ 600 ohm, splitter input near 310 ohm for the followers
 xrin xn lo_in vss rppd w=2u l=4.40u $ 600 ohm
-xcip lo_ip vss cap_cmim w=8.55u l=8.55u $ 111 fF, trimmed so the I time constant equals the Q branch
-xcin lo_in vss cap_cmim w=8.55u l=8.55u $ as xcip
+xcip lo_ip vss cap_cmim w=8.85u l=8.85u $ 119 fF, trimmed so the I time constant equals the Q branch with the drawn LO-Q lines
+xcin lo_in vss cap_cmim w=8.85u l=8.85u $ as xcip
 
 * High-pass to the upper quad (Q)
 * The bypassed upper quad loads lo_qp and lo_qn with some 25 fF more than the lower quad loads
