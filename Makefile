@@ -69,7 +69,7 @@ crossings: setup
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		echo "signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner -j 1 > build/crossings/$$bench-$$corner.log 2>&1"; \
 	done; done | xargs -P $(JOBS) -I{} sh -c '{}' || true
-	$(BIN)/python benches/measure/crossings.py build/crossings
+	$(BIN)/python benches/measure/crossings.py build/crossings > doc/crossings.md
 
 offset-corners: setup
 	for corner in slow_cold fast_hot; do \
