@@ -10,7 +10,7 @@ LO chain phase bench
 .param flo=2.62e9
 .csparam flo={flo}
 
-* Supplies
+* supplies
 vvcc vcc 0 {vdd}
 vvcclo vcclo 0 {vdd}
 vvss vss 0 0
@@ -22,24 +22,24 @@ rlo lo_emf lo_s 50
 rbond lo_s lo_w 3.3
 lbond lo_w lo_pin 1n
 
-* Chain under test
+* chain under test
 xbuf vcclo vss lo_pin lo_p lo_n vlq i_lo en_h vss vcclo lo_buffer
 xsplit vss lo_p lo_n lo_ip lo_in lo_qp lo_qn vlq vuq rc_cr
 
-* Level vlq, one Vbe plus 0.8 V
+* level vlq, one Vbe plus 0.8 V
 rlq1 vcc vlq 5.6k
 rlq2 vlq dlq 2.7k
 xqlq dlq dlq vss vss npn13G2 Nx=1
 xclq vlq vss cap_cmim w=50u l=50u
 
-* Level vuq and enable
+* level vuq and enable
 ruq1 vcc vuq 400
 ruq2 vuq vss 1.6k
 xcuq vuq vss cap_cmim w=50u l=50u
 ren vcc en_h 10k
 xcen en_h vss cap_cmim w=20u l=20u
 
-* Current sink mirror, 1.5 mA per output
+* current sink mirror, 1.5 mA per output
 * Use rppd in the mirror so that the currents follow the resistor corner as in the bias block.
 xrref vcc nref vss rppd w=2u l=11.4u $ 1.5 kohm
 xqref nref nref eref vss npn13G2 Nx=4
@@ -51,7 +51,7 @@ xrsink_a esa vss vss rppd w=4u l=1.8u
 xqsink_b tail_b nref esb vss npn13G2 Nx=4
 xrsink_b esb vss vss rppd w=4u l=1.8u
 
-* Lower quad load, 4 units of 0.375 mA per device
+* lower quad load, 4 units of 0.375 mA per device
 xqa1_1 up1 lo_ip tail_a vss npn13G2 Nx=1
 xqa1_2 up1 lo_ip tail_a vss npn13G2 Nx=1
 xqa1_3 up1 lo_ip tail_a vss npn13G2 Nx=1
@@ -69,7 +69,7 @@ xqb2_2 up2 lo_ip tail_b vss npn13G2 Nx=1
 xqb2_3 up2 lo_ip tail_b vss npn13G2 Nx=1
 xqb2_4 up2 lo_ip tail_b vss npn13G2 Nx=1
 
-* Upper quad load, 8 units and 150 ohm per device, fed by the lower quad
+* upper quad load, 8 units and 150 ohm per device, fed by the lower quad
 xqc1_1 ifp lo_qp ec1 vss npn13G2 Nx=1
 xqc1_2 ifp lo_qp ec1 vss npn13G2 Nx=1
 xqc1_3 ifp lo_qp ec1 vss npn13G2 Nx=1
@@ -107,7 +107,7 @@ xqd2_7 ifn lo_qp ed2 vss npn13G2 Nx=1
 xqd2_8 ifn lo_qp ed2 vss npn13G2 Nx=1
 red2 ed2 up2 150
 
-* Quad collector loads
+* quad collector loads
 rifp vcc ifp 300
 rifn vcc ifn 300
 
@@ -115,7 +115,7 @@ rifn vcc ifn 300
 set num_threads=1
 option method=gear reltol=1e-4
 
-* Check the operating point
+* check the operating point
 op
 let op_f = v(xbuf.f)
 let op_tp = v(xbuf.tp)
@@ -128,7 +128,7 @@ echo "op_g_v = $&op_g"
 echo "op_lo_p_v = $&op_lo_p"
 echo "op_i_lo_v = $&op_i_lo"
 
-* Report the largest DC Vce of the chain
+* report the largest DC Vce of the chain
 let dc_vce = vector(6)
 let dc_vce[0] = v(xbuf.kp) - v(xbuf.dp)
 let dc_vce[1] = v(xbuf.kn) - v(xbuf.dn)
@@ -139,7 +139,7 @@ let dc_vce[5] = v(xbuf.f) - v(lo_n)
 let dc_vce_max = vecmax(dc_vce)
 echo "vce_dc_max_v = $&dc_vce_max"
 
-* Save the quad bases and the chain devices
+* save the quad bases and the chain devices
 save lo_ip lo_in lo_qp lo_qn vcclo lo_p lo_n i_lo
 save xbuf.f xbuf.tp xbuf.tn xbuf.kp xbuf.kn xbuf.dp xbuf.dn
 save @q.xbuf.xqp.qnpn13g2[ic] @q.xbuf.xqn.qnpn13g2[ic]
@@ -147,10 +147,10 @@ save @q.xbuf.xqcp.qnpn13g2[ic] @q.xbuf.xqcn.qnpn13g2[ic]
 save @q.xbuf.xqfp.qnpn13g2[ic] @q.xbuf.xqfn.qnpn13g2[ic]
 save i(vvcclo)
 
-* Run the LO for 12 ns
+* run the LO for 12 ns
 tran 1p 12n 0 1p
 
-* Write the differential quad base voltages for the Fourier fit
+* write the differential quad base voltages for the Fourier fit
 let vi = v(lo_ip) - v(lo_in)
 let vq = v(lo_qp) - v(lo_qn)
 let flo_hz = vi*0 + flo
@@ -158,7 +158,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata lo_phase.dat vi vq flo_hz
 
-* Find the largest Vce while Ic exceeds 10 uA
+* find the largest Vce while Ic exceeds 10 uA
 let vce_qp = (v(xbuf.kp) - v(xbuf.dp)) * (@q.xbuf.xqp.qnpn13g2[ic] gt 1e-5)
 let vce_qn = (v(xbuf.kn) - v(xbuf.dn)) * (@q.xbuf.xqn.qnpn13g2[ic] gt 1e-5)
 let vce_qcp = (v(xbuf.tp) - v(xbuf.kp)) * (@q.xbuf.xqcp.qnpn13g2[ic] gt 1e-5)
@@ -195,7 +195,7 @@ if vmax_qfn > vce_all
 end
 echo "vce_max_v = $&vce_all"
 
-* Average the vcclo current over the last 4 ns
+* average the vcclo current over the last 4 ns
 meas tran ivcclo_avg avg i(vvcclo) from=8n to=12n
 let idd_lo = -ivcclo_avg * 1000
 echo "idd_vcclo_ma = $&idd_lo"

@@ -108,7 +108,7 @@ xmn_pd_refx ref_x sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=
 xmn_pd_vlq vlq sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmn_pd_mid lq_mid sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmn_pd_vdump vdump sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-* Hold the gm and LO pair tails at vss
+* hold the gm and LO pair tails at vss
 * Left floating, they drift to some -0.3 V, and a running LO then lifts the LO pair to 0.47 V of Vbe.
 xmn_pd_tail tail sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmn_pd_ilo i_lo sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u

@@ -2,23 +2,23 @@
 
 .subckt lo_buffer vcclo vss lo_in lo_p lo_n vlq i_lo en_h hold_h hold_l
 
-* Terminate and couple the LO pin
+* terminate and couple the LO pin
 * Terminate at 53 ohm because the balance branch adds about 800 ohm in parallel at the pin.
 xrterm lo_in vss vss rppd w=10u l=1.8u $ 53 ohm, 50 ohm match with the balance branch
 xcin lo_in bp cap_cmim w=26u l=26u $ 1.0 pF, 60 ohm at 2.6 GHz against a 4 kohm base
 
-* Bias the pair bases from vlq
+* bias the pair bases from vlq
 xrbp vlq bp vss rppd w=1u l=19.2u $ 5 kohm, 7 mV drop at 1.5 uA base current
 xrbn vlq bn vss rppd w=1u l=19.2u $ 5 kohm, equal to the driven side
 xcbn bn vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the undriven base
 
-* Single-ended to differential pair
+* single-ended to differential pair
 xqp kp bp dp vss npn13G2 Nx=1 $ 0.75 mA, 0.86 V, fT near 250 GHz at Nx=1
 xqn kn bn dn vss npn13G2 Nx=1 $ same as xqp
 xrdp dp i_lo vss rppd w=4u l=1.6u $ 120 ohm, re + 120 ohm keeps 180 mV pk input linear
 xrdn dn i_lo vss rppd w=4u l=1.6u $ 120 ohm
 
-* Balance the tail
+* balance the tail
 * The tail RF resistor and the balance branch from the driven base are identical, so the
 * tail node sits at half the input and the pair sees a purely differential drive.
 xrtail i_lo ta vss rppd w=2u l=2.84u $ 400 ohm, REE of the balanced pair
@@ -27,7 +27,7 @@ xrbal bp tb vss rppd w=2u l=2.84u $ 400 ohm, R1 = REE
 xcbal tb i_lo cap_cmim w=26u l=26u $ 1.0 pF, same as xctail
 cw_i_lo i_lo vss 20f $ wire estimate to the bias sink
 
-* Cascode the pair
+* cascode the pair
 * The cascode takes the collector swing, because the pair alone would see 0.45 V of Vce swing
 * on top of a DC window that moves 0.3 V over the supply and temperature corners.
 xqcp tp g kp vss npn13G2 Nx=1 $ 0.66 mA, the pair current less the bleed
@@ -35,24 +35,24 @@ xqcn tn g kn vss npn13G2 Nx=1 $ as xqcp
 xrkp f kp vss rppd w=1u l=38.6u $ 10 kohm, 80 to 110 uA of the pair current, holds kp in power-down
 xrkn f kn vss rppd w=1u l=38.6u $ 10 kohm
 
-* Bias the cascode bases from the collector common mode
+* bias the cascode bases from the collector common mode
 * The cascode Vce then sits at its own Vbe whatever the corner. Taken from the follower collector
 * instead, it ran from 0.6 V at fast_hot to 1.07 V at slow_cold and saturated under the LO swing.
 xrsp tp g vss rppd w=1u l=61.8u $ 16 kohm, 8.7 kohm base path to vss in power-down
 xrsn tn g vss rppd w=1u l=61.8u $ 16 kohm
 xcg g vss cap_cmim w=8u l=8u $ 97 fF, 0.8 ns, so g keeps up with a 10 ns supply ramp
 
-* Load and headroom resistors
+* load and headroom resistors
 xrtop vcclo h vss rppd w=16u l=1.88u $ 35 ohm, lifts the pair collectors clear of saturation at slow_cold
 xch h vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground under the drop
 xrcp h tp vss rppd w=2u l=9.49u $ 1.26 kohm, 0.46 V pk per side with the sense resistor and hold switches
 xrcn h tn vss rppd w=2u l=9.49u $ 1.26 kohm
 
-* Follower collector drop
+* follower collector drop
 xrfc vcclo f vss rppd w=4u l=4.41u $ 303 ohm, 0.9 V drop at 3.2 mA
 xcf f vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the follower collectors
 
-* Hold the follower bases on their collectors while the supply moves
+* hold the follower bases on their collectors while the supply moves
 * Follower and cascode Vce then both sit near one Vbe. Left alone, the follower current collapses
 * with the rail, its collector stays high, and the follower reaches 1.6 V under the LO swing.
 xmh_np tp hold_h f vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u $ conducts near the bottom of the ramp
@@ -60,13 +60,13 @@ xmh_pp tp hold_l f vcclo sg13_hv_pmos w=6u l=0.45u ng=1 as=3p ad=3p ps=13u pd=13
 xmh_nn tn hold_h f vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmh_pn tn hold_l f vcclo sg13_hv_pmos w=6u l=0.45u ng=1 as=3p ad=3p ps=13u pd=13u
 
-* Emitter followers
+* emitter followers
 xqfp f tp lo_p vss npn13G2 Nx=2 $ 1.5 mA, 0.75 mA per Nx
 xqfn f tn lo_n vss npn13G2 Nx=2 $ as xqfp
 xrbfp tp lo_p vss rppd w=1u l=77.5u $ 20 kohm, holds the follower Vbe at zero in power-down
 xrbfn tn lo_n vss rppd w=1u l=77.5u $ 20 kohm
 
-* Switched follower loads
+* switched follower loads
 xrlp lo_p sp vss rppd w=2u l=6.97u $ 930 ohm, 1.5 mA from 1.50 V with the switch
 xrln lo_n sn vss rppd w=2u l=6.97u $ 930 ohm
 xmsp sp en_h vss vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6 $ 70 ohm on

@@ -33,7 +33,7 @@ xmp_dly3a pd_d3b pd_rc3 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u
 xmn_dly3b pd_d3 pd_d3b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_dly3b pd_d3 pd_d3b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 
-* Turn the sinks off once pd_h and its 80 ns copy are both high
+* turn the sinks off once pd_h and its 80 ns copy are both high
 xmn_and_a and_mid pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_and_b nand_h pd_d2 and_mid vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmp_and_a nand_h pd_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
@@ -41,11 +41,11 @@ xmp_and_b nand_h pd_d2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u 
 xmn_and_o sinks_off_h nand_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmp_and_o sinks_off_h nand_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 
-* Enable the follower loads while the sinks run
+* enable the follower loads while the sinks run
 xmn_en en_h sinks_off_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u $ drives every follower switch gate
 xmp_en en_h sinks_off_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 
-* Turn the load supplies off while pd_h or its 80 ns copy is high
+* turn the load supplies off while pd_h or its 80 ns copy is high
 xmn_or_a nor_h pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_or_b nor_h pd_d2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmp_or_a or_mid pd_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
@@ -58,7 +58,7 @@ xmp_or_b nor_h pd_d2 or_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u
 xmn_or_o hdr_off_h nor_h vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u $ weak, about 5 pF of header gate
 xmp_or_o hdr_off_h nor_h vcc vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u $ rail down in about 10 ns
 
-* Hold the LO chain while pd_h, its 80 ns copy or its 160 ns copy is high
+* hold the LO chain while pd_h, its 80 ns copy or its 160 ns copy is high
 * The 80 ns copy bridges the gap that a power-down shorter than the delay chain would leave.
 xmn_hold_a hold_l pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmn_hold_b hold_l pd_d2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
