@@ -16,17 +16,17 @@ The plan was given to reviewers who had only the requirements and the plan. They
      - With the I branch of the splitter DC-coupled, the LO followers sat with their emitters at the lower-quad base level and their collectors on vcclo, 1.67 V of Vce at tt and over 2 V at fast_hot.
      - high
      - The splitter input is AC-coupled and biased at the lower-quad level through a resistor. The followers have MIM-bypassed collector resistors and switched resistor loads, and every branch keeps each npn at or below 1.3 V DC at 3.6 V and -40 C.
-     - ``downconvert`` prints ``vce_max_v`` over every npn, LO and bias devices included, and names the worst device. The crossings at 3.6 V, -40 C and 3.0 V, 85 C come with the corner work.
+     - ``downconvert`` prints ``vce_max_v`` over every npn, LO and bias devices included, and names the worst device. ``make crossings`` runs it at five crossings, 3.6 V and -40 C and 3.0 V and 85 C among them, and writes ``doc/crossings.md``.
    * - R2
      - The offset change when the LO is enabled was first compared between normal and LO-only modes. With the LO absent the balanced upper quad amplifies its own mismatch by about 9, and the worst of 30 seeds reaches 40 to 80 mV.
      - high
      - The row compares the LO off with the LO at -5 dBm in one transient, transconductor on. Each upper-quad device is 8 units with emitter degeneration that cuts the balanced gain to about 1.6.
-     - ``offset`` prints ``vos_mv``, ``vos_off_mv`` and ``shift_mv`` for each of 30 seeds at tt. The self-mixing share (normal against LO-only) is a recorded make target of the corner work.
+     - ``offset`` prints ``vos_mv``, ``vos_off_mv`` and ``shift_mv`` for each of 30 seeds at tt. The self-mixing share (normal against LO-only) is not built yet and is listed in ``signoff/pending``.
    * - R3
      - The IF followers had 50 mV of margin at 3.6 V and -40 C, and the IF swing at -18 dBm input takes it away, which a -30 dBm run never sees.
      - medium
      - Each IF follower collector drops about 0.3 V x s in a MIM-bypassed resistor.
-     - ``vce_max_v`` from ``downconvert`` at -15 dBm and at 3.6 V, -40 C, recorded with the corner work.
+     - Project rows ``vce_max_m15`` and ``vce_min_m15`` run ``downconvert`` at -15 dBm at every corner, and ``make crossings`` runs it at 3.6 V and -40 C.
    * - R4
      - A positive real part of the impedance into every follower to 20 GHz fails on any stable follower with a capacitive load (about -1.3 kohm at 5 GHz).
      - medium
@@ -51,12 +51,12 @@ The plan was given to reviewers who had only the requirements and the plan. They
      - The level table used a Vbe drift of 1.1 to 1.8 mV/K and let currents follow the supply alone.
      - low
      - The table uses about -0.9 mV/K, so s runs from 0.73 to 1.27, and R_REF's corner spreads currents from 0.67 to 1.40 times nominal. Every resistor is rppd, so drops follow s.
-     - ``make tables`` prints Vbe at -40, 27 and 85 C. The DC level sweep over the four crossings comes with the corner work.
+     - ``make tables`` prints Vbe at -40, 27 and 85 C. The DC level sweep over the four crossings is not built yet and is listed in ``signoff/pending``.
    * - S1
      - With the tail switched off in LO-only mode, the transconductor collectors sit at vcc. When the tail turns on again, Vce = 3.6 - 1.89 x - 0.75 at a fraction x of the current, above 1.5 V until x reaches 0.71. Leaving power-down does the same, and no bench looked at the transition.
      - high
      - LO-only mode steers the tail into two dump devices whose collectors share the transconductor collectors, so those nodes keep their level through the mode change. Power-down is sequenced: the loads of the core and the LO buffer hang from switched supplies, the sinks start before vuq and the supplies when leaving power-down, and the order reverses when entering it.
-     - ``transitions`` walks normal, LO-only, normal, power-down and normal at every corner and prints the largest Vce of any npn above 10 uA (project row ``transition_vce``). The crossing at slow_cold and 3.6 V still reaches 1.56 V and is listed in ``signoff/pending``.
+     - ``transitions`` walks normal, LO-only, normal, power-down and normal at every corner and prints the largest Vce of any npn above 10 uA (project row ``transition_vce``). At the crossing ss, 3.6 V and -40 C it reaches 1.40 V (``make crossings``).
 
 Review of the first circuit
 ===========================
