@@ -33,7 +33,7 @@ ikick8 vss xdut.lo_n pulse(0 {kick} 40n 1p 1p 19p 1)
 set num_threads=1
 set filetype=binary
 
-tran 2p 45n 3n 2p
+tran 5p 45n 3n 5p
 write stability.raw
 echo "xdut.out_p 5n" > kicks.txt
 echo "if_p 10n" >> kicks.txt

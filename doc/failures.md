@@ -168,3 +168,7 @@ After the splitter was rebalanced, the 333 uA bench current that freezes the upp
 ## Raw files whose data starts with a blank-looking byte
 
 `downconvert` at fast_hot with RF at -15 dBm reported 'binary data is cut short' (`/work/runs/lead/m-dc-fh`). The raw reader took any white space after the `Binary:` line, and the first double of that record began with such a byte. It now takes the line end alone, and a test writes a record whose first bytes are a newline, a blank and a tab.
+
+## Stability start on the trimmed splitter
+
+The CI run on a clean clone after the splitter trim stopped `stability` at tt with 'timestep too small' 20 fs into its transient, on vcc (`build/signoff/bhamix/spec/stability/tt` of that run), while the same deck had passed before the trim. The 2 ps step of the deck was the only one in the project under 5 ps, and `lo_phase` had failed to start the same way at 1 ps. With `tran 5p 45n 3n 5p` the bench starts at tt, slow_cold and fast_hot and gives 0.24, 0.63 and 0.14 % (`/work/runs/lead/st5-tt`, `st5-slow_cold`, `st5-fast_hot`), where the 2 ps step had given 0.27 % at tt on the extracted core. The kick edges are breakpoints, so the 5 ps step still resolves the 20 ps pulse.
