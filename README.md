@@ -19,27 +19,39 @@ The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_
 
 ## Results
 
-All figures below are from the schematic, simulated by `signoff run signoff/bhamix.toml` in `.ci/run` on a clean clone (2026-12-23, 783 s on 8 cores). Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt.
+The figures below come from `.ci/run` on a clean clone on 2026-12-24 (1338 s on 8 cores), which ran `signoff run` on both configurations. Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
 
-| Row | Bench | Limit | Worst | Where | Range over the runs | Status |
-|---|---|---|---|---|---|---|
-| function_tt | downconvert | at least 6 dB | 8.37 dB | tt | | met |
-| conversion_gain | downconvert | at least 6 dB | 3.41 dB | fast_hot | 3.41 to 11.61 dB | missed, in `signoff/pending` |
-| lo_phase_error | lo_phase | at most 3 deg | 0.49 deg | fast_hot, 2.8875 GHz | 0.04 to 0.49 deg | met |
-| offset_sigma | offset | at most 10 mV | 3.46 mV | tt, sigma of 30 | | met |
-| lo_offset_shift | offset | at most 10 mV | 4.15 mV | tt, sample 19 | 0.09 to 4.15 mV | met |
-| readout_error | readout | at most 5 % | 0.48 % | fast_hot | 0.44 to 0.48 % | met |
-| supply_current | downconvert | at most 20 mA at tt | 13.0 mA | tt | | met |
-| vce_max | downconvert | at most 1.5 V | 1.47 V | slow_cold | 1.30 to 1.47 V | met |
-| p1db | model | at least -18 dBm | | | | model not built, in `signoff/pending` |
-| model_gain_agreement | model | at most 0.5 dB | | | | model not built, in `signoff/pending` |
-| lo2_leakage (stretch) | offset | at most -35 dBc | -42.2 dBc | tt, sample 26 | -43.7 to -42.2 dBc | met |
-| nf_dsb (stretch, estimate from .noise) | noise | at most 14 dB | 14.39 dB | fast_hot | 12.49 to 14.39 dB | missed at fast_hot |
-| logic and flow rows | logic, flow | | | | | register not built, in `signoff/pending` |
-| transition_vce (project) | transitions | at most 1.5 V | 1.47 V | fast_hot | 1.40 to 1.47 V | met |
-| powerdown_current (project, LO silent) | transitions | at most 10 uA | 1.76 uA | fast_hot | 1.28 to 1.76 uA | met |
+| Row | Bench | Limit | tt | slow_cold | fast_hot | Margin | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt | downconvert | at least 6 dB | 11.08 dB | | | 5.08 dB | met |
+| conversion_gain | downconvert | at least 6 dB | 11.08 dB | 11.80 dB | 9.84 dB | 3.84 dB | met |
+| lo_phase_error, 2.625 and 2.8875 GHz | lo_phase | at most 3 deg | 0.29, 0.27 deg | 0.17, 0.17 deg | 0.43, 0.39 deg | 2.57 deg | met |
+| offset_sigma | offset | at most 10 mV | 1.79 mV | | | 8.21 mV | met |
+| lo_offset_shift, worst of 30 | offset | at most 10 mV | 3.78 mV (seed 18) | | | 6.22 mV | met |
+| readout_error | readout | at most 5 % | 0.47 % | 0.45 % | 0.51 % | 4.49 % | met |
+| supply_current | downconvert | at most 20 mA at tt | 13.36 mA | | | 6.64 mA | met |
+| vce_max | downconvert | at most 1.5 V | 1.29 V | 1.31 V | 1.41 V | 0.09 V | met |
+| p1db | model | at least -18 dBm | | | | | model not built, in `signoff/pending` |
+| model_gain_agreement | model | at most 0.5 dB | | | | | model not built, in `signoff/pending` |
+| lo2_leakage (stretch), worst of 30 | offset | at most -35 dBc | -43.59 dBc (seed 19) | | | 8.59 dB | met |
+| nf_dsb (stretch, estimate from .noise) | noise | at most 14 dB | 7.43 dB | 7.71 dB | 7.93 dB | 6.07 dB | met |
+| logic and flow rows | logic, flow | | | | | | register not built, in `signoff/pending` |
+| vce_min (project) | downconvert | at least 0.3 V | 0.44 V | 0.303 V | 0.33 V | 3 mV | met |
+| vce_max_m15 (project, RF -15 dBm) | downconvert | at most 1.5 V | 1.29 V | 1.31 V | 1.47 V | 0.03 V | met |
+| vce_min_m15 (project, RF -15 dBm) | downconvert | at least 0.3 V | 0.44 V | 0.303 V | 0.33 V | 3 mV | met |
+| transition_vce (project, LO silent) | transitions | at most 1.5 V | 1.31 V | 1.39 V | 1.40 V | 0.10 V | met |
+| powerdown_current (project, LO silent) | transitions | at most 10 uA | 1.86 uA | 1.91 uA | 1.93 uA | 8.07 uA | met |
+| pd_edge_vce (project, LO running) | pd_edges | at most 1.5 V | 1.33 V | 1.33 V | 1.42 V | 0.08 V | met |
+| powerdown_lo_current (project, LO running) | powerdown | at most 10 uA | 1.48 uA | 1.25 uA | 1.76 uA | 8.24 uA | met |
+| powerdown_vbe (project, LO running) | powerdown | at most 0.3 V | 0.105 V | 0.113 V | 0.097 V | 0.187 V | met |
+| follower_ringdown (project) | stability | at most 1 % | 0.24 % | 0.63 % | 0.14 % | 0.37 % | met in `signoff sim` runs of the final deck, see below |
+| core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 11.75 dB | 12.45 dB | 10.46 dB | 4.46 dB | met, SIGNOFF PASS |
 
-The verdict of that run was SIGNOFF OPEN: every failure stands in `signoff/pending`. The `transitions` bench was also run by hand at the crossings slow_cold at 3.6 V (1.56 V, over the limit, listed) and fast_hot at 3.0 V (1.31 V).
+That CI run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core gain row and the planted LVS fault) and SIGNOFF FAIL for `signoff/bhamix.toml`, on one item: `stability` at tt stopped at its first time step. Its step was then raised from 2 ps to 5 ps, and `signoff sim` of that deck gave the three `follower_ringdown` figures above (run folders `st5-tt`, `st5-slow_cold` and `st5-fast_hot`). Every other figure is from that CI run. The planted readout fault was caught in the same run.
+
+The gain spreads 1.96 dB over the three corners. The narrowest margins are the Vce floor of the LO pair `xlo.xqp` at slow_cold (0.303 V against 0.3 V) and the lower quad at -15 dBm and fast_hot (1.47 V against 1.5 V).
+
+The benches were also run at five crossings of the supply, temperature and process ranges by `make crossings`, and `doc/crossings.md` holds that table. Every row is met there, with the lowest gain 8.97 dB (ss transistors with fast passives) and the largest Vce 1.49 V (typical process, 3.6 V, 85 C, RF at -15 dBm). The block bench `core_op` finds no operating point at any corner and is listed in `signoff/pending`. `doc/offset_corners.md` holds the offset bench over 30 seeds at slow_cold and fast_hot.
 
 ## Blocks
 
