@@ -60,9 +60,10 @@ The benches were also run at five crossings of the supply, temperature and proce
 | Switching core (drawn) | `ip/core.spice` | every drawn device: the transconductor pair of 4 units a side, the lower quad of 4 units a device on LO I, the upper quad of 8 units a device on LO Q with a 1.2 kohm emitter resistor a unit and 0.5 pF bypass capacitors across each unit pair, the 300 ohm load resistors in two halves a side, and the IF followers of 4 units a side |
 | Transconductor | `ip/gm.spice` | schematic parts around the drawn pair: input coupling and termination, base bias resistors, collector resistors, coupling capacitors into the lower quad, dump devices for LO-only mode |
 | IF output | `ip/if_out.spice` | schematic parts around the drawn loads and followers: 1 pF feedthrough capacitors, bypassed follower collector resistors, switched emitter loads |
-| LO buffer | `ip/lo_buffer.spice` | 50 ohm termination, single-ended-to-differential pair, emitter followers |
+| LO buffer | `ip/lo_buffer.spice` | 50 ohm termination, single-ended-to-differential pair with a cascode biased from its collector common mode, emitter followers, hold switches that tie each follower base to its collector while the supply moves |
 | RC-CR splitter | `ip/rc_cr.spice` | DC-blocked quadrature splitter biased at the two quad levels |
 | Bias | `ip/bias.spice`, `ip/level_shifter.spice` | reference, degenerated npn mirrors, level generators, 1:50 readout mirror, hv mode switches behind level shifters |
+| Power-down sequencer | `ip/sequencer.spice` | three RC delay stages that order the sinks, vuq, the load supplies and the LO hold |
 | Switched supply | `ip/supply_switch.spice` | hv PMOS header and discharge NMOS that feed the loads of the core and of the LO buffer |
 | Degeneration inductor | `ip/ind_q10.spice` | lumped L with series R for Q = 10 at 5.26 GHz, outside the core |
 | Top level | `ip/bhamix.spice` | the macro with its decoupling |
@@ -106,7 +107,7 @@ Terminals reach Metal3 tracks along each row, and nets shared between arrays run
 | Bias readout | readout | as normal, and a 1:50 copy of the transconductor tail sinks into ibias_out |
 | Power-down | pd | every mirror and the reference off, the load supplies switched off and discharged, follower loads opened, every npn base tied to a rail |
 
-Power-down is sequenced so that no npn carries current at high Vce while it turns on or off. When pd falls, the mirrors start first, vuq follows about 40 ns later, and the load supplies of the core and the LO buffer rise about 40 ns after that on a ramp of some 10 ns. When pd rises, the order is reversed. Allow 200 ns after leaving power-down before you measure.
+Power-down is sequenced so that no npn carries current at high Vce while it turns on or off. When pd falls, the mirrors start first, vuq follows about 40 ns later, and the load supplies of the core and the LO buffer rise about 40 ns after that on a ramp of some 10 ns. The LO followers are held with their bases on their collectors from pd rising until about 80 ns after the load supplies have risen, so the LO can keep running through the mode change. When pd rises, the hold comes on and the load supplies go off at once, and the rest follows in reverse. Allow 300 ns after leaving power-down before you measure, and keep the macro in power-down for at least 200 ns, because a shorter pulse leaves the delay chain part charged.
 
 ## Using it
 
