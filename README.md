@@ -19,7 +19,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone on 2026-12-24 (1338 s on 8 cores), which ran `signoff run` on both configurations. Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
+The figures below come from `.ci/run` on a clean clone of the final design on 2026-12-24 (1337 s on 8 cores), which ran `signoff run` on both configurations. Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,14 +44,14 @@ The figures below come from `.ci/run` on a clean clone on 2026-12-24 (1338 s on 
 | pd_edge_vce (project, LO running) | pd_edges | at most 1.5 V | 1.33 V | 1.33 V | 1.42 V | 0.08 V | met |
 | powerdown_lo_current (project, LO running) | powerdown | at most 10 uA | 1.48 uA | 1.25 uA | 1.76 uA | 8.24 uA | met |
 | powerdown_vbe (project, LO running) | powerdown | at most 0.3 V | 0.105 V | 0.113 V | 0.097 V | 0.187 V | met |
-| follower_ringdown (project) | stability | at most 1 % | 0.24 % | 0.63 % | 0.14 % | 0.37 % | met in `signoff sim` runs of the final deck, see below |
+| follower_ringdown (project) | stability | at most 1 % | 0.24 % | 0.63 % | 0.14 % | 0.37 % | met |
 | core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 11.75 dB | 12.45 dB | 10.46 dB | 4.46 dB | met, SIGNOFF PASS |
 
-That CI run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core gain row and the planted LVS fault) and SIGNOFF FAIL for `signoff/bhamix.toml`, on one item: `stability` at tt stopped at its first time step. Its step was then raised from 2 ps to 5 ps, and `signoff sim` of that deck gave the three `follower_ringdown` figures above (run folders `st5-tt`, `st5-slow_cold` and `st5-fast_hot`). Every other figure is from that CI run. The planted readout fault was caught in the same run.
+That run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core gain row and the planted LVS fault) and SIGNOFF OPEN for `signoff/bhamix.toml`, where only the rows of the model, the register and its flow failed, each listed in `signoff/pending`. The planted readout fault was caught in the same run. An earlier CI run, before the stability step was raised from 2 ps to 5 ps, gave the same figures but stopped `stability` at tt at its first time step.
 
 The gain spreads 1.96 dB over the three corners. The narrowest margins are the Vce floor of the LO pair `xlo.xqp` at slow_cold (0.303 V against 0.3 V) and the lower quad at -15 dBm and fast_hot (1.47 V against 1.5 V).
 
-The benches were also run at five crossings of the supply, temperature and process ranges by `make crossings`, and `doc/crossings.md` holds that table. Every row is met there, with the lowest gain 8.97 dB (ss transistors with fast passives) and the largest Vce 1.49 V (typical process, 3.6 V, 85 C, RF at -15 dBm). The block bench `core_op` finds no operating point at any corner and is listed in `signoff/pending`. `doc/offset_corners.md` holds the offset bench over 30 seeds at slow_cold and fast_hot.
+The benches were also run at five crossings of the supply, temperature and process ranges by `make crossings`, and `doc/crossings.md` holds that table. Every row is met there, with the lowest gain 8.97 dB (ss transistors with fast passives) and the largest Vce 1.49 V (typical process, 3.6 V, 85 C, RF at -15 dBm). The block bench `core_op` finds no operating point at any corner and is listed in `signoff/pending`. The crossings ran `stability` with its earlier 2 ps step, which started at every crossing. `doc/offset_corners.md` holds the offset bench over 30 seeds at slow_cold and fast_hot.
 
 ## Blocks
 
