@@ -81,6 +81,11 @@ def source_emf(vectors, frequency, start, stop):
     return emf
 
 
+def if_amplitude(vectors, frequency, start, stop):
+    """Peak differential IF amplitude at frequency over the window."""
+    return abs(waves.phasor(vectors["time"], vectors["v(if_p)"] - vectors["v(if_n)"], frequency, start, stop))
+
+
 def survey(vectors, devices, emf, frequency, span, rf_frequency=5.26e9):
     """Figures of the last span, the Vce scan worst first and the Vce floor lowest first.
 
@@ -90,8 +95,7 @@ def survey(vectors, devices, emf, frequency, span, rf_frequency=5.26e9):
     start = stop - span
     if emf is None:
         emf = source_emf(vectors, rf_frequency, start, stop)
-    if_diff = vectors["v(if_p)"] - vectors["v(if_n)"]
-    amplitude = abs(waves.phasor(time, if_diff, frequency, start, stop))
+    amplitude = if_amplitude(vectors, frequency, start, stop)
     supply = -(vectors["i(v.xsup.vboard_vcc)"] + vectors["i(v.xsup.vboard_vcclo)"])
     scan = vce_scan(vectors, devices, start, stop)
     floor = vce_floor(vectors, devices, start, stop)
@@ -121,10 +125,7 @@ def load(args, name):
     raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.raw
     print(f"{name}: reading {raw}")
     vectors = rawfile.read(raw)
-    # Read the cells as simulated first, so an extracted core gives its own device names.
-    simulated = Path(os.environ.get("SIGNOFF_DIR", ".")) / "cells.spice"
-    first = [simulated] if simulated.is_file() else []
-    devices = netlist.npns(args.netlist, args.top, args.master, first)
+    devices = netlist.npns(args.netlist, args.top, args.master, netlist.simulated_cells())
     print(f"{name}: scanning {len(devices)} npn13G2 devices")
     return vectors, devices
 

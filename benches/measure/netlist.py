@@ -54,7 +54,9 @@ def subcircuits(path, first=()):
         if words[0] == ".subckt":
             ports = [word for word in words[2:] if "=" not in word and word != "params:"]
             # a later definition of the same name is read and dropped
-            current = found.setdefault(words[1], (ports, [])) if words[1] not in found else (ports, [])
+            current = (ports, [])
+            if words[1] not in found:
+                found[words[1]] = current
         elif words[0] == ".ends":
             current = None
         elif words[0].startswith("x"):
@@ -68,6 +70,13 @@ def instance(words):
     if not plain:
         raise NetlistError(f"instance {words[0]} has no master")
     return words[0], plain[:-1], plain[-1]
+
+
+def simulated_cells():
+    """The cells file of the run in SIGNOFF_DIR, as a list for first, or nothing outside a run.
+    Reading it first gives an extracted cell's own device names."""
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "cells.spice"
+    return [path] if path.is_file() else []
 
 
 def npns(path, top, master, first=()):

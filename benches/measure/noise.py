@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import downconvert  # noqa: E402
 import netlist  # noqa: E402
 import rawfile  # noqa: E402
 import waves  # noqa: E402
@@ -67,9 +68,8 @@ def core_if_devices(path, first=()):
 
 def if_gain(path, emf, frequency, span):
     vectors = rawfile.read(path)
-    time = vectors["time"]
-    amplitude = abs(waves.phasor(time, vectors["v(if_p)"] - vectors["v(if_n)"], frequency, time[-1] - span, time[-1]))
-    return amplitude / (emf / 2)
+    stop = vectors["time"][-1]
+    return downconvert.if_amplitude(vectors, frequency, stop - span, stop) / (emf / 2)
 
 
 def main(argv=None):
@@ -90,8 +90,7 @@ def main(argv=None):
             raise ValueError(f"{len(found)} inoise_rf lines in noise.txt, one expected")
         inoise_rf = float(found[0])
         shares = device_shares((folder / "noise_if.txt").read_text())
-        simulated = folder / "cells.spice"
-        core = core_if_devices(args.netlist, [simulated] if simulated.is_file() else [])
+        core = core_if_devices(args.netlist, netlist.simulated_cells())
         patterns = [*args.if_side, *(re.escape(f"{args.core}.{name}.") for name in core)]
         if_noise, chosen = if_side(shares, patterns)
         gain = if_gain(folder / "noise_gain.raw", args.emf, args.fif, args.span)
