@@ -51,7 +51,7 @@ That run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the c
 
 The gain spreads 1.96 dB over the three corners. The narrowest margins are the Vce floor of the LO pair `xlo.xqp` at slow_cold (0.303 V against 0.3 V) and the lower quad at -15 dBm and fast_hot (1.47 V against 1.5 V).
 
-The benches were also run at five crossings of the supply, temperature and process ranges by `make crossings`, and `doc/crossings.md` holds that table. Every row is met there, with the lowest gain 8.97 dB (ss transistors with fast passives) and the largest Vce 1.49 V (typical process, 3.6 V, 85 C, RF at -15 dBm). The block bench `core_op` finds no operating point at any corner and is listed in `signoff/pending`. The crossings ran `stability` with its earlier 2 ps step, which started at every crossing. `doc/offset_corners.md` holds the offset bench over 30 seeds at slow_cold and fast_hot.
+The benches were also run at five crossings of the supply, temperature and process ranges by `make crossings`, and `doc/crossings.md` holds that table. Every row is met there, with the lowest gain 8.97 dB (ss transistors with fast passives) and the largest Vce 1.49 V (typical process, 3.6 V, 85 C, RF at -15 dBm). The block bench `core_op` runs at every crossing as well. The crossings ran `stability` with its earlier 2 ps step, which started at every crossing. `doc/offset_corners.md` holds the offset bench over 30 seeds at slow_cold and fast_hot.
 
 ## Blocks
 
@@ -139,6 +139,22 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The `noise` bench first measures the conversion gain with a transient. It then freezes both quads in one switching state with noiseless bench currents, shorts the load nodes differentially at 5.26 GHz, and takes the noise of the source, the transconductor and the frozen quads as the current into that short, referred to the RF input. A second `.noise` run at 20 MHz gives the noise of the load resistors, the followers and their loads at the output, and the estimate refers both through the measured conversion gain over two sidebands. Noise folded from the harmonics of 2LO and the extra noise of the quads while they switch are not counted.
 
-Block benches (`core_op`, `lo_chain`, `bias_modes`) exercise one block with bench-side bias. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`.
+Block benches exercise part of the macro on its own. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`. `lo_chain` runs the LO buffer and splitter with bench-side bias, and `bias_modes` walks the bias block through the modes.
+
+`core_op` runs the switching core without its LO chain. The core, the transconductor, the IF output, the degeneration inductors, the bias block and the core's supply switch are placed as in the macro, on the surroundings above, and an ideal LO at 2.62 GHz is AC-coupled into the quad bases. The bases are biased from vlq and vuq through the splitter's DC paths, and the LO sources are set to the 352 mV (I) and 391 mV (Q) peak differential that `lo_phase` finds there at tt, of which the coupling delivers 351 and 389 mV. A bench source holds the LO pair sink at its level in the macro, so `idd_ma` is the vcc current of the core, the transconductor, the IF output and the bias block alone. The bench prints the figures of `downconvert` with the LO fundamental at the quad bases and the mean operating levels over the IF period (both sides averaged). The table below comes from `signoff sim signoff/bhamix.toml core_op --corner C` at each corner C.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `gain_db` | 11.00 dB | 11.89 dB | 9.86 dB |
+| `idd_ma` | 8.91 mA | 6.28 mA | 12.10 mA |
+| `vce_max_v` | 1.14 V | 1.10 V | 1.33 V |
+| `vce_min_v` | 0.50 V | 0.52 V | 0.41 V |
+| `lo_i_mv`, `lo_q_mv` | 351, 389 mV | 351, 389 mV | 351, 389 mV |
+| `tail_v` | 0.765 V | 0.822 V | 0.715 V |
+| `lq_v` | 0.902 V | 0.954 V | 0.857 V |
+| `mid_v` | 1.831 V | 1.665 V | 1.991 V |
+| `out_v` | 2.805 V | 2.623 V | 2.981 V |
+| `if_v` | 2.009 V | 1.764 V | 2.245 V |
+| `lo_i_v`, `lo_q_v` | 1.623, 2.632 V | 1.729, 2.494 V | 1.530, 2.769 V |
 
 Every operating point is found by a 2 us transient from rest (`optran`), because the kit's HBT self-heating model hands the first Newton iteration a NaN. Sign-off notes this for each bench.

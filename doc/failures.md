@@ -172,3 +172,11 @@ After the splitter was rebalanced, the 333 uA bench current that freezes the upp
 ## Stability start on the trimmed splitter
 
 The CI run on a clean clone after the splitter trim stopped `stability` at tt with 'timestep too small' 20 fs into its transient, on vcc (`build/signoff/bhamix/spec/stability/tt` of that run), while the same deck had passed before the trim. The 2 ps step of the deck was the only one in the project under 5 ps, and `lo_phase` had failed to start the same way at 1 ps. With `tran 5p 45n 3n 5p` the bench starts at tt, slow_cold and fast_hot and gives 0.24, 0.63 and 0.14 % (`/work/runs/lead/st5-tt`, `st5-slow_cold`, `st5-fast_hot`), where the 2 ps step had given 0.27 % at tt on the extracted core. The kick edges are breakpoints, so the 5 ps step still resolves the 20 ps pulse.
+
+## Block bench core_op without the bias block
+
+The first cut of `core_op` biased the core from the bench, with npn current sinks on a bench reference in place of the bias block, resistor dividers for vlq, vuq, vgm and vdump, and series-resistor bondwires. It ran its own `op` search ahead of the transient and named the core's devices by hand for its Vce scan. Its operating point was not found at any corner or crossing, and at tt the 2 us operating-point transient met the NaN of the self-heating model and stopped with 'Transient op failed' and every node at NaN (`/work/runs/coreop/old_core_op-tt`). The hand-written device names are also gone once the core is extracted.
+
+The bench now places the core, the transconductor, the IF output, the degeneration inductors, the core's supply switch and the bias block as `ip/bhamix.spice` does, inside a bench subcircuit instanced as `xdut`, on the surroundings of `benches/lib/env.spice`. An ideal quadrature LO is AC-coupled into the quad bases, which are biased from vlq and vuq through the splitter's DC paths, and a source holds the LO pair sink at its level in the macro. The Vce scan is that of `downconvert`, which walks the bench's own subcircuit. The operating point is then found at tt, slow_cold, fast_hot and the five crossings (`/work/runs/coreop/core_op-tt`, `core_op-slow_cold`, `core_op-fast_hot` and `crossings/core_op-*`).
+
+The first runs of the new bench kept the record from exactly 30 ns. The first point kept falls a step after that, so at ss_cold_hv and ff_hot_lv the post script's 50 ns window did not fit the record and the runs failed. The record now starts at 28 ns.
