@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a design attempt that failed while the first cut was built, with its cause and the fix that followed. Unless an entry names the CI run, its figures come from `signoff sim` runs of one bench at one corner in local run folders, all on the schematic.
+Each entry is a design attempt that failed, with its cause and the fix that followed. Unless an entry names the CI run, its figures come from `signoff sim` runs of one bench at one corner in local run folders. Entries up to the drawn core are on the schematic, and later entries simulate the extracted core where they say so.
 
 ## Block files started with a plain title line
 
