@@ -8,7 +8,7 @@ BENCH ?= downconvert
 CORNER ?= tt
 CONFIG := signoff/bhamix.toml
 
-.PHONY: all setup tables netlists probes extracted-probes layout sim downconvert test signoff crossings offset-corners clean
+.PHONY: all setup tables netlists probes extracted-probes layout sim downconvert test signoff crossings offset-corners levels self-mixing clean
 
 all: netlists probes test
 
@@ -75,6 +75,28 @@ offset-corners: setup
 	for corner in slow_cold fast_hot; do \
 		signoff sim $(CONFIG) offset --corner $$corner --samples 30 --out build/offset-$$corner -j $(JOBS) | tee build/offset-$$corner.log; \
 	done
+
+# DC levels at the four typical-process crossings of supply and temperature, then at the three corners
+LEVEL_RUNS := tt_cold_lv tt_cold_hv tt_hot_lv tt_hot_hv tt slow_cold fast_hot
+
+levels: setup
+	mkdir -p build/levels
+	printf '%s\n' $(LEVEL_RUNS) | xargs -P $(JOBS) -I{} sh -c \
+		'command="signoff sim benches/levels.toml levels --corner {} --out build/levels/{} -j 1"; \
+		echo "$$command" > build/levels/{}.log; $$command >> build/levels/{}.log 2>&1' || true
+	$(BIN)/python benches/measure/levels_report.py build/levels $(LEVEL_RUNS) > doc/levels.md
+
+# self-mixing share over 30 seeds
+SELF_MIXING_CORNERS ?= tt
+
+self-mixing: setup
+	mkdir -p build/self-mixing
+	for corner in $(SELF_MIXING_CORNERS); do \
+		command="signoff sim $(CONFIG) self_mixing --corner $$corner --samples 30 --out build/self-mixing/$$corner -j $(JOBS)"; \
+		echo "$$command" | tee build/self-mixing/$$corner.log; \
+		$$command 2>&1 | tee -a build/self-mixing/$$corner.log; \
+	done
+	$(BIN)/python benches/measure/self_mixing_report.py build/self-mixing $(SELF_MIXING_CORNERS) > doc/self_mixing.md
 
 clean:
 	rm -rf build

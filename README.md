@@ -51,7 +51,7 @@ That run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the c
 
 The gain spreads 1.96 dB over the three corners. The narrowest margins are the Vce floor of the LO pair `xlo.xqp` at slow_cold (0.303 V against 0.3 V) and the lower quad at -15 dBm and fast_hot (1.47 V against 1.5 V).
 
-The benches were also run at five crossings of the supply, temperature and process ranges by `make crossings`, and `doc/crossings.md` holds that table. Every row is met there, with the lowest gain 8.97 dB (ss transistors with fast passives) and the largest Vce 1.49 V (typical process, 3.6 V, 85 C, RF at -15 dBm). The block bench `core_op` finds no operating point at any corner and is listed in `signoff/pending`. The crossings ran `stability` with its earlier 2 ps step, which started at every crossing. `doc/offset_corners.md` holds the offset bench over 30 seeds at slow_cold and fast_hot.
+The benches were also run at five crossings of the supply, temperature and process ranges by `make crossings`, and `doc/crossings.md` holds that table. Every row is met there, with the lowest gain 8.97 dB (ss transistors with fast passives) and the largest Vce 1.49 V (typical process, 3.6 V, 85 C, RF at -15 dBm). The block bench `core_op` finds no operating point at any corner and is listed in `signoff/pending`. The crossings ran `stability` with its earlier 2 ps step, which started at every crossing. `doc/offset_corners.md` holds the offset bench over 30 seeds at slow_cold and fast_hot. `doc/levels.md` holds the DC levels, where every npn stays at or below 1.14 V of DC Vce and 1.05 V at 3.6 V and -40 C. `doc/self_mixing.md` holds the self-mixing share at tt, 0.22 mV on average with a sigma of 0.12 mV and at most 0.41 mV over 30 seeds.
 
 ## Blocks
 
@@ -116,7 +116,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, KLayout, Python 3 and th
 - `make downconvert` runs the main job, the whole circuit converting RF 5.26 GHz to a 20 MHz IF at typical, and prints the conversion gain. It draws and extracts the core first.
 - `make test` runs the tests of the measurement and rule scripts.
 
-`make layout` draws the core, and `make extracted-probes` extracts it and lists the device probes of the extracted core that the Vce scans read. Run both before `signoff`, because every whole-circuit row simulates the extracted core. `make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` rebuilds the device tables. Two recorded targets run outside CI: `make crossings` runs the benches at the crossings of the supply, temperature and process ranges (configuration `benches/crossings.toml`), and `make offset-corners` runs the offset bench over 30 seeds at slow_cold and fast_hot.
+`make layout` draws the core, and `make extracted-probes` extracts it and lists the device probes of the extracted core that the Vce scans read. Run both before `signoff`, because every whole-circuit row simulates the extracted core. `make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` rebuilds the device tables. Four recorded targets run outside CI. `make crossings` runs the benches at the crossings of the supply, temperature and process ranges (configuration `benches/crossings.toml`), and `make offset-corners` runs the offset bench over 30 seeds at slow_cold and fast_hot. `make levels` runs the `levels` bench at the four typical-process crossings of 3.0 and 3.6 V with -40 and 85 C and at the three corners (configuration `benches/levels.toml`), and shows the DC node levels, supply currents and Vce extremes of each block against the headroom budget in `doc/levels.md`. `make self-mixing` runs the `self_mixing` bench over 30 seeds at tt (set `SELF_MIXING_CORNERS` for more corners, about 35 minutes each on 2 processes), and shows in `doc/self_mixing.md` how much of the IF offset comes from the LO mixing with itself, as the offset in normal mode less that in LO-only mode with the LO running. Each recorded target takes `JOBS` (default 4) for its parallel runs.
 
 CI (`.ci/run`) runs `make test`, rebuilds the tables, draws the core, checks it with the project's own rule script (`layout/rules.py`, LU.b and the wide-line spacing rules), and then runs `signoff run` on `signoff/bhamix.toml` and `signoff/core.toml`. Its last line for each configuration is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
@@ -136,9 +136,11 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 | `transitions` | `vce_max_v`, `pd_supply_ua` | normal, LO-only, normal, power-down and normal with the LO silent, the Vce scan over the whole record, and the supply current late in power-down |
 | `pd_edges` | `vce_max_v` | leaving and entering power-down with the LO at -5 dBm, the Vce scan over the whole record |
 | `powerdown` | `pd_supply_ua`, `vbe_max_v` | power-down with the LO at -5 dBm, the supply current and the largest Vbe of any npn over the last 26 LO periods |
+| `levels` | node levels, supply currents, `vce_GROUP_max_v`, `vce_GROUP_min_v` | normal mode with the LO silent, the last point of a 20 ns transient, and the largest and smallest Vce of each block among the npns above 10 uA |
+| `self_mixing` | `vos_normal_mv`, `vos_lo_only_mv`, `self_mixing_mv` | LO at -5 dBm throughout and RF terminated, the mean differential IF over whole LO periods from 14 to 24 ns in normal mode and from 80 to 92 ns in LO-only mode, which starts at 24 ns |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The `noise` bench first measures the conversion gain with a transient. It then freezes both quads in one switching state with noiseless bench currents, shorts the load nodes differentially at 5.26 GHz, and takes the noise of the source, the transconductor and the frozen quads as the current into that short, referred to the RF input. A second `.noise` run at 20 MHz gives the noise of the load resistors, the followers and their loads at the output, and the estimate refers both through the measured conversion gain over two sidebands. Noise folded from the harmonics of 2LO and the extra noise of the quads while they switch are not counted.
 
-Block benches (`core_op`, `lo_chain`, `bias_modes`) exercise one block with bench-side bias. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`.
+Block benches (`core_op`, `lo_chain`, `bias_modes`) exercise one block with bench-side bias. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`. No row uses `levels` or `self_mixing` either, and their make targets run them.
 
 Every operating point is found by a 2 us transient from rest (`optran`), because the kit's HBT self-heating model hands the first Newton iteration a NaN. Sign-off notes this for each bench.

@@ -172,3 +172,7 @@ After the splitter was rebalanced, the 333 uA bench current that freezes the upp
 ## Stability start on the trimmed splitter
 
 The CI run on a clean clone after the splitter trim stopped `stability` at tt with 'timestep too small' 20 fs into its transient, on vcc (`build/signoff/bhamix/spec/stability/tt` of that run), while the same deck had passed before the trim. The 2 ps step of the deck was the only one in the project under 5 ps, and `lo_phase` had failed to start the same way at 1 ps. With `tran 5p 45n 3n 5p` the bench starts at tt, slow_cold and fast_hot and gives 0.24, 0.63 and 0.14 % (`/work/runs/lead/st5-tt`, `st5-slow_cold`, `st5-fast_hot`), where the 2 ps step had given 0.27 % at tt on the extracted core. The kick edges are breakpoints, so the 5 ps step still resolves the 20 ps pulse.
+
+## Self-mixing read before LO-only mode settled
+
+The first `self_mixing` bench switched to LO-only mode at 24 ns and read the LO-only offset from 44 to 56 ns. Two seeds run to 104 ns at tt, slow_cold and fast_hot showed the offset still moving there, because the transconductor bases fall with a time constant of about 20 ns and its collectors move with them through the coupling capacitors into the lower quad. The 44 ns reading was 0.1 to 0.27 mV away from the settled offset, as large as the self-mixing share itself. The run now lasts 92 ns and reads LO-only mode from 80 ns, where the offset stays within about 0.01 mV, and the script fails a seed whose window halves differ by more than 0.02 mV.
