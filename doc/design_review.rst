@@ -21,7 +21,7 @@ The plan was given to reviewers who had only the requirements and the plan. They
      - The offset change when the LO is enabled was first compared between normal and LO-only modes. With the LO absent the balanced upper quad amplifies its own mismatch by about 9, and the worst of 30 seeds reaches 40 to 80 mV.
      - high
      - The row compares the LO off with the LO at -5 dBm in one transient, transconductor on. Each upper-quad device is 8 units with emitter degeneration that cuts the balanced gain to about 1.6.
-     - ``offset`` prints ``vos_mv``, ``vos_off_mv`` and ``shift_mv`` for each of 30 seeds at tt. The self-mixing share (normal against LO-only) is not built yet and is listed in ``signoff/pending``.
+     - ``offset`` prints ``vos_mv``, ``vos_off_mv`` and ``shift_mv`` for each of 30 seeds at tt. ``make self-mixing`` runs ``self_mixing`` over 30 seeds at tt and writes the self-mixing share (the offset in normal mode less that in LO-only mode, LO at -5 dBm) into ``doc/self_mixing.md``.
    * - R3
      - The IF followers had 50 mV of margin at 3.6 V and -40 C, and the IF swing at -18 dBm input takes it away, which a -30 dBm run never sees.
      - medium
@@ -51,7 +51,7 @@ The plan was given to reviewers who had only the requirements and the plan. They
      - The level table used a Vbe drift of 1.1 to 1.8 mV/K and let currents follow the supply alone.
      - low
      - The table uses about -0.9 mV/K, so s runs from 0.73 to 1.27, and R_REF's corner spreads currents from 0.67 to 1.40 times nominal. Every resistor is rppd, so drops follow s.
-     - ``make tables`` prints Vbe at -40, 27 and 85 C. The DC level sweep over the four crossings is not built yet and is listed in ``signoff/pending``.
+     - ``make tables`` prints Vbe at -40, 27 and 85 C. ``make levels`` runs ``levels`` at the four crossings and the three corners and writes the node levels and the DC Vce of each block into ``doc/levels.md``.
    * - S1
      - With the tail switched off in LO-only mode, the transconductor collectors sit at vcc. When the tail turns on again, Vce = 3.6 - 1.89 x - 0.75 at a fraction x of the current, above 1.5 V until x reaches 0.71. Leaving power-down does the same, and no bench looked at the transition.
      - high

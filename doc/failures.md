@@ -180,3 +180,7 @@ The first cut of `core_op` biased the core from the bench, with npn current sink
 The bench now places the core, the transconductor, the IF output, the degeneration inductors, the core's supply switch and the bias block as `ip/bhamix.spice` does, inside a bench subcircuit instanced as `xdut`, on the surroundings of `benches/lib/env.spice`. An ideal quadrature LO is AC-coupled into the quad bases, which are biased from vlq and vuq through the splitter's DC paths, and a source holds the LO pair sink at its level in the macro. The Vce scan is that of `downconvert`, which walks the bench's own subcircuit. The operating point is then found at tt, slow_cold, fast_hot and the five crossings (`/work/runs/coreop/core_op-tt`, `core_op-slow_cold`, `core_op-fast_hot` and `crossings/core_op-*`).
 
 The first runs of the new bench kept the record from exactly 30 ns. The first point kept falls a step after that, so at ss_cold_hv and ff_hot_lv the post script's 50 ns window did not fit the record and the runs failed. The record now starts at 28 ns.
+
+## Self-mixing read before LO-only mode settled
+
+The first `self_mixing` bench switched to LO-only mode at 24 ns and read the LO-only offset from 44 to 56 ns. Two seeds run to 104 ns at tt, slow_cold and fast_hot showed the offset still moving there, because the transconductor bases fall with a time constant of about 20 ns and its collectors move with them through the coupling capacitors into the lower quad. The 44 ns reading was 0.1 to 0.27 mV away from the settled offset, as large as the self-mixing share itself. The run now lasts 92 ns and reads LO-only mode from 80 ns, where the offset stays within about 0.01 mV, and the script fails a seed whose window halves differ by more than 0.02 mV.
