@@ -51,7 +51,7 @@ That run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the c
 
 The gain spreads 1.96 dB over the three corners. The narrowest margins are the Vce floor of the LO pair `xlo.xqp` at slow_cold (0.303 V against 0.3 V) and the lower quad at -15 dBm and fast_hot (1.47 V against 1.5 V).
 
-The benches were also run at five crossings of the supply, temperature and process ranges by `make crossings`, and `doc/crossings.md` holds that table. Every row is met there, with the lowest gain 8.97 dB (ss transistors with fast passives) and the largest Vce 1.49 V (typical process, 3.6 V, 85 C, RF at -15 dBm). The block bench `core_op` runs at every crossing as well. The crossings ran `stability` with its earlier 2 ps step, which started at every crossing. `doc/offset_corners.md` holds the offset bench over 30 seeds at slow_cold and fast_hot. `doc/levels.md` holds the DC levels, where every npn stays at or below 1.14 V of DC Vce and 1.05 V at 3.6 V and -40 C. `doc/self_mixing.md` holds the self-mixing share at tt, 0.22 mV on average with a sigma of 0.12 mV and at most 0.41 mV over 30 seeds.
+The benches were also run at five crossings of the supply, temperature and process ranges by `make crossings`, and `doc/crossings.md` holds that table. Every row is met there, with the lowest gain 8.97 dB (ss transistors with fast passives) and the largest Vce 1.49 V (typical process, 3.6 V, 85 C, RF at -15 dBm). The block bench `core_op` runs at every crossing as well, with its gain between 9.70 and 12.18 dB. The table was made by one `make crossings` run of the present design, `stability` with its 5 ps step included. `doc/offset_corners.md` holds the offset bench over 30 seeds at slow_cold and fast_hot. `doc/levels.md` holds the DC levels, where every npn stays at or below 1.14 V of DC Vce and 1.05 V at 3.6 V and -40 C. `doc/self_mixing.md` holds the self-mixing share at tt, 0.22 mV on average with a sigma of 0.12 mV and at most 0.41 mV over 30 seeds.
 
 ## Blocks
 
