@@ -184,3 +184,10 @@ The first runs of the new bench kept the record from exactly 30 ns. The first po
 ## Self-mixing read before LO-only mode settled
 
 The first `self_mixing` bench switched to LO-only mode at 24 ns and read the LO-only offset from 44 to 56 ns. Two seeds run to 104 ns at tt, slow_cold and fast_hot showed the offset still moving there, because the transconductor bases fall with a time constant of about 20 ns and its collectors move with them through the coupling capacitors into the lower quad. The 44 ns reading was 0.1 to 0.27 mV away from the settled offset, as large as the self-mixing share itself. The run now lasts 92 ns and reads LO-only mode from 80 ns, where the offset stays within about 0.01 mV, and the script fails a seed whose window halves differ by more than 0.02 mV.
+
+## LO follower fault too slow at slow_cold and fast_hot
+
+The planted stability fault moved to the base of the p-side LO follower, because the IF follower bases lie inside the drawn core and its simulated netlist comes from the layout. 5 nH there makes `stability` fail at tt with 92.4 % of the kick left after 2 ns, in about 6 minutes (`/work/runs/stabfault/lofp_tt`), and 5 nH at the n-side base gives 97.1 % (`/work/runs/stabfault/nbase_tt`). At slow_cold and fast_hot the faulty copy oscillates through the whole 2 us operating-point transient. `signoff run signoff/bhamix.toml --only faults` stopped at its 60 minute limit without a figure (`/work/runs/stabfault/faults1`), and a bench limit of 150 minutes was stopped after 31 minutes at both corners (`/work/runs/stabfault/lofp_m150_slow_cold`, `lofp_m150_fast_hot`). A copy whose deck found its operating point with a 200 ns transient still ran over 21 minutes at fast_hot (`/work/runs/lead/stf_op200_fh`, stopped), and that shorter transient moved the fault-free figure at tt from 0.24 to 0.28 % (`/work/runs/lead/st_op200_tt`), so it was not kept. A block deck of the LO buffer alone showed the follower oscillating with 0.5 to 5 nH at its base at tt and fast_hot (`/work/runs/stabfault/screen`), so no smaller inductor rings down slowly without oscillating at every corner.
+
+Two slips that keep the circuit stable were tried at tt as well. 5 nH in series with the p-side LO follower emitter leaves 0.24 % (`/work/runs/stabfault/pemit_tt`), and the four vcc damping capacitors wired straight to ground leave 0.21 % (`/work/runs/lead/std_tt`), because every kick is on one node of a differential follower pair and the supply resonance is hardly excited. Neither is caught, so the fault stays in `signoff/pending` with the patch kept in `tests/faults/` as a listed miss.
+
