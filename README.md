@@ -19,7 +19,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of the final design on 2026-12-24 (1337 s on 8 cores), which ran `signoff run` on both configurations. Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
+The figures below come from `.ci/run` on a clean clone of the final design on 2026-12-24 (1388 s on 8 cores), which ran `signoff run` on both configurations. Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The figures below come from `.ci/run` on a clean clone of the final design on 20
 | follower_ringdown (project) | stability | at most 1 % | 0.24 % | 0.63 % | 0.14 % | 0.37 % | met |
 | core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 11.75 dB | 12.45 dB | 10.46 dB | 4.46 dB | met, SIGNOFF PASS |
 
-That run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core gain row and the planted LVS fault) and SIGNOFF OPEN for `signoff/bhamix.toml`, where only the rows of the model, the register and its flow failed, each listed in `signoff/pending`. The planted readout fault was caught in the same run. An earlier CI run, before the stability step was raised from 2 ps to 5 ps, gave the same figures but stopped `stability` at tt at its first time step.
+That run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core gain row and the planted LVS fault) and SIGNOFF OPEN for `signoff/bhamix.toml`, where only the rows of the model, the register and its flow failed, each listed in `signoff/pending`. The planted readout fault was caught in the same run. The planted stability fault, 5 nH in series with an LO follower base (`tests/faults/lo_follower_base.patch`), is a listed miss in `signoff/pending` and not a `[[fault]]` entry. It fails `follower_ringdown` at tt with 92.4 % left, but its oscillating copy does not finish at slow_cold and fast_hot, and the IF follower bases that the specification names lie inside the drawn core, which is simulated from its layout (`doc/failures.md`). An earlier CI run, before the stability step was raised from 2 ps to 5 ps, gave the same figures but stopped `stability` at tt at its first time step.
 
 The gain spreads 1.96 dB over the three corners. The narrowest margins are the Vce floor of the LO pair `xlo.xqp` at slow_cold (0.303 V against 0.3 V) and the lower quad at -15 dBm and fast_hot (1.47 V against 1.5 V).
 
