@@ -29,11 +29,16 @@ ikick8 vss xdut.lo_n pulse(0 {kick} 40n 1p 1p 19p 1)
 
 .save v(xdut.out_p) v(if_p) v(xdut.out_n) v(if_n) v(xdut.xlo.tp) v(xdut.lo_p) v(xdut.xlo.tn) v(xdut.lo_n)
 
+* Try Newton with gmin and source stepping before the transient search of the operating point.
+* A follower that oscillates would keep the 2 us operating-point transient busy for hours.
+* The run ends 1.5 ns after the last watch window, because an oscillating copy stopped with
+* 'timestep too small' on the final point of a 45 ns run.
 .control
 set num_threads=1
 set filetype=binary
 
-tran 5p 45n 3n 5p
+optran 1 1 1 1n 2u 0
+tran 5p 46n 3n 5p
 write stability.raw
 echo "xdut.out_p 5n" > kicks.txt
 echo "if_p 10n" >> kicks.txt
