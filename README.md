@@ -19,7 +19,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of the final design on 2026-12-24 (1388 s on 8 cores), which ran `signoff run` on both configurations. Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
+The figures below come from `.ci/run` on a clean clone of the final design on 2026-12-24 (2036 s on 8 cores, 782 s of them for the planted faults), which ran `signoff run` on both configurations. Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,11 +47,11 @@ The figures below come from `.ci/run` on a clean clone of the final design on 20
 | follower_ringdown (project) | stability | at most 1 % | 0.24 % | 0.63 % | 0.14 % | 0.37 % | met |
 | core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 11.75 dB | 12.45 dB | 10.46 dB | 4.46 dB | met, SIGNOFF PASS |
 
-That run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core gain row and the planted LVS fault) and SIGNOFF OPEN for `signoff/bhamix.toml`, where only the rows of the model, the register and its flow failed, each listed in `signoff/pending`. The planted readout fault was caught in the same run. The planted stability fault, 5 nH in series with an LO follower base (`tests/faults/lo_follower_base.patch`), is a listed miss in `signoff/pending` and not a `[[fault]]` entry. It fails `follower_ringdown` at tt with 92.4 % left, but its oscillating copy does not finish at slow_cold and fast_hot, and the IF follower bases that the specification names lie inside the drawn core, which is simulated from its layout (`doc/failures.md`). An earlier CI run, before the stability step was raised from 2 ps to 5 ps, gave the same figures but stopped `stability` at tt at its first time step.
+That run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core gain row and the planted LVS fault) and SIGNOFF OPEN for `signoff/bhamix.toml`, where only the rows of the model, the register and its flow failed, each listed in `signoff/pending`. The three planted circuit faults were caught in the same run. The readout copy fault left 555 to 565 % of readout error. 5 nH in series with the p-side IF follower bases, which the faulty copy brings out of the drawn core on a net of their own (`tests/faults/if_follower_base.patch`), left 43.9 to 70.4 % of the kick after 2 ns, and 5 nH at the p-side LO follower base (`tests/faults/lo_follower_base.patch`) left 92.2 to 105.2 %. The `stability` bench finds its operating point by Newton with gmin stepping before the transient search, because an oscillating copy kept the 2 us transient busy for hours (`doc/failures.md`).
 
 The gain spreads 1.96 dB over the three corners. The narrowest margins are the Vce floor of the LO pair `xlo.xqp` at slow_cold (0.303 V against 0.3 V) and the lower quad at -15 dBm and fast_hot (1.47 V against 1.5 V).
 
-The benches were also run at five crossings of the supply, temperature and process ranges by `make crossings`, and `doc/crossings.md` holds that table. Every row is met there, with the lowest gain 8.97 dB (ss transistors with fast passives) and the largest Vce 1.49 V (typical process, 3.6 V, 85 C, RF at -15 dBm). The block bench `core_op` runs at every crossing as well, with its gain between 9.70 and 12.18 dB. The table was made by one `make crossings` run of the present design, `stability` with its 5 ps step included. `doc/offset_corners.md` holds the offset bench over 30 seeds at slow_cold and fast_hot. `doc/levels.md` holds the DC levels, where every npn stays at or below 1.14 V of DC Vce and 1.05 V at 3.6 V and -40 C. `doc/self_mixing.md` holds the self-mixing share at tt, 0.22 mV on average with a sigma of 0.12 mV and at most 0.41 mV over 30 seeds.
+The benches were also run at five crossings of the supply, temperature and process ranges by `make crossings`, and `doc/crossings.md` holds that table. Every row is met there, with the lowest gain 8.97 dB (ss transistors with fast passives) and the largest Vce 1.49 V (typical process, 3.6 V, 85 C, RF at -15 dBm). The block bench `core_op` runs at every crossing as well, with its gain between 9.70 and 12.18 dB. The table was made by one `make crossings` run of the present design. The `stability` rows were rerun with `make crossings CROSSING_BENCHES=stability` after its operating-point search changed, and gave the same figures. `doc/offset_corners.md` holds the offset bench over 30 seeds at slow_cold and fast_hot. `doc/levels.md` holds the DC levels, where every npn stays at or below 1.14 V of DC Vce and 1.05 V at 3.6 V and -40 C. `doc/self_mixing.md` holds the self-mixing share at tt, 0.22 mV on average with a sigma of 0.12 mV and at most 0.41 mV over 30 seeds.
 
 ## Blocks
 
@@ -132,7 +132,7 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 | `offset` | `vos_mv`, `shift_mv`, `lo2_dbc` | one transient a sample, LO source off and then on at -5 dBm, RF terminated |
 | `readout` | `error_pct` | readout mode with ibias_out at 1.2 V, against the tail current over 50 |
 | `noise` | `nf_dsb_db` | an estimate from `.noise`, described below |
-| `stability` | `ringdown_pct` | a 20 ps current kick at each IF and LO follower base and output in turn (1 mA, and 0.2 mA at the small LO follower bases), LO silent, and what is left of the first swing 2 ns later |
+| `stability` | `ringdown_pct` | a 20 ps current kick at each IF and LO follower base and output in turn (1 mA, and 0.2 mA at the small LO follower bases), LO silent, and what is left of the first swing 2 ns later. The operating point comes from Newton with gmin stepping, with the transient search as the fallback. |
 | `transitions` | `vce_max_v`, `pd_supply_ua` | normal, LO-only, normal, power-down and normal with the LO silent, the Vce scan over the whole record, and the supply current late in power-down |
 | `pd_edges` | `vce_max_v` | leaving and entering power-down with the LO at -5 dBm, the Vce scan over the whole record |
 | `powerdown` | `pd_supply_ua`, `vbe_max_v` | power-down with the LO at -5 dBm, the supply current and the largest Vbe of any npn over the last 26 LO periods |
