@@ -30,7 +30,7 @@ ikick8 vss xdut.lo_n pulse(0 {kick} 40n 1p 1p 19p 1)
 .save v(xdut.out_p) v(if_p) v(xdut.out_n) v(if_n) v(xdut.xlo.tp) v(xdut.lo_p) v(xdut.xlo.tn) v(xdut.lo_n)
 
 * Try Newton with gmin and source stepping before the transient search of the operating point.
-* A follower that oscillates would keep the 2 us operating-point transient busy for hours.
+* An oscillating follower copy had not left the 2 us operating-point transient after 31 minutes.
 * The run ends 1.5 ns after the last watch window, because an oscillating copy stopped with
 * 'timestep too small' on the final point of a 45 ns run.
 .control

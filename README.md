@@ -47,7 +47,7 @@ The figures below come from `.ci/run` on a clean clone of the final design on 20
 | follower_ringdown (project) | stability | at most 1 % | 0.24 % | 0.63 % | 0.14 % | 0.37 % | met |
 | core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 11.75 dB | 12.45 dB | 10.46 dB | 4.46 dB | met, SIGNOFF PASS |
 
-That run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core gain row and the planted LVS fault) and SIGNOFF OPEN for `signoff/bhamix.toml`, where only the rows of the model, the register and its flow failed, each listed in `signoff/pending`. The three planted circuit faults were caught in the same run. The readout copy fault left 555 to 565 % of readout error. 5 nH in series with the p-side IF follower bases, which the faulty copy brings out of the drawn core on a net of their own (`tests/faults/if_follower_base.patch`), left 43.9 to 70.4 % of the kick after 2 ns, and 5 nH at the p-side LO follower base (`tests/faults/lo_follower_base.patch`) left 92.2 to 105.2 %. The `stability` bench finds its operating point by Newton with gmin stepping before the transient search, because an oscillating copy kept the 2 us transient busy for hours (`doc/failures.md`).
+That run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core gain row and the planted LVS fault) and SIGNOFF OPEN for `signoff/bhamix.toml`, where only the rows of the model, the register and its flow failed, each listed in `signoff/pending`. The three planted circuit faults were caught in the same run. The readout copy fault left 555 to 565 % of readout error. 5 nH in series with the p-side IF follower bases, which the faulty copy brings out of the drawn core on a net of their own (`tests/faults/if_follower_base.patch`), left 43.9 to 70.4 % of the kick after 2 ns, and 5 nH at the p-side LO follower base (`tests/faults/lo_follower_base.patch`) left 92.2 to 105.2 %. The `stability` bench finds its operating point by Newton with gmin stepping before the transient search, because an oscillating copy had not left the 2 us transient after 31 minutes at slow_cold and fast_hot (`doc/failures.md`).
 
 The gain spreads 1.96 dB over the three corners. The narrowest margins are the Vce floor of the LO pair `xlo.xqp` at slow_cold (0.303 V against 0.3 V) and the lower quad at -15 dBm and fast_hot (1.47 V against 1.5 V).
 

@@ -194,6 +194,6 @@ Two slips that keep the circuit stable were tried at tt as well. 5 nH in series 
 
 ## Operating point of an oscillating copy
 
-Neither planted stability fault could finish because the transient search of the operating point ran the oscillating copy through all of its 2 us. The `stability` deck now tries Newton with gmin and source stepping first and keeps the transient search as the fallback. The self-heating NaN still appears on the first Newton iteration, but gmin stepping then converges at tt, slow_cold and fast_hot. The fault-free figures are the same to five digits, 0.23652, 0.63138 and 0.14407 % (`/work/runs/stab2/clean46_tt`, `clean46_slow_cold`, `clean46_fast_hot`), and so are the five crossings of `make crossings CROSSING_BENCHES=stability`. A fault-free run takes about 40 s a corner.
+Neither planted stability fault could finish at every corner, because the transient search of the operating point ran the oscillating copy through all of its 2 us. The `stability` deck now tries Newton with gmin and source stepping first and keeps the transient search as the fallback. The self-heating NaN still appears on the first Newton iteration, but gmin stepping then converges at tt, slow_cold and fast_hot. The fault-free figures are the same to five digits, 0.23652, 0.63138 and 0.14407 % (`/work/runs/stab2/clean46_tt`, `clean46_slow_cold`, `clean46_fast_hot`), and so are the five crossings of `make crossings CROSSING_BENCHES=stability`. A fault-free run takes about 40 s a corner.
 
 In the IF follower copy the p-side follower bases leave the drawn core on a net of their own, and 5 nH joins them to the load node. It leaves 44.8, 43.9 and 70.4 % at tt, slow_cold and fast_hot, in about 2 minutes a corner (`/work/runs/stab2/if46_tt`, `if46_slow_cold`, `if46_fast_hot`). 5 nH at the p-side LO follower base leaves 92.2, 94.5 and 105.2 % in about 5 to 6 minutes (`lo46_tt`, `lo46_slow_cold`, `lo46_fast_hot`). Both are now planted faults. The first IF follower run at fast_hot stopped with 'timestep too small' on the final point of its 45 ns transient (`/work/runs/stab2/if_fast_hot`), so the run now ends at 46 ns, 1.5 ns after the last watch window.
