@@ -8,7 +8,7 @@ BENCH ?= downconvert
 CORNER ?= tt
 CONFIG := signoff/bhamix.toml
 
-.PHONY: all setup tables netlists probes extracted-probes layout sim downconvert test signoff crossings offset-corners levels self-mixing clean
+.PHONY: all setup tables netlists probes extracted-probes layout sim downconvert test signoff crossings offset-corners vce-mismatch levels self-mixing clean
 
 all: netlists probes test
 
@@ -61,7 +61,7 @@ signoff: setup
 
 # recorded runs outside CI
 CROSSINGS := ss_cold_hv ff_hot_lv tt_hot_hv ss_passives_fast ff_passives_slow
-CROSSING_BENCHES := downconvert lo_phase readout stability transitions pd_edges powerdown core_op lo_chain bias_modes
+CROSSING_BENCHES := downconvert lo_phase readout stability transitions pd_edges powerdown core_op bias_modes
 JOBS ?= 4
 
 crossings: setup
@@ -75,6 +75,14 @@ offset-corners: setup
 	for corner in slow_cold fast_hot; do \
 		signoff sim $(CONFIG) offset --corner $$corner --samples 30 --out build/offset-$$corner -j $(JOBS) | tee build/offset-$$corner.log; \
 	done
+	$(BIN)/python benches/measure/offset_report.py slow_cold=build/offset-slow_cold fast_hot=build/offset-fast_hot > doc/offset_corners.md
+
+# Vce extremes of downconvert over 30 seeds at the outer corners
+vce-mismatch: setup
+	for corner in slow_cold fast_hot; do \
+		signoff sim benches/vce_mismatch.toml downconvert --corner $$corner --samples 30 --out build/vce-$$corner -j $(JOBS) | tee build/vce-$$corner.log; \
+	done
+	$(BIN)/python benches/measure/vce_report.py slow_cold=build/vce-slow_cold fast_hot=build/vce-fast_hot > doc/vce_mismatch.md
 
 # DC levels at the four typical-process crossings of supply and temperature, then at the three corners
 LEVEL_RUNS := tt_cold_lv tt_cold_hv tt_hot_lv tt_hot_hv tt slow_cold fast_hot

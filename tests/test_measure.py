@@ -258,22 +258,64 @@ def test_transitions_script_fails_on_a_missing_record(tmp_path):
     assert subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}).returncode != 0
 
 
-def test_crossings_table_lists_figures_rows_and_failures(tmp_path):
+CROSSINGS = [{"name": "hot"}, {"name": "cold"}]
+GAIN_ROW = {"name": "gain", "figure": "downconvert.gain_db", "min": 6, "unit": "dB"}
+VCE_ROW = {"name": "vce", "figure": "downconvert.vce_max_v", "max": 1.5, "unit": "V"}
+
+
+def crossing_run(folder, bench, corner, values, log=None):
+    """A run folder with its values.csv, and its log."""
+    spec = folder / f"{bench}-{corner}" / "spec"
+    spec.mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{corner},{value},x,schematic" for row, value in values]
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+    (folder / f"{bench}-{corner}.log").write_text(log or f"{bench} {corner}: figure=1\n")
+
+
+@pytest.mark.parametrize("hot, cold", [((9.0, 1.2), (7.5, 1.45)), ((7.5, 1.45), (9.0, 1.2))])
+def test_crossings_row_table_takes_the_worst_in_either_order(tmp_path, hot, cold):
     import crossings
-    (tmp_path / "readout-ss_cold_hv.log").write_text("readout ss_cold_hv: error_pct=0.5\nrow readout_error, met\n")
-    table = tmp_path / "readout-ss_cold_hv" / "spec"
-    table.mkdir(parents=True)
-    (table / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|\n"
-                                    "| about | at most 5 | 0.5 | % | ss_cold_hv | 0.5 | 0.5 | met on the schematic |\n")
-    (tmp_path / "noise-ff_hot_lv.log").write_text("noise ff_hot_lv: ngspice: Error: stopped\n")
-    (tmp_path / "lo_chain-tt_hot_hv.log").write_text("Traceback\n")
-    (tmp_path / "lo_phase-tt_hot_hv.log").write_text("lo_phase tt_hot_hv flo=2.6e9: error_deg=1.2\n"
-                                                     "lo_phase tt_hot_hv flo=2.9e9: error_deg=1.4\n")
-    lines = {(bench, corner): (figures, rows) for bench, corner, figures, rows in crossings.run_table(tmp_path)}
-    assert lines[("readout", "ss_cold_hv")] == ("error_pct=0.5", "0.5 % (at most 5): met on the schematic")
-    assert lines[("noise", "ff_hot_lv")][0] == "ngspice: Error: stopped"
-    assert lines[("lo_chain", "tt_hot_hv")][0] == "no output"
-    assert lines[("lo_phase", "tt_hot_hv")][0] == "flo=2.6e9: error_deg=1.2; flo=2.9e9: error_deg=1.4"
+    crossing_run(tmp_path, "downconvert", "hot", [("gain", hot[0]), ("vce", hot[1]), ("vce", 1.0)])
+    crossing_run(tmp_path, "downconvert", "cold", [("gain", cold[0]), ("vce", cold[1])])
+    lines = {line[0]: line[1:] for line in crossings.row_table(tmp_path, CROSSINGS, [GAIN_ROW, VCE_ROW])}
+    worst_place = "hot" if hot[0] < cold[0] else "cold"
+    assert lines["gain"] == ("at least 6 dB", [f"{hot[0]:g}", f"{cold[0]:g}"], f"7.5 ({worst_place})", "1.5", "met")
+    assert lines["vce"][2:] == (f"1.45 ({worst_place})", "0.05", "met")
+
+
+def test_crossings_row_table_names_misses_and_runs_that_left_nothing(tmp_path):
+    import crossings
+    crossing_run(tmp_path, "downconvert", "hot", [("gain", 5.0), ("vce", 1.6)])
+    (tmp_path / "downconvert-cold.log").write_text("downconvert cold: ngspice: Error: stopped\n")
+    lines = {line[0]: line[1:] for line in crossings.row_table(tmp_path, CROSSINGS, [GAIN_ROW, VCE_ROW])}
+    assert lines["gain"][1] == ["5", "not run"]
+    assert lines["gain"][3:] == ("-1", "missed at hot")
+    assert lines["vce"][3] == "-0.1"
+    crossing_run(tmp_path, "downconvert", "cold", [("gain", 7.0), ("vce", 1.0)])
+    lines = {line[0]: line[1:] for line in crossings.row_table(tmp_path, CROSSINGS, [GAIN_ROW, VCE_ROW])}
+    assert lines["gain"][4] == "missed at hot"
+
+
+def test_crossings_row_table_refuses_a_garbled_value(tmp_path):
+    import crossings
+    crossing_run(tmp_path, "downconvert", "hot", [("gain", "nan?")])
+    with pytest.raises(crossings.CrossingError):
+        crossings.row_table(tmp_path, CROSSINGS, [GAIN_ROW])
+
+
+def test_crossings_block_table_reads_the_logged_figures(tmp_path):
+    import crossings
+    (tmp_path / "lo_phase-hot.log").write_text("lo_phase hot flo=2.6e9: error_deg=1.2, i_amp_mv=351.2, q_amp_mv=390.4\n"
+                                               "lo_phase hot flo=2.9e9: error_deg=1.4, i_amp_mv=340.0, q_amp_mv=380.0\n")
+    (tmp_path / "lo_phase-cold.log").write_text("Traceback\n")
+    lines = {(bench, figure): cells for bench, figure, cells in crossings.block_table(tmp_path, CROSSINGS)}
+    assert lines[("lo_phase", "i_amp_mv")] == ["351 / 340", "no output"]
+    assert lines[("lo_phase", "q_amp_mv")] == ["390 / 380", "no output"]
+    assert ("core_op", "gain_db") not in lines
+
+
+def test_crossings_main_fails_without_logs(tmp_path):
+    import crossings
     (tmp_path / "empty").mkdir()
     with pytest.raises(SystemExit):
         crossings.main([str(tmp_path / "empty")])
@@ -333,3 +375,11 @@ def test_script_prints_the_floor_and_fails_without_the_source(tmp_path):
     assert done.returncode != 0 and "lacks v(xrf.src_n)" in done.stderr
     (tmp_path / "rec.raw").write_text("Title: x\nBinary:\n")
     assert subprocess.run(command, cwd=tmp_path, env={"SIGNOFF_DIR": str(tmp_path)}).returncode != 0
+
+
+def test_crossings_configuration_reads_the_crossings_and_the_included_rows():
+    import crossings
+    corners, rows = crossings.configuration()
+    assert [corner["name"] for corner in corners][:2] == ["ss_cold_hv", "ff_hot_lv"]
+    names = [row["name"] for row in rows]
+    assert "conversion_gain" in names and "vce_min" in names

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""LO quadrature phase from the lo_chain bench."""
+"""LO quadrature phase at the quad bases"""
 
 import math
 import os
