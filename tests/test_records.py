@@ -142,7 +142,7 @@ def test_levels_report_names_each_run_and_its_failures(tmp_path):
     text, failed = levels_report.report(tmp_path, ["tt", "tt_cold_lv"])
     assert failed == ["tt_cold_lv"]
     assert "`signoff sim benches/levels.toml levels --corner tt --out x/tt -j 1`" in text
-    assert "| transconductor | gm_col_p | vcc - 1.5 s | 2.300 (1.800) | no run |" in text
+    assert "| transconductor | gm_col_p | vcc - 1.6 s | 2.300 (1.700) | no run |" in text
     assert "| tt_cold_lv | ngspice: Error: timestep too small |" in text
     assert levels_report.scale(3.0, -40) == pytest.approx(0.727, abs=1e-3)
     with pytest.raises(levels_report.ReportError):

@@ -17,7 +17,7 @@ TWO_VBE_SLOPE = -1.8e-3
 S_SPAN = 1.54
 VBE_SLOPE = -0.9
 
-# key nodes: figure, block, net, and the architecture's level as (supply, multiple of s) or volts at tt
+# key nodes: figure, block, net, and the architecture's level as (supply, multiple of s), volts at tt or a range at tt
 NODES = (
     ("vcc", "supplies", "vcc", None),
     ("vcclo", "supplies", "vcclo", None),
@@ -31,36 +31,36 @@ NODES = (
     ("vdump", "bias", "vdump", None),
     ("uq_sink", "bias", "uq_c (vuq sink)", None),
     ("gm_base", "transconductor", "base_p", 1.63),
-    ("gm_tail", "transconductor", "tail", 0.75),
-    ("gm_col", "transconductor", "gm_col_p", ("vcc", 1.5)),
-    ("lq_emitter", "lower quad", "lq_p", 0.75),
+    ("gm_tail", "transconductor", "tail", (0.71, 0.81)),
+    ("gm_col", "transconductor", "gm_col_p", ("vcc", 1.6)),
+    ("lq_emitter", "lower quad", "lq_p", (0.71, 0.81)),
     ("lq_base", "lower quad", "lo_ip", 1.63),
-    ("uq_emitter", "upper quad", "mid_a (lower-quad collector)", 1.77),
+    ("uq_emitter", "upper quad", "mid_a (lower-quad collector)", 1.73),
     ("uq_base", "upper quad", "lo_qp", ("vcc", 0.65)),
     ("if_node", "IF output", "out_p", ("vcc", 0.45)),
     ("ef_col", "IF output", "ef_col_p", ("vcc", 0.3)),
-    ("if_out", "IF output", "if_p", 1.97),
+    ("if_out", "IF output", "if_p", 2.01),
     ("lo_base", "LO buffer", "bp (pair base)", None),
-    ("lo_tail", "LO buffer", "i_lo (pair tail)", None),
-    ("lo_pair_col", "LO buffer", "kp (pair collector)", None),
+    ("lo_tail", "LO buffer", "i_lo (pair tail)", (0.71, 0.81)),
+    ("lo_pair_col", "LO buffer", "kp (pair collector)", 1.45),
     ("lo_cascode_base", "LO buffer", "g (cascode base)", None),
     ("lo_cascode_col", "LO buffer", "tp (cascode collector)", None),
     ("lo_load_top", "LO buffer", "h (load top)", None),
-    ("lo_ef_col", "LO buffer", "f (follower collector)", ("vcclo", 0.2)),
+    ("lo_ef_col", "LO buffer", "f (follower collector)", 2.36),
     ("lo_out", "LO buffer", "lo_p (follower emitter)", None),
     ("split_in", "splitter", "xp (input)", None),
 )
 
 # device groups with the architecture's DC Vce range over the four crossings
 GROUPS = (
-    ("gm_pair", "transconductor pair", (0.95, 1.17)),
-    ("lower_quad", "lower quad", (0.84, 1.20)),
-    ("upper_quad", "upper quad", (1.00, 1.16)),
-    ("if_followers", "IF followers", (0.96, 1.11)),
-    ("sinks", "current sinks", (0.50, 0.60)),
-    ("lo_pair", "LO pair", None),
-    ("lo_cascodes", "LO cascodes", None),
-    ("lo_followers", "LO followers", (0.95, 1.07)),
+    ("gm_pair", "transconductor pair", (0.85, 0.89)),
+    ("lower_quad", "lower quad", (0.69, 1.14)),
+    ("upper_quad", "upper quad", (0.88, 1.04)),
+    ("if_followers", "IF followers", (0.87, 1.05)),
+    ("sinks", "current sinks", (0.40, 0.70)),
+    ("lo_pair", "LO pair", (0.48, 0.80)),
+    ("lo_cascodes", "LO cascodes", (0.82, 0.92)),
+    ("lo_followers", "LO followers", (0.82, 0.98)),
     ("bias", "reference and level generators", None),
     ("dump", "dump devices", None),
 )
@@ -141,13 +141,20 @@ def cell(figures, key, text):
     return text(figures[key]) if key in figures else "none above 10 uA"
 
 
+def scaled(rule):
+    """A level given as a supply less a multiple of s."""
+    return isinstance(rule, tuple) and isinstance(rule[0], str)
+
+
 def node_rows(runs, names, table):
     out = []
     for key, block, net, rule in NODES:
         if rule is None:
             architecture = ""
-        elif isinstance(rule, tuple):
+        elif scaled(rule):
             architecture = f"{rule[0]} - {rule[1]} s"
+        elif isinstance(rule, tuple):
+            architecture = f"{rule[0]:.2f} to {rule[1]:.2f} at tt"
         else:
             architecture = f"{rule:.2f} at tt"
         cells = []
@@ -157,7 +164,7 @@ def node_rows(runs, names, table):
                 cells.append("no run")
                 continue
             text = f"{figures[f'{key}_v']:.3f}"
-            if isinstance(rule, tuple):
+            if scaled(rule):
                 text += f" ({expected(rule, table[name]):.3f})"
             cells.append(text)
         out.append(f"| {block} | {net} | {architecture} | " + " | ".join(cells) + " |")
@@ -219,7 +226,7 @@ def findings(runs, names, table):
                          f"specification's {SPEC_MAX} V.")
     departures = []
     for key, _block, net, rule in NODES:
-        if isinstance(rule, tuple) and done:
+        if scaled(rule) and done:
             step = max(((runs[name][1][f"{key}_v"] - expected(rule, table[name]), name) for name in done),
                        key=lambda entry: abs(entry[0]))
             departures.append(f"{net.split()[0]} {1e3 * step[0]:+.0f} mV ({step[1]})")
