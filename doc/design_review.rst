@@ -31,7 +31,7 @@ The plan was given to reviewers who had only the requirements and the plan. They
      - A positive real part of the impedance into every follower to 20 GHz fails on any stable follower with a capacitive load (about -1.3 kohm at 5 GHz).
      - medium
      - Each follower is kicked with a 20 ps current pulse, all bondwires in place, and must ring down below 1% within 2 ns at every corner.
-     - ``stability`` kicks each IF and LO follower base and output with 1 mA for 20 ps (0.2 mA at the LO follower bases) and prints what is left 2 ns later (project row ``follower_ringdown``, at most 1 %). Two planted faults must fail it at every corner: 5 nH in series with the p-side IF follower bases, which the faulty copy brings out of the drawn core (``tests/faults/if_follower_base.patch``, 44.8, 43.9 and 70.4 % left at tt, slow_cold and fast_hot), and 5 nH at the p-side LO follower base (``tests/faults/lo_follower_base.patch``, 92.2, 94.5 and 105.2 %), from ``signoff sim`` runs of the faulty copies (``/work/runs/stab2/if46_*``, ``lo46_*``), whose ranges the faults check of the CI run on a clean clone on 2026-12-24 gave again.
+     - ``stability`` kicks each IF and LO follower base and output with 1 mA for 20 ps (0.2 mA at the LO follower bases) and prints what is left 2 ns later (project row ``follower_ringdown``, at most 1 %). Two planted faults must fail it at every corner: 5 nH in series with the p-side IF follower bases, which the faulty copy brings out of the drawn core (``tests/faults/if_follower_base.patch``, 44.8, 43.9 and 70.4 % left at tt, slow_cold and fast_hot), and 5 nH at the p-side LO follower base (``tests/faults/lo_follower_base.patch``, 92.2, 94.5 and 105.2 %), from the faults check of the CI run on a clean clone on 2026-12-24, which ``signoff run signoff/bhamix.toml`` remakes in ``build/signoff/bhamix/faults``.
    * - R5
      - The offset budget was understated. With 4 upper-quad units at 250 mV of LO, the root-two of a load difference and 3.8 mV of Vbe sigma for one unit, the total was about 6.9 mV.
      - medium

@@ -1,6 +1,8 @@
 # Design failures
 
-Each entry is a design attempt that failed, with its cause and the fix that followed. Unless an entry names the CI run, its figures come from `signoff sim` runs of one bench at one corner in local run folders. Entries up to the drawn core are on the schematic, and later entries simulate the extracted core where they say so.
+Each entry is a design attempt that failed, with its cause and the fix that followed. Entries up to the drawn core are on the schematic, and later entries simulate the extracted core where they say so.
+
+Unless an entry names the CI run or a command, its figures come from `signoff sim` runs of one bench at one corner on the design as it stood when the entry was written. Those runs were made on modified copies in folders outside the project and were not kept, so a figure there is a trial run on a modified copy, not kept. You can remake a figure of the present design with `signoff sim signoff/bhamix.toml BENCH --corner CORNER --out build/sim/BENCH-CORNER -j 1`.
 
 ## Block files started with a plain title line
 
@@ -74,28 +76,28 @@ The CI run on a clean clone gave a double-sideband noise figure estimate of 14.3
 
 The gain at fast_hot was restored by bypassing the upper-quad degeneration for the LO alone. A 0.5 pF MIM joins the emitters of each ap/an and bp/bn unit pair (`xcbyp_a1` to `xcbyp_b8`), which leaves about 61 ohm a side at 2.62 GHz in place of 1.2 kohm, while the 133 MHz corner keeps the full degeneration at DC and at the 20 MHz IF. The undegenerated quad then loads `lo_qp` and `lo_qn` with roughly 25 fF more than before, so the Q time constant of the splitter grew and the Q swing fell. The splitter was rebalanced in four steps, each run with `lo_phase` at tt, slow_cold and fast_hot on the schematic:
 
-| Attempt | Q branch | I padding | Phase error | Q swing | Run folder |
-|---|---|---|---|---|---|
-| bypass, splitter unchanged | 600 ohm, 97 fF | 107 fF | 3.39 to 4.48 deg | 330 to 356 mV | `/work/runs/gain/a1_lo_phase_t5` |
-| lower Q resistor | 464 ohm, 125 fF | 107 fF | 0.70 to 0.88 deg at 2.625 GHz | 350 to 382 mV | `/work/runs/gain/a2_lo_phase_c1` |
-| lower still, more Q swing | 359 ohm, 187 fF | 107 fF | 0.57 and 0.58 deg at 2.625 GHz, slow_cold did not start | 396 and 420 mV | `/work/runs/gain/a2_lo_phase_c2` |
-| I padding trimmed (kept) | 359 ohm, 187 fF | 111 fF | 0.02 to 0.11 deg | 396 to 423 mV | `/work/runs/gain/a3_lo_phase_c3` |
+| Attempt | Q branch | I padding | Phase error | Q swing |
+|---|---|---|---|---|
+| bypass, splitter unchanged | 600 ohm, 97 fF | 107 fF | 3.39 to 4.48 deg | 330 to 356 mV |
+| lower Q resistor | 464 ohm, 125 fF | 107 fF | 0.70 to 0.88 deg at 2.625 GHz | 350 to 382 mV |
+| lower still, more Q swing | 359 ohm, 187 fF | 107 fF | 0.57 and 0.58 deg at 2.625 GHz, slow_cold did not start | 396 and 420 mV |
+| I padding trimmed (kept) | 359 ohm, 187 fF | 111 fF | 0.02 to 0.11 deg | 396 to 423 mV |
 
-The first attempt is the failure. The kept design, rerun on its final commit, gives 0.02 to 0.11 deg at the three corners (`/work/runs/gain/a7_lo_phase`) and 0.17 and 0.21 deg at ff, 85 C and 3.0 V (`/work/runs/gain/a7_lo_phase_ff30`). Its conversion gain is 11.89 dB at tt, 13.01 dB at slow_cold, 10.53 dB at fast_hot (`/work/runs/gain/a6_downconvert`) and 10.24 dB at ff, 85 C and 3.0 V (`/work/runs/gain/a6_downconvert_ff30`), against 3.57 dB at fast_hot before the change (`/work/runs/gain/a0_downconvert_base`). Over 30 seeds at tt the offset sigma is 3.49 mV and the worst LO-enable shift 5.29 mV (`/work/runs/gain/a5_offset`).
+The first attempt is the failure. The kept design, rerun on its final commit, gives 0.02 to 0.11 deg at the three corners and 0.17 and 0.21 deg at ff, 85 C and 3.0 V. Its conversion gain is 11.89 dB at tt, 13.01 dB at slow_cold, 10.53 dB at fast_hot and 10.24 dB at ff, 85 C and 3.0 V, against 3.57 dB at fast_hot before the change. Over 30 seeds at tt the offset sigma is 3.49 mV and the worst LO-enable shift 5.29 mV.
 
 ## Transient start after the operating point
 
-On the surroundings with the lossy bondwires, `lo_phase` stops with 'Timestep too small' within 2 fs of its start at tt and fast_hot, on the unchanged design as well (`/work/runs/gain/a0_lo_phase_base`). With a maximum step of 5 ps in place of 1 ps, as `downconvert` uses, every corner runs, and slow_cold gives the same error to 0.0001 deg with either step. The LO phase figures above therefore come from a copy of the bench with `tran 5p 12n 6n 5p`.
+On the surroundings with the lossy bondwires, `lo_phase` stops with 'Timestep too small' within 2 fs of its start at tt and fast_hot, on the unchanged design as well. With a maximum step of 5 ps in place of 1 ps, as `downconvert` uses, every corner runs, and slow_cold gives the same error to 0.0001 deg with either step. The LO phase figures above therefore come from a copy of the bench with `tran 5p 12n 6n 5p`.
 
-`downconvert` at slow_cold with RF at -15 dBm stops the same way (`/work/runs/gain/a6_downconvert`). Its deck and initial solution differ from the passing -30 dBm run only in the RF amplitude, which is still zero at the start, so the start is marginal rather than wrong. The sources are silent in the solution that the transient operating point hands over, so a source jump is not the cause. A copy with 10 fF from each bondwire's inner node to ground ran that case (11.67 dB, largest Vce 1.483 V, lowest 0.232 V at `xlo.xqp`, `/work/runs/gain/exp_m15_sc_cmid`) and `lo_phase` at tt and slow_cold with 1 ps steps, but `lo_phase` at fast_hot still stopped (`/work/runs/gain/exp_lo_phase_cmid`).
+`downconvert` at slow_cold with RF at -15 dBm stops the same way. Its deck and initial solution differ from the passing -30 dBm run only in the RF amplitude, which is still zero at the start, so the start is marginal rather than wrong. The sources are silent in the solution that the transient operating point hands over, so a source jump is not the cause. A copy with 10 fF from each bondwire's inner node to ground ran that case (11.67 dB, largest Vce 1.483 V, lowest 0.232 V at `xlo.xqp`) and `lo_phase` at tt and slow_cold with 1 ps steps, but `lo_phase` at fast_hot still stopped.
 
 ## Lowest Vce in the LO chain
 
-The new Vce floor (smallest Vce of any npn carrying more than 100 uA in the measured period) is below 0.3 V in the LO chain and its bias. At fast_hot the LO cascode `xlo.xqcp` reaches 0.21 V and the LO current sinks `xbias.xq_ilo1` and `xbias.xq_ilo2` 0.28 V, and at slow_cold the LO pair `xlo.xqp` reaches 0.23 V. The unchanged design gives the same figures within 6 mV (`/work/runs/gain/a0_downconvert_base`), so they do not come from the quad or splitter change. Every device of the switching core stays at 0.49 V or more.
+The new Vce floor (smallest Vce of any npn carrying more than 100 uA in the measured period) is below 0.3 V in the LO chain and its bias. At fast_hot the LO cascode `xlo.xqcp` reaches 0.21 V and the LO current sinks `xbias.xq_ilo1` and `xbias.xq_ilo2` 0.28 V, and at slow_cold the LO pair `xlo.xqp` reaches 0.23 V. The unchanged design gives the same figures within 6 mV, so they do not come from the quad or splitter change. Every device of the switching core stays at 0.49 V or more.
 
 ## Lower quad close to the Vce limit at -15 dBm
 
-With RF at -15 dBm (`rf_emf` of 0.1591 V), the largest Vce at fast_hot is 1.494 V on the lower quad (`xlower_d1` to `xlower_d4`), 6 mV under the limit, while the same corner at -30 dBm peaks at 1.453 V on the LO follower (`/work/runs/gain/a6_downconvert`). The lower-quad emitters follow the RF current at that level. Its Vce is set by vuq less vlq and the upper-quad emitter drop, so more margin needs a lower vuq from the bias block. The gain at -15 dBm is 11.32 dB at tt, 10.21 dB at fast_hot and 9.65 dB at ff, 85 C and 3.0 V (`/work/runs/gain/a6_downconvert_ff30`).
+With RF at -15 dBm (`rf_emf` of 0.1591 V), the largest Vce at fast_hot is 1.494 V on the lower quad (`xlower_d1` to `xlower_d4`), 6 mV under the limit, while the same corner at -30 dBm peaks at 1.453 V on the LO follower. The lower-quad emitters follow the RF current at that level. Its Vce is set by vuq less vlq and the upper-quad emitter drop, so more margin needs a lower vuq from the bias block. The gain at -15 dBm is 11.32 dB at tt, 10.21 dB at fast_hot and 9.65 dB at ff, 85 C and 3.0 V.
 
 ## Contacts of abutting rings on two grids
 
@@ -103,81 +105,81 @@ The first DRC of the drawn core found 232 Cnt.b markers along the ring that the 
 
 ## Extracted core 1.5 dB below its schematic
 
-The first extracted core gave 9.82 dB of conversion gain at tt in `downconvert` (run `/work/runs/layout/downconvert_tt_extracted`) against 11.33 dB for the schematic with the bypass capacitors (`/work/runs/layout/downconvert_tt_bypass`). The tracks of each pair ran 0.6 um apart over the whole array width, so mid_a and mid_b coupled by 17 fF, lo_qp and lo_qn by 12 fF, and out_p and out_n by 16 fF. The spines were 1 um apart. Spreading the upper-quad pairs, the mid tracks and the spines gave 10.03 dB (`/work/runs/layout/downconvert_tt_extracted2`). The rows then stopped abutting, so the tracks of every pair are 1.5 um apart and no row's track faces the next row's track at 0.4 um, which gave 10.18 dB (`/work/runs/layout/downconvert_tt_extracted3`).
+The first extracted core gave 9.82 dB of conversion gain at tt in `downconvert` against 11.33 dB for the schematic with the bypass capacitors. The tracks of each pair ran 0.6 um apart over the whole array width, so mid_a and mid_b coupled by 17 fF, lo_qp and lo_qn by 12 fF, and out_p and out_n by 16 fF. The spines were 1 um apart. Spreading the upper-quad pairs, the mid tracks and the spines gave 10.03 dB. The rows then stopped abutting, so the tracks of every pair are 1.5 um apart and no row's track faces the next row's track at 0.4 um, which gave 10.18 dB.
 
-Lumped capacitors on the schematic in `core_gain` at tt (12.26 dB, `/work/runs/layout/core_gain_tt_schematic`) then showed where the rest went. 35 fF on each upper-quad LO line and 18 fF on each lower one cost 0.38 dB (`core_gain_tt_schematic_A`), 40 fF on mid_a and mid_b 0.17 dB (`core_gain_tt_schematic_B`), and the extracted coupling between the emitter nodes of the two quad sides 0.30 dB (`core_gain_tt_schematic_C`). The Metal4 straps of one side ran under the bypass MIMs of the other, so e_an and e_bn coupled by 27 fF in all. Each upper-quad tile now holds one side only (ap an an ap at the ends, bp bn bn bp in the middle), so a MIM covers straps of its own side, and the tracks are 0.3 um wide. The extracted core then gave 11.40 dB in `core_gain` (`/work/runs/layout/core_gain_tt4`) and 10.62 dB in `downconvert` (`/work/runs/layout/downconvert_tt_extracted4`), 0.7 dB below the schematic. The remainder is mostly the 30 fF on each upper-quad LO line, whose tracks cross the whole array.
+Lumped capacitors on the schematic in `core_gain` at tt (12.26 dB) then showed where the rest went. 35 fF on each upper-quad LO line and 18 fF on each lower one cost 0.38 dB, 40 fF on mid_a and mid_b 0.17 dB, and the extracted coupling between the emitter nodes of the two quad sides 0.30 dB. The Metal4 straps of one side ran under the bypass MIMs of the other, so e_an and e_bn coupled by 27 fF in all. Each upper-quad tile now holds one side only (ap an an ap at the ends, bp bn bn bp in the middle), so a MIM covers straps of its own side, and the tracks are 0.3 um wide. The extracted core then gave 11.40 dB in `core_gain` and 10.62 dB in `downconvert`, 0.7 dB below the schematic. The remainder is mostly the 30 fF on each upper-quad LO line, whose tracks cross the whole array.
 
 ## Vce probes of merged units read zero on the extracted core
 
-The extracted core keeps the schematic's name only for an npn13G2 that is alone on its nets. The units of the transconductor pair, the lower quad and the followers are parallel, so LVS merges them and the extracted netlist calls them X65 and so on. ngspice then saves `@q.xdut.xcore.xgm_p1.qnpn13g2[ic]` and the other 31 probes of these units as vectors of zeros without an error, and the Vce scan of `downconvert` takes them for devices that never conduct (`/work/runs/layout/downconvert_tt_extracted`, `xef_p1`, `xgm_p1` and `xlower_a1` all zero). Their collector and emitter nets do resolve. The scan now reads the cells as simulated (`cells.spice` of the run) ahead of `ip/bhamix.spice`, so it names each extracted unit as ngspice does (`xdut.xcore.x77`), `make extracted-probes` saves those names, and a probe whose current is zero over the whole record fails the scan. `downconvert` at tt on the extracted core then scanned every unit (run `/work/runs/lead/ext-downconvert-tt`).
+The extracted core keeps the schematic's name only for an npn13G2 that is alone on its nets. The units of the transconductor pair, the lower quad and the followers are parallel, so LVS merges them and the extracted netlist calls them X65 and so on. ngspice then saves `@q.xdut.xcore.xgm_p1.qnpn13g2[ic]` and the other 31 probes of these units as vectors of zeros without an error, and the Vce scan of `downconvert` takes them for devices that never conduct (`xef_p1`, `xgm_p1`, `xlower_a1` all zero). Their collector and emitter nets do resolve. The scan now reads the cells as simulated (`cells.spice` of the run) ahead of `ip/bhamix.spice`, so it names each extracted unit as ngspice does (`xdut.xcore.x77`), `make extracted-probes` saves those names, and a probe whose current is zero over the whole record fails the scan. `downconvert` at tt on the extracted core then scanned every unit.
 
 ## LO phase error of 6.2 degrees on the extracted core
 
-`lo_phase` at tt gave 6.19 degrees of I/Q error on the extracted core (`/work/runs/layout/lo_phase_tt_extracted4`) against 4.06 degrees on the schematic with the bypass capacitors and the old wire estimates (`/work/runs/layout/lo_phase_tt_bypass`), and the Q amplitude fell from 350 to 320 mV. The extracted LO-Q lines carry about 30 fF each (lo_qp 30.2 fF, lo_qn 32.8 fF with coupling), against 16.5 fF on each LO-I line and the 15 fF of the old estimates, because the Q tracks cross the whole upper quad twice. The splitter has to be balanced for these loads. With the splitter rebalanced for the bypassed quad (the Q branch at 359 ohm and 187 fF), the extracted core gives 1.41 and 1.33 degrees at tt (`/work/runs/lead/ext-lo_phase-tt`), inside the 3 degree limit but above the 1.5 degree design target at ff, 85 C and 3.0 V (1.53 degrees in the crossings run). The Q lines still carry about twice the I lines' wiring. At fast_hot `lo_phase` stops at its first time step (xbias.xq_ilo1) on the extracted core, on the schematic and on the circuit before the core moved (`/work/runs/layout/lo_phase_fast_hot_orig`), and at tt the circuit before the move stops there too (`/work/runs/layout/lo_phase_tt_orig`).
+`lo_phase` at tt gave 6.19 degrees of I/Q error on the extracted core against 4.06 degrees on the schematic with the bypass capacitors and the old wire estimates, and the Q amplitude fell from 350 to 320 mV. The extracted LO-Q lines carry about 30 fF each (lo_qp 30.2 fF, lo_qn 32.8 fF with coupling), against 16.5 fF on each LO-I line and the 15 fF of the old estimates, because the Q tracks cross the whole upper quad twice. The splitter has to be balanced for these loads. With the splitter rebalanced for the bypassed quad (the Q branch at 359 ohm and 187 fF), the extracted core gives 1.41 and 1.33 degrees at tt, inside the 3 degree limit but above the 1.5 degree design target at ff, 85 C and 3.0 V (1.53 degrees in the crossings run). The Q lines still carry about twice the I lines' wiring. At fast_hot `lo_phase` stops at its first time step (xbias.xq_ilo1) on the extracted core, on the schematic and on the circuit before the core moved, and at tt the circuit before the move stops there too.
 
 ## Power-down with the LO running
 
-The run folders named from here on are under `/work/runs/lochain/`, and every figure in them is from the schematic.
+Every figure in this section and in the five that follow is from the schematic.
 
-The first `powerdown` run at tt (pd high, LO at -5 dBm, RF terminated) drew 1.48 uA, but the LO pair (`xlo.xqp`) reached 0.47 V of Vbe and the transconductor 0.31 V (run `pd_a_tt`). The tails of the transconductor and of the LO pair float in power-down, and the 2 us transient that finds the operating point left them near -0.3 V, so the LO peak on the pair base added to that offset. Two small NMOS switches now hold `tail` and `i_lo` at vss while the sinks are off. The rerun gave 0.10 V and 1.48 uA (`pd_b_tt`).
+The first `powerdown` run at tt (pd high, LO at -5 dBm, RF terminated) drew 1.48 uA, but the LO pair (`xlo.xqp`) reached 0.47 V of Vbe and the transconductor 0.31 V. The tails of the transconductor and of the LO pair float in power-down, and the 2 us transient that finds the operating point left them near -0.3 V, so the LO peak on the pair base added to that offset. Two small NMOS switches now hold `tail` and `i_lo` at vss while the sinks are off. The rerun gave 0.10 V and 1.48 uA.
 
 ## Power-down edges with the LO running
 
 The `pd_edges` bench leaves and enters power-down with the LO at -5 dBm and scans Vce over the whole record. The first attempts put a transmission gate across the LO collectors (`tp`, `tn`), held on from pd rising until one delay stage after the rail came up.
 
-| Attempt | Largest Vce | What failed | Run |
-|---|---|---|---|
-| gate across the collectors, power-down of 100 ns | 1.60 V at tt, `xlo.xqfp` | the short power-down left the third delay stage half charged, so the hold let go 10 ns after the ramp while the pair bases were still settling, and the hold also dropped out for 20 ns inside power-down | `edges_a_tt` |
-| the same, bench starting in power-down, hold also on while the 80 ns copy is high | 1.56 V at tt, 1.59 V at fast_hot, `xlo.xqfp` | the gate left a third of the swing. While the rail falls, the follower current collapses with its base, so its collector stays near the rail and the follower Vce rises by some 0.5 V. At fast_hot the hold also let go before the pair bases had settled. | `edges_b_tt`, `edges_b_fast_hot` |
-| each follower base tied to its own collector by a gate, cascode bases on the collector common mode, no bleed into the cascode emitters | 1.71 V at tt, `xlo.xqfp` | the follower already sat at 1.64 V in normal mode, because without the bleed the collector drop grew by 0.2 V (see below) | `edges_c_tt` |
-| the same with the bleed from the follower collector | 1.48 V at tt, 1.62 V at fast_hot, `xlo.xqfp` | both edges held, but the hold let go 15 ns after the rail came up, while the pair bases were still 60 to 100 mV apart, so the collectors started 0.2 V apart under the full swing | `edges_d_tt`, `edges_d_fast_hot` |
+| Attempt | Largest Vce | What failed |
+|---|---|---|
+| gate across the collectors, power-down of 100 ns | 1.60 V at tt, `xlo.xqfp` | the short power-down left the third delay stage half charged, so the hold let go 10 ns after the ramp while the pair bases were still settling, and the hold also dropped out for 20 ns inside power-down |
+| the same, bench starting in power-down, hold also on while the 80 ns copy is high | 1.56 V at tt, 1.59 V at fast_hot, `xlo.xqfp` | the gate left a third of the swing. While the rail falls, the follower current collapses with its base, so its collector stays near the rail and the follower Vce rises by some 0.5 V. At fast_hot the hold also let go before the pair bases had settled. |
+| each follower base tied to its own collector by a gate, cascode bases on the collector common mode, no bleed into the cascode emitters | 1.71 V at tt, `xlo.xqfp` | the follower already sat at 1.64 V in normal mode, because without the bleed the collector drop grew by 0.2 V (see below) |
+| the same with the bleed from the follower collector | 1.48 V at tt, 1.62 V at fast_hot, `xlo.xqfp` | both edges held, but the hold let go 15 ns after the rail came up, while the pair bases were still 60 to 100 mV apart, so the collectors started 0.2 V apart under the full swing |
 
-The hold now ties each follower base to its own collector, so follower and cascode both sit near one Vbe whatever the rail does, and its delay stage has twice the capacitor of the others. With that, `pd_edges` gave 1.35 V at tt, 1.43 V at fast_hot, 1.34 V at slow_cold and 1.24 V at fast_hot and 3.0 V, and the LO chain's own worst was 1.43 V on `xlo.xqfp` at fast_hot (runs `fin_edges_tt`, `fin_edges_fh`, `fin_edges_sc`, `fin_edges_fh30`).
+The hold now ties each follower base to its own collector, so follower and cascode both sit near one Vbe whatever the rail does, and its delay stage has twice the capacitor of the others. With that, `pd_edges` gave 1.35 V at tt, 1.43 V at fast_hot, 1.34 V at slow_cold and 1.24 V at fast_hot and 3.0 V, and the LO chain's own worst was 1.43 V on `xlo.xqfp` at fast_hot.
 
 ## LO chain Vce below 0.3 V
 
-The first `downconvert` runs on the present surroundings put three parts of the LO chain below 0.3 V while they carried more than 100 uA (runs `dc_base_fh` and `dc_base_sc`, schematic): the cascode `xlo.xqcp` at 0.21 V and the LO pair sink `xbias.xq_ilo1` at 0.28 V at fast_hot, and the pair `xlo.xqp` at 0.24 V at slow_cold. The cascode bases were taken from the follower collector, whose drop follows the follower current and hardly moves with the corner, while the collector drop of the cascode follows s. The cascode DC Vce therefore ran from 0.61 V at fast_hot to 1.07 V at slow_cold under a swing of 0.45 V. The cascode bases now sit on the collector common mode, the pair bias sits 120 ohm up the vlq feed, and the load top resistor was halved, which gave 0.33 V (sink) at fast_hot and 0.30 V (pair) at slow_cold as the lowest figures of the chain (`dc_g_fh`, `dc_g_sc`).
+The first `downconvert` runs on the present surroundings put three parts of the LO chain below 0.3 V while they carried more than 100 uA (schematic): the cascode `xlo.xqcp` at 0.21 V and the LO pair sink `xbias.xq_ilo1` at 0.28 V at fast_hot, and the pair `xlo.xqp` at 0.24 V at slow_cold. The cascode bases were taken from the follower collector, whose drop follows the follower current and hardly moves with the corner, while the collector drop of the cascode follows s. The cascode DC Vce therefore ran from 0.61 V at fast_hot to 1.07 V at slow_cold under a swing of 0.45 V. The cascode bases now sit on the collector common mode, the pair bias sits 120 ohm up the vlq feed, and the load top resistor was halved, which gave 0.33 V (sink) at fast_hot and 0.30 V (pair) at slow_cold as the lowest figures of the chain.
 
 ## LO cascode base from the collector common mode
 
-With the cascode bases taken from the collector common mode through two 16 kohm resistors, and the 10 kohm bleed resistors taken off the cascode bases and returned to vss through 100 kohm, `downconvert` at fast_hot gave 1.75 V on the LO follower and 2.27 dB of gain (run `dc_c_fh`, schematic). The bleed had carried about 90 uA of each pair current past its cascode, so without it the collector drop grew by 0.2 V. The bleed resistors now run from the follower collector to the cascode emitters, which restores the drop, and the next run gave 1.45 V (`dc_d_fh`).
+With the cascode bases taken from the collector common mode through two 16 kohm resistors, and the 10 kohm bleed resistors taken off the cascode bases and returned to vss through 100 kohm, `downconvert` at fast_hot gave 1.75 V on the LO follower and 2.27 dB of gain (schematic). The bleed had carried about 90 uA of each pair current past its cascode, so without it the collector drop grew by 0.2 V. The bleed resistors now run from the follower collector to the cascode emitters, which restores the drop, and the next run gave 1.45 V.
 
 ## LO swing lost to the hold switches
 
-With the hold gates on the follower bases, 1.22 kohm collector resistors and a 16 kohm sense resistor on each collector, `downconvert` at tt gave 8.15 dB against 8.56 dB before the change, with 2.8% less LO swing at the follower bases (run `dc_f_tt`). The gates add some 8 fF to each collector. The collector resistors are now 1.26 kohm, and the follower collector resistor grew to 303 ohm to keep the follower Vce where it was.
+With the hold gates on the follower bases, 1.22 kohm collector resistors and a 16 kohm sense resistor on each collector, `downconvert` at tt gave 8.15 dB against 8.56 dB before the change, with 2.8% less LO swing at the follower bases. The gates add some 8 fF to each collector. The collector resistors are now 1.26 kohm, and the follower collector resistor grew to 303 ohm to keep the follower Vce where it was.
 
 ## Operating point at slow_cold and 3.6 V
 
-At slow_cold and 3.6 V the 2 us transient that finds the operating point stops with 'timestep too small' in `pd_edges`, `powerdown` and `transitions` (runs `fin_edges_sc36`, `fin_pd_sc36`, `fin_tr_sc36`). It fails in the same way on the circuit from before this work, once the bondwires carry their loss across part of the inductance (run `bis_base_tr`, `transitions` on that commit), so the crossing has no figure on the present surroundings. The same decks run at tt, slow_cold, fast_hot and fast_hot at 3.0 V.
+At slow_cold and 3.6 V the 2 us transient that finds the operating point stops with 'timestep too small' in `pd_edges`, `powerdown` and `transitions`. It fails in the same way on the circuit from before this work, once the bondwires carry their loss across part of the inductance (`transitions` on that commit), so the crossing has no figure on the present surroundings. The same decks run at tt, slow_cold, fast_hot and fast_hot at 3.0 V.
 
 
 ## Undamped supply resonance on lossless-at-DC bondwires
 
-With the loss resistor of each supply and ground bondwire moved across half of its inductance, the bondwires keep Q = 10 at 5.26 GHz but have almost no loss near 1 GHz. The first `downconvert` at tt on these surroundings stopped in its operating-point transient with the supplies swinging to -5 and +16 V (run `/work/runs/base/downconvert-tt`). The 15 pF of decoupling on each analog supply and the 2 nH of its supply and ground wires resonate near 0.9 GHz, and a small-signal calculation puts the peak impedance at 660 ohm. A second 15 pF on each supply through 16 ohm holds it near 28 ohm, and vddl's 1.35 pF now sits behind about 45 ohm. The same run then gave 8.56 dB (`/work/runs/base2/dc-tt`).
+With the loss resistor of each supply and ground bondwire moved across half of its inductance, the bondwires keep Q = 10 at 5.26 GHz but have almost no loss near 1 GHz. The first `downconvert` at tt on these surroundings stopped in its operating-point transient with the supplies swinging to -5 and +16 V. The 15 pF of decoupling on each analog supply and the 2 nH of its supply and ground wires resonate near 0.9 GHz, and a small-signal calculation puts the peak impedance at 660 ohm. A second 15 pF on each supply through 16 ohm holds it near 28 ohm, and vddl's 1.35 pF now sits behind about 45 ohm. The same run then gave 8.56 dB.
 
-A 5 fF capacitor from the node between each bondwire's two inductors to ground was needed as well, because `stability` at fast_hot stopped with 'timestep too small' on that node, which had no capacitance, at its first time step (`/work/runs/lead/stab-ff`). The run then passed (`/work/runs/lead/stab-ff2`).
+A 5 fF capacitor from the node between each bondwire's two inductors to ground was needed as well, because `stability` at fast_hot stopped with 'timestep too small' on that node, which had no capacitance, at its first time step. The run then passed.
 
 ## Oscillating follower copy too slow for a planted fault
 
-A copy with 5 nH in series with the base of the p-side IF follower oscillates, so `stability` fails on it as it should: 37 % of the kick was left after 2 ns on `if_p` and 8.9 % on the load node at tt, with 16 mV of oscillation before the first kick (`/work/runs/lead/stab-fault2-tt`, found with a 200 ns operating-point transient in the deck). With the 2 us operating-point transient that every bench uses, the oscillation ran through the whole transient and the run was stopped after 30 minutes (`/work/runs/lead/stab-fault3-tt`). A 200 ns or 600 ns transient in the deck left the unfaulted circuit unsettled, so its transient stopped at the first step on vcc (`/work/runs/lead/stabvar_200n`, `/work/runs/lead/stab-tt3`). The fault stays in `signoff/pending`.
+A copy with 5 nH in series with the base of the p-side IF follower oscillates, so `stability` fails on it as it should: 37 % of the kick was left after 2 ns on `if_p` and 8.9 % on the load node at tt, with 16 mV of oscillation before the first kick (found with a 200 ns operating-point transient in the deck). With the 2 us operating-point transient that every bench uses, the oscillation ran through the whole transient and the run was stopped after 30 minutes. A 200 ns or 600 ns transient in the deck left the unfaulted circuit unsettled, so its transient stopped at the first step on vcc. The fault stays in `signoff/pending`.
 
 ## Upper quad frozen half-way in the noise estimate
 
-After the splitter was rebalanced, the 333 uA bench current that freezes the upper quad gave only 0.24 V of differential drive through the 359 ohm Q resistors, which left the quad half switched and raised the RF-side input noise from 2.73 to 3.45 nV/rtHz (`/work/runs/lead/ext-noise-tt`). The freeze current is now 560 uA, 0.40 V of drive (`/work/runs/lead/ext-noise2-tt`, 7.36 dB at tt).
+After the splitter was rebalanced, the 333 uA bench current that freezes the upper quad gave only 0.24 V of differential drive through the 359 ohm Q resistors, which left the quad half switched and raised the RF-side input noise from 2.73 to 3.45 nV/rtHz. The freeze current is now 560 uA, 0.40 V of drive (7.36 dB at tt).
 
 ## Raw files whose data starts with a blank-looking byte
 
-`downconvert` at fast_hot with RF at -15 dBm reported 'binary data is cut short' (`/work/runs/lead/m-dc-fh`). The raw reader took any white space after the `Binary:` line, and the first double of that record began with such a byte. It now takes the line end alone, and a test writes a record whose first bytes are a newline, a blank and a tab.
+`downconvert` at fast_hot with RF at -15 dBm reported 'binary data is cut short'. The raw reader took any white space after the `Binary:` line, and the first double of that record began with such a byte. It now takes the line end alone, and a test writes a record whose first bytes are a newline, a blank and a tab.
 
 ## Stability start on the trimmed splitter
 
-The CI run on a clean clone after the splitter trim stopped `stability` at tt with 'timestep too small' 20 fs into its transient, on vcc (`build/signoff/bhamix/spec/stability/tt` of that run), while the same deck had passed before the trim. The 2 ps step of the deck was the only one in the project under 5 ps, and `lo_phase` had failed to start the same way at 1 ps. With `tran 5p 45n 3n 5p` the bench starts at tt, slow_cold and fast_hot and gives 0.24, 0.63 and 0.14 % (`/work/runs/lead/st5-tt`, `st5-slow_cold`, `st5-fast_hot`), where the 2 ps step had given 0.27 % at tt on the extracted core. The kick edges are breakpoints, so the 5 ps step still resolves the 20 ps pulse.
+The CI run on a clean clone after the splitter trim stopped `stability` at tt with 'timestep too small' 20 fs into its transient, on vcc (`build/signoff/bhamix/spec/stability/tt` of that run), while the same deck had passed before the trim. The 2 ps step of the deck was the only one in the project under 5 ps, and `lo_phase` had failed to start the same way at 1 ps. With `tran 5p 45n 3n 5p` the bench starts at tt, slow_cold and fast_hot and gives 0.24, 0.63 and 0.14 %, where the 2 ps step had given 0.27 % at tt on the extracted core. The kick edges are breakpoints, so the 5 ps step still resolves the 20 ps pulse.
 
 ## Block bench core_op without the bias block
 
-The first cut of `core_op` biased the core from the bench, with npn current sinks on a bench reference in place of the bias block, resistor dividers for vlq, vuq, vgm and vdump, and series-resistor bondwires. It ran its own `op` search ahead of the transient and named the core's devices by hand for its Vce scan. Its operating point was not found at any corner or crossing, and at tt the 2 us operating-point transient met the NaN of the self-heating model and stopped with 'Transient op failed' and every node at NaN (`/work/runs/coreop/old_core_op-tt`). The hand-written device names are also gone once the core is extracted.
+The first cut of `core_op` biased the core from the bench, with npn current sinks on a bench reference in place of the bias block, resistor dividers for vlq, vuq, vgm and vdump, and series-resistor bondwires. It ran its own `op` search ahead of the transient and named the core's devices by hand for its Vce scan. Its operating point was not found at any corner or crossing, and at tt the 2 us operating-point transient met the NaN of the self-heating model and stopped with 'Transient op failed' and every node at NaN. The hand-written device names are also gone once the core is extracted.
 
-The bench now places the core, the transconductor, the IF output, the degeneration inductors, the core's supply switch and the bias block as `ip/bhamix.spice` does, inside a bench subcircuit instanced as `xdut`, on the surroundings of `benches/lib/env.spice`. An ideal quadrature LO is AC-coupled into the quad bases, which are biased from vlq and vuq through the splitter's DC paths, and a source holds the LO pair sink at its level in the macro. The Vce scan is that of `downconvert`, which walks the bench's own subcircuit. The operating point is then found at tt, slow_cold, fast_hot and the five crossings (`/work/runs/coreop/core_op-tt`, `core_op-slow_cold`, `core_op-fast_hot` and `crossings/core_op-*`).
+The bench now places the core, the transconductor, the IF output, the degeneration inductors, the core's supply switch and the bias block as `ip/bhamix.spice` does, inside a bench subcircuit instanced as `xdut`, on the surroundings of `benches/lib/env.spice`. An ideal quadrature LO is AC-coupled into the quad bases, which are biased from vlq and vuq through the splitter's DC paths, and a source holds the LO pair sink at its level in the macro. The Vce scan is that of `downconvert`, which walks the bench's own subcircuit. The operating point is then found at tt, slow_cold, fast_hot and the five crossings.
 
 The first runs of the new bench kept the record from exactly 30 ns. The first point kept falls a step after that, so at ss_cold_hv and ff_hot_lv the post script's 50 ns window did not fit the record and the runs failed. The record now starts at 28 ns.
 
@@ -187,13 +189,13 @@ The first `self_mixing` bench switched to LO-only mode at 24 ns and read the LO-
 
 ## LO follower fault too slow at slow_cold and fast_hot
 
-The planted stability fault moved to the base of the p-side LO follower, because the IF follower bases lie inside the drawn core and its simulated netlist comes from the layout. 5 nH there makes `stability` fail at tt with 92.4 % of the kick left after 2 ns, in about 6 minutes (`/work/runs/stabfault/lofp_tt`), and 5 nH at the n-side base gives 97.1 % (`/work/runs/stabfault/nbase_tt`). At slow_cold and fast_hot the faulty copy oscillates through the whole 2 us operating-point transient. `signoff run signoff/bhamix.toml --only faults` stopped at its 60 minute limit without a figure (`/work/runs/stabfault/faults1`), and a bench limit of 150 minutes was stopped after 31 minutes at both corners (`/work/runs/stabfault/lofp_m150_slow_cold`, `lofp_m150_fast_hot`). A copy whose deck found its operating point with a 200 ns transient still ran over 21 minutes at fast_hot (`/work/runs/lead/stf_op200_fh`, stopped), and that shorter transient moved the fault-free figure at tt from 0.24 to 0.28 % (`/work/runs/lead/st_op200_tt`), so it was not kept. A block deck of the LO buffer alone showed the follower oscillating with 0.5 to 5 nH at its base at tt and fast_hot (`/work/runs/stabfault/screen`), so no smaller inductor rings down slowly without oscillating at every corner.
+The planted stability fault moved to the base of the p-side LO follower, because the IF follower bases lie inside the drawn core and its simulated netlist comes from the layout. 5 nH there makes `stability` fail at tt with 92.4 % of the kick left after 2 ns, in about 6 minutes, and 5 nH at the n-side base gives 97.1 %. At slow_cold and fast_hot the faulty copy oscillates through the whole 2 us operating-point transient. `signoff run signoff/bhamix.toml --only faults` stopped at its 60 minute limit without a figure, and a bench limit of 150 minutes was stopped after 31 minutes at both corners. A copy whose deck found its operating point with a 200 ns transient still ran over 21 minutes at fast_hot (stopped), and that shorter transient moved the fault-free figure at tt from 0.24 to 0.28 %, so it was not kept. A block deck of the LO buffer alone showed the follower oscillating with 0.5 to 5 nH at its base at tt and fast_hot, so no smaller inductor rings down slowly without oscillating at every corner.
 
-Two slips that keep the circuit stable were tried at tt as well. 5 nH in series with the p-side LO follower emitter leaves 0.24 % (`/work/runs/stabfault/pemit_tt`), and the four vcc damping capacitors wired straight to ground leave 0.21 % (`/work/runs/lead/std_tt`), because every kick is on one node of a differential follower pair and the supply resonance is hardly excited. Neither is caught, so the fault stays in `signoff/pending` with the patch kept in `tests/faults/` as a listed miss.
+Two slips that keep the circuit stable were tried at tt as well. 5 nH in series with the p-side LO follower emitter leaves 0.24 %, and the four vcc damping capacitors wired straight to ground leave 0.21 %, because every kick is on one node of a differential follower pair and the supply resonance is hardly excited. Neither is caught, so the fault stays in `signoff/pending` with the patch kept in `tests/faults/` as a listed miss.
 
 
 ## Operating point of an oscillating copy
 
-Neither planted stability fault could finish at every corner, because the transient search of the operating point ran the oscillating copy through all of its 2 us. The `stability` deck now tries Newton with gmin and source stepping first and keeps the transient search as the fallback. The self-heating NaN still appears on the first Newton iteration, but gmin stepping then converges at tt, slow_cold and fast_hot. The fault-free figures are the same to five digits, 0.23652, 0.63138 and 0.14407 % (`/work/runs/stab2/clean46_tt`, `clean46_slow_cold`, `clean46_fast_hot`), and so are the five crossings of `make crossings CROSSING_BENCHES=stability`. A fault-free run takes about 40 s a corner.
+Neither planted stability fault could finish at every corner, because the transient search of the operating point ran the oscillating copy through all of its 2 us. The `stability` deck now tries Newton with gmin and source stepping first and keeps the transient search as the fallback. The self-heating NaN still appears on the first Newton iteration, but gmin stepping then converges at tt, slow_cold and fast_hot. The fault-free figures are the same to five digits, 0.23652, 0.63138 and 0.14407 %, and so are the five crossings of `make crossings CROSSING_BENCHES=stability`. A fault-free run takes about 40 s a corner.
 
-In the IF follower copy the p-side follower bases leave the drawn core on a net of their own, and 5 nH joins them to the load node. It leaves 44.8, 43.9 and 70.4 % at tt, slow_cold and fast_hot, in about 2 minutes a corner (`/work/runs/stab2/if46_tt`, `if46_slow_cold`, `if46_fast_hot`). 5 nH at the p-side LO follower base leaves 92.2, 94.5 and 105.2 % in about 5 to 6 minutes (`lo46_tt`, `lo46_slow_cold`, `lo46_fast_hot`). Both are now planted faults. The first IF follower run at fast_hot stopped with 'timestep too small' on the final point of its 45 ns transient (`/work/runs/stab2/if_fast_hot`), so the run now ends at 46 ns, 1.5 ns after the last watch window.
+In the IF follower copy the p-side follower bases leave the drawn core on a net of their own, and 5 nH joins them to the load node. It leaves 44.8, 43.9 and 70.4 % at tt, slow_cold and fast_hot, in about 2 minutes a corner. 5 nH at the p-side LO follower base leaves 92.2, 94.5 and 105.2 % in about 5 to 6 minutes. Both are now planted faults. The first IF follower run at fast_hot stopped with 'timestep too small' on the final point of its 45 ns transient, so the run now ends at 46 ns, 1.5 ns after the last watch window.
