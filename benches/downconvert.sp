@@ -25,8 +25,8 @@ xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out b
 .control
 set num_threads=1
 set filetype=binary
-* settle 68 ns, then keep one whole IF period and a little more
-tran 5p 120n 68n 5p
+* settle 30 ns, then keep one whole IF period and a little more
+tran 5p 82n 30n 5p
 write downconvert.raw
 .endc
 .end

@@ -38,9 +38,9 @@ hsense sense 0 vsense 1
 set num_threads=1
 set filetype=binary
 
-* measure the conversion gain with the LO running
+* measure the conversion gain with the LO running, settled 30 ns as in downconvert
 save v(if_p) v(if_n)
-tran 5p 120n 68n 5p
+tran 5p 82n 30n 5p
 write noise_gain.raw
 delete all
 save all
