@@ -14,39 +14,45 @@ rhold hold ibias_out 100
 
 xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out bhamix
 
-* kick each follower base and output in turn
+* kick each follower base and output of one group in turn
 * 1 mA for 20 ps is 20 fC, some 20 mV on the 1 pF IF nodes. The LO follower bases carry
-* only some 30 fF, so they get a fifth of that to stay linear.
-.param kick=1m kick_small=0.2m
-ikick1 vss xdut.out_p pulse(0 {kick} 5n 1p 1p 19p 1)
-ikick2 vss if_p pulse(0 {kick} 10n 1p 1p 19p 1)
-ikick3 vss xdut.out_n pulse(0 {kick} 15n 1p 1p 19p 1)
-ikick4 vss if_n pulse(0 {kick} 20n 1p 1p 19p 1)
-ikick5 vss xdut.xlo.tp pulse(0 {kick_small} 25n 1p 1p 19p 1)
-ikick6 vss xdut.lo_p pulse(0 {kick} 30n 1p 1p 19p 1)
-ikick7 vss xdut.xlo.tn pulse(0 {kick_small} 35n 1p 1p 19p 1)
-ikick8 vss xdut.lo_n pulse(0 {kick} 40n 1p 1p 19p 1)
+* only some 30 fF, so they get a fifth of that to stay linear. Rows run the IF followers
+* (group 0) and the LO followers (group 1) apart, so an oscillating copy runs half as long.
+.param group=0 kick=1m kick_small=0.2m
+.param kick_if={kick*(1-group)} kick_lo={kick*group} kick_lo_small={kick_small*group}
+ikick1 vss xdut.out_p pulse(0 {kick_if} 5n 1p 1p 19p 1)
+ikick2 vss if_p pulse(0 {kick_if} 10n 1p 1p 19p 1)
+ikick3 vss xdut.out_n pulse(0 {kick_if} 15n 1p 1p 19p 1)
+ikick4 vss if_n pulse(0 {kick_if} 20n 1p 1p 19p 1)
+ikick5 vss xdut.xlo.tp pulse(0 {kick_lo_small} 5n 1p 1p 19p 1)
+ikick6 vss xdut.lo_p pulse(0 {kick_lo} 10n 1p 1p 19p 1)
+ikick7 vss xdut.xlo.tn pulse(0 {kick_lo_small} 15n 1p 1p 19p 1)
+ikick8 vss xdut.lo_n pulse(0 {kick_lo} 20n 1p 1p 19p 1)
+.csparam followers={group}
 
 .save v(xdut.out_p) v(if_p) v(xdut.out_n) v(if_n) v(xdut.xlo.tp) v(xdut.lo_p) v(xdut.xlo.tn) v(xdut.lo_n)
 
 * Try Newton with gmin and source stepping before the transient search of the operating point.
 * An oscillating follower copy had not left the 2 us operating-point transient after 31 minutes.
 * The run ends 1.5 ns after the last watch window, because an oscillating copy stopped with
-* 'timestep too small' on the final point of a 45 ns run.
+* 'timestep too small' on the final point of a run that ended with the window.
 .control
 set num_threads=1
 set filetype=binary
 
 optran 1 1 1 1n 2u 0
-tran 5p 46n 3n 5p
+tran 5p 26n 3n 5p
 write stability.raw
-echo "xdut.out_p 5n" > kicks.txt
-echo "if_p 10n" >> kicks.txt
-echo "xdut.out_n 15n" >> kicks.txt
-echo "if_n 20n" >> kicks.txt
-echo "xdut.xlo.tp 25n" >> kicks.txt
-echo "xdut.lo_p 30n" >> kicks.txt
-echo "xdut.xlo.tn 35n" >> kicks.txt
-echo "xdut.lo_n 40n" >> kicks.txt
+if followers = 0
+  echo "xdut.out_p 5n" > kicks.txt
+  echo "if_p 10n" >> kicks.txt
+  echo "xdut.out_n 15n" >> kicks.txt
+  echo "if_n 20n" >> kicks.txt
+else
+  echo "xdut.xlo.tp 5n" > kicks.txt
+  echo "xdut.lo_p 10n" >> kicks.txt
+  echo "xdut.xlo.tn 15n" >> kicks.txt
+  echo "xdut.lo_n 20n" >> kicks.txt
+end
 .endc
 .end
