@@ -9,10 +9,14 @@ bhamix downconvert
 * Rows set other levels through rf_emf (-15 dBm is 0.1591 V), and the script reads the level back from the source nodes.
 .param rf_emf=28.28m
 
+* LO level, -5 dBm available from 50 ohm is 0.3557 V peak EMF
+* Rows set -8 dBm (0.2518 V) and -2 dBm (0.5024 V) through lo_emf.
+.param lo_emf=0.3557
+
 * surroundings
 xsup vcc vcclo vddl vss supplies
 xrf rf_p rf_n rf_source emf={rf_emf} frf=5.26e9
-xlo lo_in lo_source emf=0.3557 flo=2.62e9
+xlo lo_in lo_source emf={lo_emf} flo=2.62e9
 xload if_p if_n vss if_load
 xmode pd lo_only readout vddl vss mode_drivers
 vhold hold 0 1.2

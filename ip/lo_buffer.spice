@@ -30,26 +30,32 @@ cw_i_lo i_lo vss 20f $ wire estimate to the bias sink
 * cascode the pair
 * The cascode takes the collector swing, because the pair alone would see 0.45 V of Vce swing
 * on top of a DC window that moves 0.3 V over the supply and temperature corners.
-xqcp tp g kp vss npn13G2 Nx=1 $ 0.66 mA, the pair current less the bleed
+xqcp tp g kp vss npn13G2 Nx=1 $ 0.56 mA at tt, the pair current less the bleed
 xqcn tn g kn vss npn13G2 Nx=1 $ as xqcp
-xrkp f kp vss rppd w=1u l=38.6u $ 10 kohm, 80 to 110 uA of the pair current, holds kp in power-down
-xrkn f kn vss rppd w=1u l=38.6u $ 10 kohm
+xrkp f kp vss rppd w=1u l=17.8u $ 4.7 kohm, 170 to 230 uA of the pair current, lifts tp and holds kp in power-down
+xrkn f kn vss rppd w=1u l=17.8u $ 4.7 kohm
 
-* bias the cascode bases from the collector common mode
-* The cascode Vce then sits at its own Vbe whatever the corner. Taken from the follower collector
-* instead, it ran from 0.6 V at fast_hot to 1.07 V at slow_cold and saturated under the LO swing.
-xrsp tp g vss rppd w=1u l=61.8u $ 16 kohm, 8.7 kohm base path to vss in power-down
+* bias the cascode bases from the collector common mode and a three-Vbe level
+* The common mode alone follows s, while the pair emitters follow Vbe, so it left the pair short of
+* Vce at slow_cold and the cascode short at fast_hot. A fifth of g comes from a diode stack instead,
+* whose level falls with temperature, which moves kp up in the cold and down in the heat.
+xrsp tp g vss rppd w=1u l=61.8u $ 16 kohm, 7.7 kohm base path to vss in power-down
 xrsn tn g vss rppd w=1u l=61.8u $ 16 kohm
-xcg g vss cap_cmim w=8u l=8u $ 97 fF, 0.8 ns, so g keeps up with a 10 ns supply ramp
+xrgz z3 g vss rppd w=1u l=114.9u $ 30 kohm, z3 sets a fifth of g
+xrz vcclo z3 vss rppd w=1u l=153.3u $ 40 kohm, 11 uA at slow_cold to 54 uA at fast_hot
+xqz3 z3 z3 z2 vss npn13G2 Nx=1 $ z3 at 2.44 V at slow_cold and 2.11 V at fast_hot
+xqz2 z2 z2 z1 vss npn13G2 Nx=1
+xqz1 z1 z1 vss vss npn13G2 Nx=1
+xcg g vss cap_cmim w=8u l=8u $ 97 fF, 0.6 ns, so g keeps up with a 10 ns supply ramp
 
 * load and headroom resistors
-xrtop vcclo h vss rppd w=16u l=1.88u $ 35 ohm, lifts the pair collectors clear of saturation at slow_cold
-xch h vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground under the drop
+xrtop vcclo h vss rppd w=16u l=0.5u $ 12 ohm, small so the pair collectors stay high at slow_cold
+xch h vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the load top
 xrcp h tp vss rppd w=2u l=9.49u $ 1.26 kohm, 0.46 V pk per side with the sense resistor and hold switches
 xrcn h tn vss rppd w=2u l=9.49u $ 1.26 kohm
 
 * follower collector drop
-xrfc vcclo f vss rppd w=4u l=4.41u $ 303 ohm, 0.9 V drop at 3.2 mA
+xrfc vcclo f vss rppd w=4u l=2.78u $ 197 ohm, 0.73 V drop at 3.7 mA at tt
 xcf f vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the follower collectors
 
 * hold the follower bases on their collectors while the supply moves
@@ -61,15 +67,22 @@ xmh_nn tn hold_h f vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmh_pn tn hold_l f vcclo sg13_hv_pmos w=6u l=0.45u ng=1 as=3p ad=3p ps=13u pd=13u
 
 * emitter followers
-xqfp f tp lo_p vss npn13G2 Nx=2 $ 1.5 mA, 0.75 mA per Nx
-xqfn f tn lo_n vss npn13G2 Nx=2 $ as xqfp
+xqfp f tp lo_p vss npn13G2 Nx=3 $ 1.65 mA at tt, Nx=3 passes more of the swing into the splitter
+xqfn f tn lo_n vss npn13G2 Nx=3 $ as xqfp
 xrbfp tp lo_p vss rppd w=1u l=77.5u $ 20 kohm, holds the follower Vbe at zero in power-down
 xrbfn tn lo_n vss rppd w=1u l=77.5u $ 20 kohm
 
 * switched follower loads
-xrlp lo_p sp vss rppd w=2u l=6.97u $ 930 ohm, 1.5 mA from 1.50 V with the switch
-xrln lo_n sn vss rppd w=2u l=6.97u $ 930 ohm
+* Part of each follower current returns over a diode, so it grows with s like the load drop does.
+* The follower collector drop then tracks tp, and the follower Vce stays near 0.9 V over the corners
+* instead of rising by 0.13 V from slow_cold to fast_hot, which the LO swing at -2 dBm cannot spare.
+xrlp lo_p sp vss rppd w=2u l=11.27u $ 1.5 kohm, 1.05 mA at tt
+xrln lo_n sn vss rppd w=2u l=11.27u $ 1.5 kohm
 xmsp sp en_h vss vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6 $ 70 ohm on
 xmsn sn en_h vss vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6 $ 70 ohm on
+xrlqp lo_p q vss rppd w=2u l=8.2u $ 1.1 kohm, 0.65 mA at tt over the diode
+xrlqn lo_n q vss rppd w=2u l=8.2u $ 1.1 kohm
+xmsq q en_h ld vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6 $ above the diode, so ld rests at vss in power-down
+xqld ld ld vss vss npn13G2 Nx=2 $ 1.3 mA at tt
 
 .ends lo_buffer
