@@ -197,3 +197,23 @@ Two slips that keep the circuit stable were tried at tt as well. 5 nH in series 
 Neither planted stability fault could finish at every corner, because the transient search of the operating point ran the oscillating copy through all of its 2 us. The `stability` deck now tries Newton with gmin and source stepping first and keeps the transient search as the fallback. The self-heating NaN still appears on the first Newton iteration, but gmin stepping then converges at tt, slow_cold and fast_hot. The fault-free figures are the same to five digits, 0.23652, 0.63138 and 0.14407 % (`/work/runs/stab2/clean46_tt`, `clean46_slow_cold`, `clean46_fast_hot`), and so are the five crossings of `make crossings CROSSING_BENCHES=stability`. A fault-free run takes about 40 s a corner.
 
 In the IF follower copy the p-side follower bases leave the drawn core on a net of their own, and 5 nH joins them to the load node. It leaves 44.8, 43.9 and 70.4 % at tt, slow_cold and fast_hot, in about 2 minutes a corner (`/work/runs/stab2/if46_tt`, `if46_slow_cold`, `if46_fast_hot`). 5 nH at the p-side LO follower base leaves 92.2, 94.5 and 105.2 % in about 5 to 6 minutes (`lo46_tt`, `lo46_slow_cold`, `lo46_fast_hot`). Both are now planted faults. The first IF follower run at fast_hot stopped with 'timestep too small' on the final point of its 45 ns transient (`/work/runs/stab2/if_fast_hot`), so the run now ends at 46 ns, 1.5 ns after the last watch window.
+
+## LO chain Vce over 3 dB of LO drive
+
+With the LO at -2 dBm (`lo_emf` of 0.5024 V) the buffer as it stood left its Vce window at two corners (`signoff sim signoff/bhamix.toml downconvert --corner slow_cold --at lo_emf=0.5024 --out build/sim/base-sc-m2 -j 1`, and the same at fast_hot into `build/sim/base-fh-m2`). At slow_cold the pair `xlo.xqp` fell to 0.228 V, the followers to 0.256 and 0.282 V, and the cascode `xlo.xqcp` rose to 1.418 V. At fast_hot the cascode fell to 0.254 V and the follower `xlo.xqfp` rose to 1.499 V. The collectors swing some 0.6 V a side at -2 dBm, so the cascode and the follower each need a DC Vce within a few tens of mV of 0.9 V at fast_hot. Their DC levels moved over the corners instead. The cascode base followed the collector common mode, which scales with s, while the pair emitters follow Vbe, and the follower collector drop followed the follower current, which scales with the lo_p level rather than s.
+
+The attempts below were trial runs on modified copies, not kept. Each was a 12 ns transient of the whole macro with the LO alone, scanned like `downconvert` over the last ten LO periods, and the figures are at -2 dBm unless the row says otherwise.
+
+| Change | Result | Why it was not enough |
+|---|---|---|
+| load top resistor from 35 to 12 ohm | pair 0.242 V at slow_cold | tp rose by only 13 mV, and the followers lost the same |
+| bleed from 10 to 6.8 kohm as well | pair 0.274 V, followers 0.210 V at slow_cold | the bleed lifts tp, which the followers cannot spare |
+| follower collector resistor from 303 to 270 ohm | follower 0.272 V at slow_cold, 1.467 V at fast_hot | a plain resistor raises f more at fast_hot than at slow_cold |
+| MIMs on f, h and g doubled | within 5 mV of the run before | the ripple on f and h comes from the switched supply |
+| follower loads from 930 to 620 ohm | LO at the upper quad 5 % up at slow_cold, 1.5 % at fast_hot | tp fell 26 mV at slow_cold on the larger base current |
+| a fifth of the cascode base from a three-Vbe stack, bleed 4.7 kohm | pair 0.358 V and cascode 0.335 V at slow_cold, cascode 0.326 to 1.480 V at fast_hot, follower 0.284 V at tt | the follower window still moved by 0.1 V from tt to fast_hot |
+| 55 % of each follower current over a diode | follower 0.383 V at tt, 1.490 V at fast_hot | the LO at the upper quad fell 7 % at slow_cold, because the two load paths present 570 ohm to each output |
+
+The buffer now keeps the three-Vbe share of the cascode base, the 12 ohm top resistor and the 4.7 kohm bleed, returns about 40 % of each follower current over a diode, and uses followers of Nx=3, which pass more of the swing into the splitter. The follower collector drop then grows with s as the load drop does.
+
+With that, `signoff sim signoff/bhamix.toml downconvert --corner tt,slow_cold,fast_hot --at lo_emf=0.2518,0.3557,0.5024 --at rf_emf=0.02828 --out build/sim/dc-lo -j 2` holds the window at every corner and level. The LO chain's narrowest figures are at -2 dBm: the cascode `xlo.xqcp` reaches 1.475 V at fast_hot, and the follower `xlo.xqfp` falls to 0.324 V at tt. The LO pair sink `xbias.xq_ilo1` sits at 0.304 V at fast_hot and -2 dBm, as it did before, because the pair tail follows half the LO. The LO at the upper quad is 1 to 3 % below the earlier buffer.
