@@ -57,15 +57,17 @@ xmn_rd ibias_out rd_h copy_c vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5
 xmn_copy_on copy_b rd_h mirror vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u $ carries 0.1 uA of base current
 xmn_copy_off copy_b rd_l vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 
-* lower-quad sinks, 1.5 mA each
-xq_lqp1 lq_p mirror lqp_e1 vss npn13G2 Nx=10 $ 0.75 mA
+* lower-quad sinks, 2.25 mA each
+* Each sink must exceed half the tail, the most RF current that the coupling capacitors can
+* push out of its node, or that quad side cuts off, the gain compresses and the lower-quad Vce jumps.
+xq_lqp1 lq_p mirror lqp_e1 vss npn13G2 Nx=10 $ 1.125 mA, 9 mV more Vbe at 112 uA per Nx
 xq_lqp2 lq_p mirror lqp_e2 vss npn13G2 Nx=10
-xr_lqp1 lqp_e1 vss vss rppd w=18.75u l=19u b=0 $ 265 ohm, 200 mV
-xr_lqp2 lqp_e2 vss vss rppd w=18.75u l=19u b=0
+xr_lqp1 lqp_e1 vss vss rppd w=29.4u l=19u b=0 $ 170 ohm, 191 mV
+xr_lqp2 lqp_e2 vss vss rppd w=29.4u l=19u b=0
 xq_lqn1 lq_n mirror lqn_e1 vss npn13G2 Nx=10
 xq_lqn2 lq_n mirror lqn_e2 vss npn13G2 Nx=10
-xr_lqn1 lqn_e1 vss vss rppd w=18.75u l=19u b=0
-xr_lqn2 lqn_e2 vss vss rppd w=18.75u l=19u b=0
+xr_lqn1 lqn_e1 vss vss rppd w=29.4u l=19u b=0
+xr_lqn2 lqn_e2 vss vss rppd w=29.4u l=19u b=0
 
 * LO pair sink, 1.5 mA
 xq_ilo1 i_lo mirror ilo_e1 vss npn13G2 Nx=10 $ 0.75 mA
@@ -73,9 +75,11 @@ xq_ilo2 i_lo mirror ilo_e2 vss npn13G2 Nx=10
 xr_ilo1 ilo_e1 vss vss rppd w=18.75u l=19u b=0 $ 265 ohm, 200 mV
 xr_ilo2 ilo_e2 vss vss rppd w=18.75u l=19u b=0
 
-* upper-quad level, vcc - 0.65 V x s
+* upper-quad level, vcc - 0.685 V x s
+* The drop splits the supply so that the upper quad keeps 0.3 V of Vce under the IF swing at
+* 3.6 V and 85 C, and the lower quad under the LO and RF swing at 3.0 V and -40 C.
 xmp_uq uq_top pd_d1 vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8 as=12p ad=12p ps=50u pd=50u $ 30 mV, taken out of R_UQ
-xr_uq uq_top vuq vss rppd w=1u l=9.75u b=0 $ 2.6 k, 0.65 V at 240 uA with the switch
+xr_uq uq_top vuq vss rppd w=1u l=10.25u b=0 $ 2.73 k, 0.685 V at 240 uA with the switch
 xr_uqx vuq uq_c vss rppd w=1u l=26.5u b=0 $ 6.9 k, drops the sink node to about 1.0 V
 xq_uq uq_c mirror uq_e vss npn13G2 Nx=3 $ 240 uA, node 0.7 to 1.3 V over the crossings
 xr_euq uq_e vss vss rppd w=6u l=19u b=0 $ 830 ohm, 200 mV

@@ -6,8 +6,10 @@ xcl_p vcc out_p cap_cmim w=25.8u l=25.8u  $ 1 pF, pole at 530 MHz with RL
 xcl_n vcc out_n cap_cmim w=25.8u l=25.8u
 
 * follower collector drop
-xrc_p vcc col_p vss rppd w=2u l=4.4u  $ 600 ohm, collector at vcc - 0.3 V x s
-xrc_n vcc col_n vss rppd w=2u l=4.4u
+* The IF node sits 0.675 V x s below vcc, so the follower collector drops 0.45 V x s to keep
+* its DC Vce near 1.1 V at 3.6 V and -40 C.
+xrc_p vcc col_p vss rppd w=2u l=6.7u  $ 900 ohm, collector at vcc - 0.45 V x s
+xrc_n vcc col_n vss rppd w=2u l=6.7u
 xcc_p col_p vss cap_cmim w=36.5u l=36.5u  $ 2 pF, AC ground at the collector
 xcc_n col_n vss cap_cmim w=36.5u l=36.5u
 
