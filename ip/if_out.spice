@@ -6,11 +6,11 @@ xcl_p vcc out_p cap_cmim w=25.8u l=25.8u  $ 1 pF, pole at 530 MHz with RL
 xcl_n vcc out_n cap_cmim w=25.8u l=25.8u
 
 * follower collector drop
-* The collector swings against the IF node at the IF, because 2 pF does not hold it below
-* 100 MHz, so the drop sits only 0.075 V x s short of the 0.675 V x s of the IF node.
+* 2 pF does not hold the collector at the IF, so it rises as the IF node falls. The drop
+* therefore leaves the collector only 0.075 V x s above the IF node.
 xrc_p vcc col_p vss rppd w=2u l=9u  $ 1.2 kohm, collector at vcc - 0.6 V x s
 xrc_n vcc col_n vss rppd w=2u l=9u
-xcc_p col_p vss cap_cmim w=36.5u l=36.5u  $ 2 pF, AC ground at the collector
+xcc_p col_p vss cap_cmim w=36.5u l=36.5u  $ 2 pF, AC ground at RF and LO
 xcc_n col_n vss cap_cmim w=36.5u l=36.5u
 
 * switched emitter loads

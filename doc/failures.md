@@ -197,3 +197,54 @@ Two slips that keep the circuit stable were tried at tt as well. 5 nH in series 
 Neither planted stability fault could finish at every corner, because the transient search of the operating point ran the oscillating copy through all of its 2 us. The `stability` deck now tries Newton with gmin and source stepping first and keeps the transient search as the fallback. The self-heating NaN still appears on the first Newton iteration, but gmin stepping then converges at tt, slow_cold and fast_hot. The fault-free figures are the same to five digits, 0.23652, 0.63138 and 0.14407 % (`/work/runs/stab2/clean46_tt`, `clean46_slow_cold`, `clean46_fast_hot`), and so are the five crossings of `make crossings CROSSING_BENCHES=stability`. A fault-free run takes about 40 s a corner.
 
 In the IF follower copy the p-side follower bases leave the drawn core on a net of their own, and 5 nH joins them to the load node. It leaves 44.8, 43.9 and 70.4 % at tt, slow_cold and fast_hot, in about 2 minutes a corner (`/work/runs/stab2/if46_tt`, `if46_slow_cold`, `if46_fast_hot`). 5 nH at the p-side LO follower base leaves 92.2, 94.5 and 105.2 % in about 5 to 6 minutes (`lo46_tt`, `lo46_slow_cold`, `lo46_fast_hot`). Both are now planted faults. The first IF follower run at fast_hot stopped with 'timestep too small' on the final point of its 45 ns transient (`/work/runs/stab2/if_fast_hot`), so the run now ends at 46 ns, 1.5 ns after the last watch window.
+
+## Compression at slow_cold
+
+The transistor P1dB at slow_cold was near -17.5 dBm, with 1.8 dB of compression at -15 dBm in CI's record. A copy of the `compression` deck that also saves the core nodes and the sink and unit currents (trial run on a modified copy of commit 04cbad7, not kept) gave 12.45 dB at -30 dBm and 10.68 dB at -15 dBm at slow_cold, so 1.77 dB, and 0.66 dB at tt. The currents show which stage compresses first.
+
+| slow_cold, commit 04cbad7 | -30 dBm | -15 dBm |
+|---|---|---|
+| transconductor side current, 4 units | 1.09 to 1.69 mA | 0.17 to 2.73 mA |
+| lower-quad current out of lq_p | 0.45 to 1.61 mA | 0.004 to 2.58 mA |
+| lower-quad sink | 1.06 mA | 1.06 mA |
+| compression of the transconductor RF current | | 0.52 dB |
+| compression of the RF current into the lower quad | | 1.16 dB |
+
+The lower-quad sink is the first stage to limit. The coupling capacitors push the transconductor's RF current into the lower-quad emitter node, and the quad's emitter current is the sink current plus that RF current. Once the RF current exceeds the sink current, that quad side cuts off for part of each RF cycle. The sink had less current than half the tail (1.06 against 1.39 mA), and at -30 dBm the quad current already swings 0.58 mA about its mean, although its RF part is only 0.23 mA, so half of the sink's headroom is gone before the RF arrives. The transconductor comes next with 0.5 dB, and the stages after the lower quad add about 0.6 dB. At tt the same split is 0.20 dB in the transconductor and 0.71 dB up to the quad.
+
+Two trials on modified copies, not kept, were run with the same saved nodes at slow_cold:
+
+| Trial | Compression at -15 dBm | Transconductor | Up to the quad |
+|---|---|---|---|
+| lower-quad sinks 2.25 mA (three 0.75 mA units a side) | 0.88 dB (12.13 to 11.25 dB) | 0.50 dB | 0.78 dB |
+| as above with a 5 mA tail and 640 ohm collector resistors | 0.73 dB (12.40 to 11.67 dB) | 0.29 dB | 0.57 dB |
+
+The larger tail was not kept. It costs another 1 mA, and a sink below half the tail lets the quad cut off again at a -10 dBm blocker. The sinks are now 2.25 mA, built from the two existing units a side at 1.125 mA each over 170 ohm, which keeps the device list and the probe files unchanged.
+
+## Lower quad and followers at a -10 dBm blocker
+
+With RF at -10 dBm the lower quad reached 1.527 V of Vce at fast_hot and 1.540 V at typical process, 3.6 V and 85 C. The larger sinks remove the cut-off that lifted the quad's collectors. They also lower the IF node to vcc - 0.675 V x s, which moves the largest Vce to the IF followers. A copy with the 2.25 mA sinks and the old vuq and follower collectors (trial run on a modified copy, not kept) gave these figures at -10 dBm:
+
+| Corner | Largest Vce | Smallest Vce above 100 uA |
+|---|---|---|
+| fast_hot | 1.584 V, IF follower `xcore.x109` | 0.289 V, upper quad `xupper_bp4` |
+| slow_cold | 1.451 V, IF follower `xcore.x109` | 0.306 V, LO pair `xlo.xqp`, lower quad 0.356 V |
+
+vuq was then lowered to vcc - 0.685 V x s, so the upper quad gains 44 mV at fast_hot and the lower quad gives up 25 mV at slow_cold. A follower collector drop of 0.45 V x s (900 ohm) left 1.497 V on `xcore.x109` at fast_hot and 1.467 V at tt (`signoff sim signoff/bhamix.toml downconvert --corner fast_hot --out build/sim/dc-fh -j 1` and `--corner tt --out build/sim/dc-tt`, commit e1fcd7a). The follower collector is bypassed by 2 pF only, so it rises by up to 0.2 V as the IF node falls, and the drop is now 0.6 V x s (1.2 kohm).
+
+The case at typical process, 3.6 V and 85 C stops in the operating-point transient with 'timestep too small' when vddl stays at 1.2 V (`signoff sim signoff/bhamix.toml downconvert --corner tt --out build/sim/dc-tt -j 1`, variant `tt_rf_emf_0.2829_temp_85_vdd_3.6`). With vddl at 1.32 V, as at the crossings, it runs, so the two rows at that case set vddl as well. Note that `signoff sim` also runs that variant at slow_cold and fast_hot. At fast_hot it repeats the corner, and at slow_cold (ss transistors at 3.6 V and 85 C) its operating-point transient stops in the same way with vddl at 1.32 V (`build/sim/f-dc-sc`).
+
+## Sinks and levels as built
+
+The figures below are from the final commit. Every downconvert run is `signoff sim signoff/bhamix.toml downconvert --corner CORNER --out build/sim/f-dc-CORNER -j 1` (tt, slow_cold and fast_hot, folders `f-dc-tt`, `f-dc-sc` and `f-dc-fh`), and the hot case is its variant `tt_rf_emf_0.2829_temp_85_vdd_3.6_vddl_1.32`. The compression runs are `signoff sim signoff/bhamix.toml compression --corner CORNER --out build/sim/f-comp-CORNER -j 1`.
+
+| Case | Gain at -30, -15, -10 dBm | Compression at -15 dBm | Largest Vce at -10 dBm | Smallest Vce at -10 dBm |
+|---|---|---|---|---|
+| tt | 10.09, 9.69, 8.40 dB | 0.39 dB | 1.398 V, IF follower `xcore.x109` | 0.359 V, upper quad `xupper_bp4` |
+| slow_cold | 11.35, 10.43, 7.79 dB | 0.90 dB | 1.341 V, IF follower `xcore.x109` | 0.306 V, LO pair `xlo.xqp`, lower quad 0.332 V |
+| fast_hot | 8.49, 8.25, 7.60 dB | 0.23 dB | 1.438 V, lower quad `xcore.x77` | 0.327 V, LO sink `xbias.xq_ilo1` |
+| tt, 3.6 V, 85 C | 8.05 dB at -10 dBm | | 1.466 V, lower quad `xcore.x77` | 0.329 V, upper quad `xupper_bp4` |
+
+The supply current at tt is 14.66 mA. The largest DC Vce at 3.6 V and -40 C is 1.065 V, on the IF followers (`signoff sim benches/levels.toml levels --corner tt_cold_hv --out build/sim/f-levels-tt_cold_hv -j 1`).
+
+The conversion gain at -30 dBm fell by 0.99 dB at tt, 0.45 dB at slow_cold and 1.35 dB at fast_hot against CI's record. The LO drive at slow_cold is unchanged. `lo_phase` there gives 290 and 259 mV of I swing at 2.625 and 2.8875 GHz, against 291 and 260 mV on commit 04cbad7 (trial run on a copy of that commit, not kept), and the phase error is 0.44 and 0.42 deg at tt, 0.26 and 0.26 deg at slow_cold and 0.67 and 0.61 deg at fast_hot (`signoff sim signoff/bhamix.toml lo_phase --corner CORNER --out build/sim/f-lo_phase-CORNER -j 1`). The cause of the loss was not traced. It grows with the current of the corner, which is about 1.4 times nominal at fast_hot. The I swing at slow_cold was below the 300 mV that the offset budget assumes for the lower quad before this work as well.
