@@ -13,22 +13,24 @@ xload if_p if_n vss if_load
 vhold hold 0 1.2
 rhold hold ibias_out 100
 
-* Start in power-down, leave it at 5 ns and enter it again at 280 ns
-* The hold lets go some 210 ns after the exit at tt. The record ends once the rail is down,
-* because the sinks then turn off with every LO collector held near vss.
-vpd_in pd_in 0 pwl(0 {vddl} 5n {vddl} 5.1n 0 280n 0 280.1n {vddl})
+* send one pd pulse from normal mode
+* The hold lets go up to 235 ns after the sequencer latch clears (slow_cold), and the latch
+* clears 200 ns after pd rises at the latest, so the record ends about 30 ns after the exit of
+* the default pulse and of every shorter one.
+.param pd_width=200n
+vpd_in pd_in 0 pwl(0 0 20n 0 20.1n {vddl} {20.1n+pd_width} {vddl} {20.2n+pd_width} 0)
 vlo_only_in lo_only_in 0 0
 vreadout_in readout_in 0 0
 xmode pd lo_only readout pd_in lo_only_in readout_in vddl vss mode_buffers
 
 xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out bhamix
 
-.save v(xdut.vcclo_sw) v(xdut.hold_h) v(xdut.xlo.bp) v(xdut.xlo.bn) v(xdut.xlo.g) v(xdut.vlo_bias)
+.save v(xdut.vcclo_sw) v(xdut.hold_h) v(xdut.hdr_off_h) v(xdut.xbias.xseq.pd_latch_h) v(xdut.xlo.bp) v(xdut.xlo.bn) v(xdut.xlo.g) v(xdut.vlo_bias)
 
 .control
 set num_threads=1
 set filetype=binary
-tran 10p 320n 0 10p
+tran 10p 490n 0 10p
 write pd_edges.raw
 .endc
 .end

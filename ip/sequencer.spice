@@ -8,8 +8,36 @@
 * in reverse. Every npn then gains or loses its current with its collector held low, and
 * the LO swing stays off the LO chain while its supply moves.
 
+* stretch pd
+* A pulse of any width must run the whole entry and then the whole exit, so pd_h sets a latch
+* that is cleared only once every delay stage is high and pd_h is low.
+
+* flag a finished delay chain
+xmn_done_a done_mid1 pd_d1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_done_b done_mid2 pd_d2 done_mid1 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_done_c chain_done_l pd_d3 done_mid2 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmp_done_a chain_done_l pd_d1 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_done_b chain_done_l pd_d2 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_done_c chain_done_l pd_d3 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+
+* hold pd until the chain has finished
+xmn_latch_set pd_latch_l pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_latch_keep pd_latch_l pd_latch_h keep_mid vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmn_latch_busy keep_mid chain_done_l vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_latch_set latch_mid pd_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+xmp_latch_keep pd_latch_l pd_latch_h latch_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+xmp_latch_busy pd_latch_l chain_done_l latch_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+xmn_latch_o pd_latch_h pd_latch_l vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmp_latch_o pd_latch_h pd_latch_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+
+* Tie pd_latch_l to vcc and pd_latch_h to vss by small capacitors, so the latch comes up cleared.
+* It is bistable at rest, and the operating point comes from a transient that starts with every
+* node at zero.
+xc_latch_l pd_latch_l vcc cap_cmim w=5u l=5u $ about 40 fF
+xc_latch_h pd_latch_h vss cap_cmim w=5u l=5u
+
 * delay stage 1
-xr_dly1 pd_h pd_rc1 vss rppd w=0.5u l=380u b=0 $ 200 kohm, with 0.3 pF about 40 ns
+xr_dly1 pd_latch_h pd_rc1 vss rppd w=0.5u l=380u b=0 $ 200 kohm, with 0.3 pF about 40 ns
 xc_dly1 pd_rc1 vss cap_cmim w=14u l=14u
 xmn_dly1a pd_d1b pd_rc1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_dly1a pd_d1b pd_rc1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
@@ -32,11 +60,16 @@ xmn_dly3a pd_d3b pd_rc3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p p
 xmp_dly3a pd_d3b pd_rc3 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_dly3b pd_d3 pd_d3b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_dly3b pd_d3 pd_d3b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+* Pull the stage up to vcc once it has switched while stage 2 is high. The latch clears as soon
+* as the stage switches, so without this the stage would start the exit half charged and the
+* hold would let go well before its 80 ns.
+xmp_snap_a snap_mid pd_d3b vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_snap_b pd_rc3 pd_d2b snap_mid vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 
-* turn the sinks off once pd_h and its 80 ns copy are both high
-xmn_and_a and_mid pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+* turn the sinks off once pd_latch_h and its 80 ns copy are both high
+xmn_and_a and_mid pd_latch_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_and_b nand_h pd_d2 and_mid vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmp_and_a nand_h pd_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmp_and_a nand_h pd_latch_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmp_and_b nand_h pd_d2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_and_o sinks_off_h nand_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmp_and_o sinks_off_h nand_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
@@ -45,10 +78,10 @@ xmp_and_o sinks_off_h nand_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p 
 xmn_en en_h sinks_off_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u $ drives every follower switch gate
 xmp_en en_h sinks_off_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 
-* turn the load supplies off while pd_h or its 80 ns copy is high
-xmn_or_a nor_h pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+* turn the load supplies off while pd_latch_h or its 80 ns copy is high
+xmn_or_a nor_h pd_latch_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_or_b nor_h pd_d2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmp_or_a or_mid pd_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+xmp_or_a or_mid pd_latch_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 xmp_or_b nor_h pd_d2 or_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 
 * Drive the header gates up in a few ns and down slowly, so the load supplies rise over about
@@ -58,14 +91,11 @@ xmp_or_b nor_h pd_d2 or_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u
 xmn_or_o hdr_off_h nor_h vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u $ weak, about 5 pF of header gate
 xmp_or_o hdr_off_h nor_h vcc vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u $ rail down in about 10 ns
 
-* hold the LO chain while pd_h, its 80 ns copy or its 160 ns copy is high
-* The 80 ns copy bridges the gap that a power-down shorter than the delay chain would leave.
-xmn_hold_a hold_l pd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmn_hold_b hold_l pd_d2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+* hold the LO chain while pd_latch_h or its 160 ns copy is high
+xmn_hold_a hold_l pd_latch_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmn_hold_c hold_l pd_d3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmp_hold_a hold_mid1 pd_h vcc vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
-xmp_hold_b hold_mid2 pd_d2 hold_mid1 vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
-xmp_hold_c hold_l pd_d3 hold_mid2 vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
+xmp_hold_a hold_mid pd_latch_h vcc vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
+xmp_hold_c hold_l pd_d3 hold_mid vcc sg13_hv_pmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
 xmn_hold_o hold_h hold_l vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_hold_o hold_h hold_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 

@@ -197,3 +197,9 @@ Two slips that keep the circuit stable were tried at tt as well. 5 nH in series 
 Neither planted stability fault could finish at every corner, because the transient search of the operating point ran the oscillating copy through all of its 2 us. The `stability` deck now tries Newton with gmin and source stepping first and keeps the transient search as the fallback. The self-heating NaN still appears on the first Newton iteration, but gmin stepping then converges at tt, slow_cold and fast_hot. The fault-free figures are the same to five digits, 0.23652, 0.63138 and 0.14407 % (`/work/runs/stab2/clean46_tt`, `clean46_slow_cold`, `clean46_fast_hot`), and so are the five crossings of `make crossings CROSSING_BENCHES=stability`. A fault-free run takes about 40 s a corner.
 
 In the IF follower copy the p-side follower bases leave the drawn core on a net of their own, and 5 nH joins them to the load node. It leaves 44.8, 43.9 and 70.4 % at tt, slow_cold and fast_hot, in about 2 minutes a corner (`/work/runs/stab2/if46_tt`, `if46_slow_cold`, `if46_fast_hot`). 5 nH at the p-side LO follower base leaves 92.2, 94.5 and 105.2 % in about 5 to 6 minutes (`lo46_tt`, `lo46_slow_cold`, `lo46_fast_hot`). Both are now planted faults. The first IF follower run at fast_hot stopped with 'timestep too small' on the final point of its 45 ns transient (`/work/runs/stab2/if_fast_hot`), so the run now ends at 46 ns, 1.5 ns after the last watch window.
+
+## Short power-down pulses with the LO running
+
+A pd pulse shorter than the second delay stage never raised pd_d2, so the hold let go at the falling edge of pd while the header switched the LO supply back on, and the rail came up with the LO followers unheld. With pd high from 20 to 50 ns, `pd_edges` at fast_hot gave 1.686 V on `xlo.xqfp` at 0.26 mA, 80 ns into the record (`signoff sim signoff/bhamix.toml pd_edges --corner fast_hot --at pd_width=30e-9 --out build/sim/base_w30_fh -j 1`, run on an export of commit 04cbad7 with the pulse-width bench added).
+
+The sequencer now stretches pd with a latch that pd_h sets and that clears only once all three delay stages are high and pd_h is low. The delay chain, the header and the hold follow the latch, so every pulse runs the whole entry and then the whole exit. The latch clears as soon as the third stage switches, so that stage is pulled up to vcc once it has switched, and otherwise it would start the exit half charged and cut the 80 ns between the rail and the hold release. The same 30 ns pulse then gave 1.429 V at fast_hot, on core devices at 10 uA during entry, with the LO followers below that (`signoff sim signoff/bhamix.toml pd_edges --corner fast_hot --at pd_width=30e-9 --out build/sim/w30_fh_a -j 1`, on a copy of the bench with a 640 ns record and more saved nodes, not kept).
