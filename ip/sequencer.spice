@@ -62,7 +62,7 @@ xmn_dly3b pd_d3 pd_d3b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps
 xmp_dly3b pd_d3 pd_d3b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 * Pull the stage up to vcc once it has switched while stage 2 is high. The latch clears as soon
 * as the stage switches, so without this the stage would start the exit half charged and the
-* hold would let go well before its 80 ns.
+* hold would let go before the LO pair bases have settled.
 xmp_snap_a snap_mid pd_d3b vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_snap_b pd_rc3 pd_d2b snap_mid vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 
