@@ -270,3 +270,9 @@ The figures below are from the final commit. Every downconvert run is `signoff s
 The supply current at tt is 14.66 mA. The largest DC Vce at 3.6 V and -40 C is 1.065 V, on the IF followers (`signoff sim benches/levels.toml levels --corner tt_cold_hv --out build/sim/f-levels-tt_cold_hv -j 1`).
 
 The conversion gain at -30 dBm fell by 0.99 dB at tt, 0.45 dB at slow_cold and 1.35 dB at fast_hot against CI's record. The LO drive at slow_cold is unchanged. `lo_phase` there gives 290 and 259 mV of I swing at 2.625 and 2.8875 GHz, against 291 and 260 mV on commit 04cbad7 (trial run on a copy of that commit, not kept), and the phase error is 0.44 and 0.42 deg at tt, 0.26 and 0.26 deg at slow_cold and 0.67 and 0.61 deg at fast_hot (`signoff sim signoff/bhamix.toml lo_phase --corner CORNER --out build/sim/f-lo_phase-CORNER -j 1`). The cause of the loss was not traced. It grows with the current of the corner, which is about 1.4 times nominal at fast_hot. The I swing at slow_cold was below the 300 mV that the offset budget assumes for the lower quad before this work as well.
+
+## Short power-down pulses with the LO running
+
+A pd pulse shorter than the second delay stage never raised pd_d2, so the hold let go at the falling edge of pd while the header switched the LO supply back on, and the rail came up with the LO followers unheld. With pd high from 20 to 50 ns, `pd_edges` at fast_hot gave 1.686 V on `xlo.xqfp` at 0.26 mA, 80 ns into the record (`signoff sim signoff/bhamix.toml pd_edges --corner fast_hot --at pd_width=30e-9 --out build/sim/base_w30_fh -j 1`, run on an export of commit 04cbad7 with the pulse-width bench added).
+
+The sequencer now stretches pd with a latch that pd_h sets and that clears only once all three delay stages are high and pd_h is low. The delay chain, the header and the hold follow the latch, so every pulse runs the whole entry and then the whole exit. The latch clears as soon as the third stage switches, so that stage is pulled up to vcc once it has switched, and otherwise it would start the exit half charged and cut the 80 ns between the rail and the hold release. The same 30 ns pulse then gave 1.429 V at fast_hot, on core devices at 10 uA during entry, with the LO followers below that (`signoff sim signoff/bhamix.toml pd_edges --corner fast_hot --at pd_width=30e-9 --out build/sim/w30_fh_a -j 1`, on a copy of the bench with a 640 ns record and more saved nodes, not kept).
