@@ -3,13 +3,16 @@
 .subckt lo_buffer vcclo vss lo_in lo_p lo_n vlq i_lo en_h hold_h hold_l
 
 * terminate and couple the LO pin
-* Terminate at 53 ohm because the balance branch adds about 800 ohm in parallel at the pin.
-xrterm lo_in vss vss rppd w=10u l=1.8u $ 53 ohm, 50 ohm match with the balance branch
+* Terminate at 55 ohm because the balance branch (about 800 ohm) and the base feed sit in parallel at the pin.
+xrterm lo_in vss vss rppd w=10u l=1.87u $ 55 ohm, 50 ohm match with the balance branch and the 1.5 kohm base feed
 xcin lo_in bp cap_cmim w=26u l=26u $ 1.0 pF, 60 ohm at 2.6 GHz against a 4 kohm base
 
 * bias the pair bases from vlq
-xrbp vlq bp vss rppd w=1u l=19.2u $ 5 kohm, 7 mV drop at 1.5 uA base current
-xrbn vlq bn vss rppd w=1u l=19.2u $ 5 kohm, equal to the driven side
+* The pair bases sit clamped on their collectors while the rail is down, and must be back at vlq
+* before the rail has lifted the collectors. With 5 kohm they lagged 40 ns, and the pair reached
+* 1.58 V of Vce at slow_cold during the exit.
+xrbp vlq bp vss rppd w=1u l=5.76u $ 1.5 kohm, 3 ns with xcbn, 50 ohm at the pin with the termination
+xrbn vlq bn vss rppd w=1u l=5.76u $ 1.5 kohm, equal to the driven side
 xcbn bn vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the undriven base
 
 * single-ended to differential pair

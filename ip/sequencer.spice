@@ -74,9 +74,11 @@ xmp_and_b nand_h pd_d2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u 
 xmn_and_o sinks_off_h nand_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmp_and_o sinks_off_h nand_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 
-* enable the follower loads while the sinks run
-xmn_en en_h sinks_off_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u $ drives every follower switch gate
-xmp_en en_h sinks_off_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+* enable the follower loads while the latch is clear
+* Open them as soon as pd is latched, so the IF followers carry no current while the load supply
+* falls. Left on until the sinks stopped, they passed 10 uA at 1.52 V of Vce at fast_hot.
+xmn_en en_h pd_latch_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u $ drives every follower switch gate
+xmp_en en_h pd_latch_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 
 * turn the load supplies off while pd_latch_h or its 80 ns copy is high
 xmn_or_a nor_h pd_latch_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u

@@ -59,11 +59,11 @@ The benches were also run at five crossings of the supply, temperature and proce
 |---|---|---|
 | Switching core (drawn) | `ip/core.spice` | every drawn device: the transconductor pair of 4 units a side, the lower quad of 4 units a device on LO I, the upper quad of 8 units a device on LO Q with a 1.2 kohm emitter resistor a unit and 0.5 pF bypass capacitors across each unit pair, the 300 ohm load resistors in two halves a side, and the IF followers of 4 units a side |
 | Transconductor | `ip/gm.spice` | schematic parts around the drawn pair: input coupling and termination, base bias resistors, collector resistors, coupling capacitors into the lower quad, dump devices for LO-only mode |
-| IF output | `ip/if_out.spice` | schematic parts around the drawn loads and followers: 1 pF feedthrough capacitors, bypassed follower collector resistors, switched emitter loads |
-| LO buffer | `ip/lo_buffer.spice` | 50 ohm termination, single-ended-to-differential pair with a cascode biased from its collector common mode, emitter followers, hold switches that tie each follower base to its collector while the supply moves |
+| IF output | `ip/if_out.spice` | schematic parts around the drawn loads and followers: 1 pF feedthrough capacitors, bypassed follower collector resistors that drop about 0.6 V x s, switched emitter loads |
+| LO buffer | `ip/lo_buffer.spice` | 50 ohm termination, single-ended-to-differential pair with a cascode biased mostly from its collector common mode and a fifth from a three-Vbe stack, Nx=3 emitter followers that return part of their current over a switched diode, hold switches that tie each follower base to its collector while the supply moves |
 | RC-CR splitter | `ip/rc_cr.spice` | DC-blocked quadrature splitter biased at the two quad levels |
-| Bias | `ip/bias.spice`, `ip/level_shifter.spice` | reference, degenerated npn mirrors, level generators, 1:50 readout mirror, hv mode switches behind level shifters |
-| Power-down sequencer | `ip/sequencer.spice` | three RC delay stages that order the sinks, vuq, the load supplies and the LO hold |
+| Bias | `ip/bias.spice`, `ip/level_shifter.spice` | reference, degenerated npn mirrors (4 mA tail, 2.25 mA in each lower-quad sink, 1.5 mA LO pair), level generators with vuq at vcc - 0.685 V x s, 1:50 readout mirror, hv mode switches behind level shifters |
+| Power-down sequencer | `ip/sequencer.spice` | a latch that stretches pd until the chain has finished, and three RC delay stages that order the sinks, vuq, the load supplies and the LO hold |
 | Switched supply | `ip/supply_switch.spice` | hv PMOS header and discharge NMOS that feed the loads of the core and of the LO buffer |
 | Degeneration inductor | `ip/ind_q10.spice` | lumped L with series R for Q = 10 at 5.26 GHz, outside the core |
 | Top level | `ip/bhamix.spice` | the macro with its decoupling |
@@ -92,8 +92,8 @@ Terminals reach Metal3 tracks along each row, and nets shared between arrays run
 | vcc, vcclo | supply | 3.0 to 3.6 V, core and bias on vcc, LO buffer on vcclo |
 | vss | ground | common ground and substrate |
 | vddl | supply | 1.08 to 1.32 V, logic side of the level shifters |
-| rf_p, rf_n | in | RF from a 100 ohm differential source, AC-coupled on chip |
-| lo_in | in | LO, single-ended, -5 dBm from 50 ohm, AC-coupled and terminated on chip |
+| rf_p, rf_n | in | RF from a 100 ohm differential source, AC-coupled on chip, at most -10 dBm available (the largest input that keeps every npn at or below 1.5 V of Vce) |
+| lo_in | in | LO, single-ended, -5 dBm from 50 ohm (-8 to -2 dBm allowed), AC-coupled and terminated on chip |
 | if_p, if_n | out | baseband from DC-coupled emitter followers |
 | pd, lo_only, readout | in | one-hot mode lines at vddl, all low in normal mode |
 | ibias_out | out | readout current sink, held at 1.2 V by the tester |
@@ -107,7 +107,7 @@ Terminals reach Metal3 tracks along each row, and nets shared between arrays run
 | Bias readout | readout | as normal, and a 1:50 copy of the transconductor tail sinks into ibias_out |
 | Power-down | pd | every mirror and the reference off, the load supplies switched off and discharged, follower loads opened, every npn base tied to a rail |
 
-Power-down is sequenced so that no npn carries current at high Vce while it turns on or off. When pd falls, the mirrors start first, vuq follows about 40 ns later, and the load supplies of the core and the LO buffer rise about 40 ns after that on a ramp of some 10 ns. The LO followers are held with their bases on their collectors from pd rising until about 80 ns after the load supplies have risen, so the LO can keep running through the mode change. When pd rises, the hold comes on and the load supplies go off at once, and the rest follows in reverse. Allow 300 ns after leaving power-down before you measure, and keep the macro in power-down for at least 200 ns, because a shorter pulse leaves the delay chain part charged.
+Power-down is sequenced so that no npn carries current at high Vce while it turns on or off. When pd rises, a latch in the sequencer stretches it, so every pd pulse, however short, runs the whole entry and then the whole exit. On entry the LO followers are held with their bases on their collectors, the follower loads open, and the load supplies of the core and the LO buffer go off at once, vuq follows about 40 ns later and the mirrors about 40 ns after that. The latch clears once the delay chain has finished and pd is low, which keeps the macro down for at least about 130 ns at fast_hot, 150 ns at tt and 180 ns at slow_cold. On exit the mirrors start first, vuq follows about 40 ns later, and the load supplies rise about 40 ns after that on a ramp of some 10 ns. The hold lets go about 80 ns after the supplies have risen, so the LO can keep running through the mode change. From the moment the latch clears to the release of the hold takes about 160 ns at fast_hot, 200 ns at tt and 235 ns at slow_cold. Allow 450 ns after pd rises, or 250 ns after a long power-down ends, before you measure.
 
 ## Using it
 
@@ -116,9 +116,9 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, KLayout, Python 3 and th
 - `make downconvert` runs the main job, the whole circuit converting RF 5.26 GHz to a 20 MHz IF at typical, and prints the conversion gain. It draws and extracts the core first.
 - `make test` runs the tests of the measurement and rule scripts.
 
-`make layout` draws the core, and `make extracted-probes` extracts it and lists the device probes of the extracted core that the Vce scans read. Run both before `signoff`, because every whole-circuit row simulates the extracted core. `make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` rebuilds the device tables. Four recorded targets run outside CI. `make crossings` runs the benches at the crossings of the supply, temperature and process ranges (configuration `benches/crossings.toml`), and `make offset-corners` runs the offset bench over 30 seeds at slow_cold and fast_hot. `make levels` runs the `levels` bench at the four typical-process crossings of 3.0 and 3.6 V with -40 and 85 C and at the three corners (configuration `benches/levels.toml`), and shows the DC node levels, supply currents and Vce extremes of each block against the headroom budget in `doc/levels.md`. `make self-mixing` runs the `self_mixing` bench over 30 seeds at tt (set `SELF_MIXING_CORNERS` for more corners, about 35 minutes each on 2 processes), and shows in `doc/self_mixing.md` how much of the IF offset comes from the LO mixing with itself, as the offset in normal mode less that in LO-only mode with the LO running. Each recorded target takes `JOBS` (default 4) for its parallel runs.
+`make layout` draws the core, and `make extracted-probes` extracts it and lists the device probes of the extracted core that the Vce scans read. Run both before `signoff`, because every whole-circuit row simulates the extracted core. `make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` rebuilds the device tables. Five recorded targets run outside CI. `make crossings` runs the benches at the crossings of the supply, temperature and process ranges (configuration `benches/crossings.toml`) and writes `doc/crossings.md`. `make offset-corners` runs the offset bench over 30 seeds at slow_cold and fast_hot and writes `doc/offset_corners.md`, and `make vce-mismatch` runs `downconvert` over 30 seeds at the same corners (configuration `benches/vce_mismatch.toml`) and writes the worst Vce of each corner with its device into `doc/vce_mismatch.md`. `make levels` runs the `levels` bench at the four typical-process crossings of 3.0 and 3.6 V with -40 and 85 C and at the three corners (configuration `benches/levels.toml`), and shows the DC node levels, supply currents and Vce extremes of each block against the headroom budget in `doc/levels.md`. `make self-mixing` runs the `self_mixing` bench over 30 seeds at tt (set `SELF_MIXING_CORNERS` for more corners, about 35 minutes each on 2 processes), and shows in `doc/self_mixing.md` how much of the IF offset comes from the LO mixing with itself, as the offset in normal mode less that in LO-only mode with the LO running. Each recorded target takes `JOBS` (default 4) for its parallel runs.
 
-CI (`.ci/run`) runs `make test`, rebuilds the tables, draws the core, checks it with the project's own rule script (`layout/rules.py`, LU.b and the wide-line spacing rules), and then runs `signoff run` on `signoff/bhamix.toml` and `signoff/core.toml`. Its last line for each configuration is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
+CI (`.ci/run`) runs `make test`, rebuilds the tables, draws the core, checks it with the project's own rule script (`layout/rules.py`, LU.b and the wide-line spacing rules), and then runs `signoff run` on `signoff/bhamix.toml` and `signoff/core.toml` side by side. It prints each configuration's log with its time, and the time of the whole run. In each log the last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Benches
 
@@ -126,22 +126,23 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 
 | Bench | Figures | Measurement |
 |---|---|---|
-| `downconvert` | `gain_db`, `idd_ma`, `vce_max_v`, `vce_min_v` | RF -30 dBm at 5.26 GHz (and -15 dBm through the `rf_emf` parameter), LO -5 dBm at 2.62 GHz. The IF at 20 MHz is taken over the last whole 50 ns period against the available RF voltage, which is fitted from the source's own nodes. The supply current is the mean of vcc and vcclo over that period. The Vce scan covers every npn while its collector current exceeds 10 uA for the largest Vce and 100 uA for the smallest, and names the worst device in the log. |
+| `downconvert` | `gain_db`, `idd_ma`, `vce_max_v`, `vce_min_v` | RF -30 dBm at 5.26 GHz (-15 and -10 dBm through the `rf_emf` parameter), LO -5 dBm at 2.62 GHz (-8 and -2 dBm through `lo_emf`). After 30 ns of settling the IF at 20 MHz is taken over the last whole 50 ns period against the available RF voltage, which is fitted from the source's own nodes. The supply current is the mean of vcc and vcclo over that period. The Vce scan covers every npn while its collector current exceeds 10 uA for the largest Vce and 100 uA for the smallest, and names the worst device in the log. |
 | `core_gain` | as `downconvert` | the same with the LO at 2.58 GHz for a 100 MHz IF, so one IF period after 30 ns of settling suffices. It carries the gain row of `signoff/core.toml`. |
+| `compression` | `gain_small_db`, `gain_m15_db`, `compression_db` | two transients in one deck, RF at -30 and at -15 dBm, LO at 2.58 GHz for a 100 MHz IF, and the gain lost between them |
 | `lo_phase` | `error_deg` | LO fundamental at the quad bases with the RF terminated, at 2.625 and 2.8875 GHz |
 | `offset` | `vos_mv`, `shift_mv`, `lo2_dbc` | one transient a sample, LO source off and then on at -5 dBm, RF terminated |
 | `readout` | `error_pct` | readout mode with ibias_out at 1.2 V, against the tail current over 50 |
 | `noise` | `nf_dsb_db` | an estimate from `.noise`, described below |
-| `stability` | `ringdown_pct` | a 20 ps current kick at each IF and LO follower base and output in turn (1 mA, and 0.2 mA at the small LO follower bases), LO silent, and what is left of the first swing 2 ns later. The operating point comes from Newton with gmin stepping, with the transient search as the fallback. |
+| `stability` | `ringdown_pct` | a 20 ps current kick at each follower base and output of one group in turn, the IF followers (`group` 0) or the LO followers (`group` 1), 1 mA and 0.2 mA at the small LO follower bases, LO silent, and what is left of the first swing 2 ns later. The operating point comes from Newton with gmin stepping, with the transient search as the fallback. |
 | `transitions` | `vce_max_v`, `pd_supply_ua` | normal, LO-only, normal, power-down and normal with the LO silent, the Vce scan over the whole record, and the supply current late in power-down |
-| `pd_edges` | `vce_max_v` | leaving and entering power-down with the LO at -5 dBm, the Vce scan over the whole record |
+| `pd_edges` | `vce_max_v` | one pd pulse of `pd_width` (200 ns unless a row sets it) from normal mode with the LO at -5 dBm, the Vce scan over the whole record until the exit has finished |
 | `powerdown` | `pd_supply_ua`, `vbe_max_v` | power-down with the LO at -5 dBm, the supply current and the largest Vbe of any npn over the last 26 LO periods |
 | `levels` | node levels, supply currents, `vce_GROUP_max_v`, `vce_GROUP_min_v` | normal mode with the LO silent, the last point of a 20 ns transient, and the largest and smallest Vce of each block among the npns above 10 uA |
 | `self_mixing` | `vos_normal_mv`, `vos_lo_only_mv`, `self_mixing_mv` | LO at -5 dBm throughout and RF terminated, the mean differential IF over whole LO periods from 14 to 24 ns in normal mode and from 80 to 92 ns in LO-only mode, which starts at 24 ns |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The `noise` bench first measures the conversion gain with a transient. It then freezes both quads in one switching state with noiseless bench currents, shorts the load nodes differentially at 5.26 GHz, and takes the noise of the source, the transconductor and the frozen quads as the current into that short, referred to the RF input. A second `.noise` run at 20 MHz gives the noise of the load resistors, the followers and their loads at the output, and the estimate refers both through the measured conversion gain over two sidebands. Noise folded from the harmonics of 2LO and the extra noise of the quads while they switch are not counted.
 
-Block benches exercise part of the macro on its own. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`. No row uses `levels` or `self_mixing` either, and their make targets run them. `lo_chain` runs the LO buffer and splitter with bench-side bias, and `bias_modes` walks the bias block through the modes.
+Block benches exercise part of the macro on its own. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`. No row uses `levels` or `self_mixing` either, and their make targets run them. `bias_modes` walks the bias block through the modes. The LO chain has no block bench of its own, because `lo_phase` measures it loaded by the drawn quads.
 
 `core_op` runs the switching core without its LO chain. The core, the transconductor, the IF output, the degeneration inductors, the bias block and the core's supply switch are placed as in the macro, on the surroundings above, and an ideal LO at 2.62 GHz is AC-coupled into the quad bases. The bases are biased from vlq and vuq through the splitter's DC paths, and the LO sources are set to the 352 mV (I) and 391 mV (Q) peak differential that `lo_phase` finds there at tt, of which the coupling delivers 351 and 389 mV. A bench source holds the LO pair sink at its level in the macro, so `idd_ma` is the vcc current of the core, the transconductor, the IF output and the bias block alone. The bench prints the figures of `downconvert` with the LO fundamental at the quad bases and the mean operating levels over the IF period (both sides averaged). The table below comes from `signoff sim signoff/bhamix.toml core_op --corner C` at each corner C.
 

@@ -276,3 +276,20 @@ The conversion gain at -30 dBm fell by 0.99 dB at tt, 0.45 dB at slow_cold and 1
 A pd pulse shorter than the second delay stage never raised pd_d2, so the hold let go at the falling edge of pd while the header switched the LO supply back on, and the rail came up with the LO followers unheld. With pd high from 20 to 50 ns, `pd_edges` at fast_hot gave 1.686 V on `xlo.xqfp` at 0.26 mA, 80 ns into the record (`signoff sim signoff/bhamix.toml pd_edges --corner fast_hot --at pd_width=30e-9 --out build/sim/base_w30_fh -j 1`, run on an export of commit 04cbad7 with the pulse-width bench added).
 
 The sequencer now stretches pd with a latch that pd_h sets and that clears only once all three delay stages are high and pd_h is low. The delay chain, the header and the hold follow the latch, so every pulse runs the whole entry and then the whole exit. The latch clears as soon as the third stage switches, so that stage is pulled up to vcc once it has switched, and otherwise it would start the exit half charged and cut the 80 ns between the rail and the hold release. The same 30 ns pulse then gave 1.429 V at fast_hot, on core devices at 10 uA during entry, with the LO followers below that (`signoff sim signoff/bhamix.toml pd_edges --corner fast_hot --at pd_width=30e-9 --out build/sim/w30_fh_a -j 1`, on a copy of the bench with a 640 ns record and more saved nodes, not kept).
+
+## Power-down edges after the LO buffer and bias changes
+
+With the stretched pd, the new LO buffer and the 2.25 mA lower-quad sinks merged, `pd_edges` failed at two corners. At fast_hot the IF followers (`xcore.x69` to `x72` and `x106` to `x109`) reached 1.52 V at 10 uA about 18 ns after pd rose, while the load supply fell: the base follows the rail, the emitter stays on its 1 pF load, and the current dies with the collector still high. At slow_cold the LO pair `xlo.xqn` reached 1.58 V at 44 uA about 20 ns after the rail came back. Its bases sat clamped on the collectors while the rail was down and took some 40 ns to return to vlq through 5 kohm, so the pair emitters stayed low while the bleed pulled the collectors up to the follower collector, which the new buffer holds 0.2 V higher than before. Both cases were found with pulses of 2 and 30 ns (`signoff sim signoff/bhamix.toml pd_edges --corner fast_hot --at pd_width=2e-9,30e-9 --out build/int/pde-fast_hot -j 4`, 1.5229 and 1.5225 V).
+
+The attempts below were trial runs on modified copies, not kept. Each used a short copy of `pd_edges`, 80 ns for the entry and 180 ns for an exit from a macro that starts in power-down.
+
+| Change | Result |
+|---|---|
+| IF follower collector resistors 900 ohm in place of 1.2 kohm | 1.63 V at fast_hot on the IF followers, the collector sits higher when the current dies |
+| header gate pulled up three times more weakly | 3.26 V on the upper quad at fast_hot, the rail was still up when vuq went |
+| 1.5 kohm collector resistors, or 4 pF on the follower collectors | no operating point at fast_hot |
+| LO pair base resistors 1.5 kohm in place of 5 kohm | 1.29 V at slow_cold on the exit, fixed |
+
+The follower loads now open as soon as pd is latched, rather than when the sinks stop, so the IF followers carry no current while the supply falls, and the LO pair bases are fed through 1.5 kohm. The short copies then gave 1.41, 1.33 and 1.32 V on entry and 1.36, 1.29 and 1.26 V on exit at fast_hot, slow_cold and tt.
+
+A run of the same copy with `option reltol=1e-3` took half the time and gave the same worst Vce within 2 mV at fast_hot, but it lost the operating point at fast_hot in normal mode, so every sign-off deck keeps reltol at 1e-4.
