@@ -62,12 +62,15 @@ signoff: setup
 # recorded runs outside CI
 CROSSINGS := ss_cold_hv ff_hot_lv tt_hot_hv ss_passives_fast ff_passives_slow
 CROSSING_BENCHES := downconvert lo_phase readout stability transitions pd_edges powerdown core_op bias_modes
+# one pd pulse at the crossings, because every width runs the same latched sequence
+CROSSING_PULSE := --at pd_width=30e-9
 JOBS ?= 4
 
 crossings: setup
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		echo "signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner -j 1 > build/crossings/$$bench-$$corner.log 2>&1"; \
+		case $$bench in pd_edges) sweep="$(CROSSING_PULSE)" ;; *) sweep="" ;; esac; \
+		echo "signoff sim benches/crossings.toml $$bench --corner $$corner $$sweep --out build/crossings/$$bench-$$corner -j 1 > build/crossings/$$bench-$$corner.log 2>&1"; \
 	done; done | xargs -P $(JOBS) -I{} sh -c '{}' || true
 	$(BIN)/python benches/measure/crossings.py build/crossings > doc/crossings.md
 

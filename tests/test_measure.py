@@ -287,7 +287,9 @@ def test_crossings_row_table_names_misses_and_runs_that_left_nothing(tmp_path):
     import crossings
     crossing_run(tmp_path, "downconvert", "hot", [("gain", 5.0), ("vce", 1.6)])
     (tmp_path / "downconvert-cold.log").write_text("downconvert cold: ngspice: Error: stopped\n")
-    lines = {line[0]: line[1:] for line in crossings.row_table(tmp_path, CROSSINGS, [GAIN_ROW, VCE_ROW])}
+    hot = {**VCE_ROW, "name": "vce_hot", "at": {"vdd": 3.6, "temp": 85}}
+    lines = {line[0]: line[1:] for line in crossings.row_table(tmp_path, CROSSINGS, [GAIN_ROW, VCE_ROW, hot])}
+    assert "vce_hot" not in lines
     assert lines["gain"][1] == ["5", "not run"]
     assert lines["gain"][3:] == ("-1", "missed at hot")
     assert lines["vce"][3] == "-0.1"

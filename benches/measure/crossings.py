@@ -103,7 +103,8 @@ def row_table(folder, corners, rows):
     lines = []
     for row in rows:
         bench = row["figure"].split(".")[0]
-        if bench not in benches:
+        # A row that sets its own supply or temperature is a crossing of its own.
+        if bench not in benches or {"vdd", "temp"} & set(row.get("at", {})):
             continue
         cells, found, missing = [], [], []
         for corner in names:
@@ -190,7 +191,8 @@ def main(argv):
     print("## Rows")
     print()
     print("Each cell is the worst figure of the row at that crossing, over every level that the row sets. "
-          "Margin is the distance from the worst figure of all to the limit.")
+          "Margin is the distance from the worst figure of all to the limit. Rows that set their own supply and "
+          "temperature are crossings of their own and are left out.")
     print()
     print(f"| Row | Limit | {' | '.join(names)} | Worst | Margin | Status |")
     print("|---|---|" + "---|" * len(names) + "---|---|---|")
