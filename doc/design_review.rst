@@ -31,7 +31,7 @@ The plan was given to reviewers who had only the requirements and the plan. They
      - A positive real part of the impedance into every follower to 20 GHz fails on any stable follower with a capacitive load (about -1.3 kohm at 5 GHz).
      - medium
      - Each follower is kicked with a 20 ps current pulse, all bondwires in place, and must ring down below 1% within 2 ns at every corner.
-     - ``stability`` kicks each IF and LO follower base and output with 1 mA for 20 ps (0.2 mA at the LO follower bases) and prints what is left 2 ns later (project row ``follower_ringdown``, at most 1 %). Two planted faults must fail it at every corner: 5 nH in series with the p-side IF follower bases, which the faulty copy brings out of the drawn core (``tests/faults/if_follower_base.patch``, 44.8, 43.9 and 70.4 % left at tt, slow_cold and fast_hot), and 5 nH at the p-side LO follower base (``tests/faults/lo_follower_base.patch``, 92.2, 94.5 and 105.2 %), from the faults check of the CI run on a clean clone on 2026-12-24, which ``signoff run signoff/bhamix.toml`` remakes in ``build/signoff/bhamix/faults``.
+     - ``stability`` kicks each follower base and output of one group with 1 mA for 20 ps (0.2 mA at the LO follower bases) and prints what is left 2 ns later, the IF followers for project row ``if_follower_ringdown`` and the LO followers for ``lo_follower_ringdown``, each at most 1 %. Two planted faults must fail them at every corner: 5 nH in series with the p-side IF follower bases, which the faulty copy brings out of the drawn core (``tests/faults/if_follower_base.patch``, caught by ``if_follower_ringdown``), and 5 nH at the p-side LO follower base (``tests/faults/lo_follower_base.patch``, caught by ``lo_follower_ringdown``). ``signoff run signoff/bhamix.toml`` plants both and writes their runs under ``build/signoff/bhamix``.
    * - R5
      - The offset budget was understated. With 4 upper-quad units at 250 mV of LO, the root-two of a load difference and 3.8 mV of Vbe sigma for one unit, the total was about 6.9 mV.
      - medium
@@ -92,3 +92,43 @@ The first whole circuit was read by one reviewer with the netlists, benches and 
      - low
      - ``noise`` takes the RF-side noise as the differential current into the shorted load nodes with the LO frozen, adds the IF-side devices' own noise from a second run at 20 MHz, and refers both through the conversion gain of a transient in the same run. It stays labelled as an estimate.
      - ``noise`` (stretch row ``nf_dsb``).
+
+Review of the drawn core
+========================
+
+The drawn and extracted core, the corner closure and the crossings were read by one reviewer with the netlists, the layout script, the benches, the records and a CI run of the same commit. Each finding was repaired in the work that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - A pd pulse of 30 ns at fast_hot with the LO running let the LO follower ``xlo.xqfp`` reach 1.69 V of Vce at 0.2 mA, because a pulse shorter than the second delay stage released the hold while the header switched the LO supply back on.
+     - high
+     - A latch in the sequencer stretches pd until the whole delay chain has run, and the chain, the header, the hold and the follower loads follow the latch. The IF and LO follower loads now open as soon as pd is latched, and the LO pair bases are fed through 1.5 kohm so that they settle before the rail returns.
+     - Project row ``pd_pulse_vce``: ``pd_edges`` with pulses of 2, 10, 30, 60 and 120 ns from normal mode, LO at -5 dBm, Vce scan over the whole record, at every corner. ``pd_edge_vce`` reads the 120 ns pulse.
+   * - D2
+     - With the LO at -2 dBm the LO pair fell to 0.23 V and the followers to 0.26 V of Vce at slow_cold, the cascode rose to 1.42 V, and at nominal drive the floor held by 3 mV.
+     - medium
+     - A fifth of the cascode base comes from a three-Vbe stack, the load top resistor is 12 ohm, the bleed 4.7 kohm, and the Nx=3 followers return part of their current over a switched diode.
+     - Project rows ``vce_min_lo``, ``vce_max_lo`` and ``gain_lo``: ``downconvert`` with the LO at -8 and -2 dBm at every corner. ``make vce-mismatch`` runs ``downconvert`` over 30 seeds at slow_cold and fast_hot (``doc/vce_mismatch.md``).
+   * - D3
+     - With RF at -10 dBm the lower quad reached 1.53 V at fast_hot and 1.54 V at typical process, 3.6 V and 85 C.
+     - medium
+     - The lower-quad sinks carry 2.25 mA in place of 1.5 mA, more than half the tail current, so a quad side cuts off only at larger inputs, vuq sits at vcc - 0.685 V x s, and the IF follower collectors drop 0.6 V x s. The largest RF input is stated as -10 dBm.
+     - Project rows ``vce_max_m10`` and ``vce_min_m10`` at every corner, and ``vce_max_m10_hot`` and ``vce_min_m10_hot`` at typical process, 3.6 V and 85 C. Project row ``compression_m15`` (at most 1 dB at -15 dBm) at every corner.
+   * - D4
+     - The signed-off offset sigma of 1.79 mV came from 30 seeds that under-sample the follower and load differences, against about 2.6 mV expected, and a comparison of the schematic with the extracted core mixed two design states.
+     - medium, records
+     - Every offset sigma is given with its 90 % chi-square confidence interval, and the comparison was removed. The limit and the seeds are unchanged.
+     - ``offset`` over 30 seeds at tt in CI, ``make offset-corners`` (``doc/offset_corners.md``, written by ``benches/measure/offset_report.py``).
+   * - D5
+     - The failure notes and the records cited run folders outside the project by absolute path.
+     - low, records
+     - Each figure names the command that remakes it with its output under ``build/``, or says that it came from a trial run on a modified copy that was not kept.
+     - Reading the docs. No committed file holds an absolute path.

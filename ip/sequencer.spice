@@ -21,7 +21,8 @@ xmp_done_b chain_done_l pd_d2 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=
 xmp_done_c chain_done_l pd_d3 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 
 * hold pd until the chain has finished
-xmn_latch_set pd_latch_l pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_latch_set pd_latch_l pd_h arm_mid vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_latch_arm arm_mid armed vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_latch_keep pd_latch_l pd_latch_h keep_mid vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmn_latch_busy keep_mid chain_done_l vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_latch_set latch_mid pd_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
@@ -35,6 +36,17 @@ xmp_latch_o pd_latch_h pd_latch_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p a
 * node at zero.
 xc_latch_l pd_latch_l vcc cap_cmim w=5u l=5u $ about 40 fF
 xc_latch_h pd_latch_h vss cap_cmim w=5u l=5u
+
+* arm the latch some 20 ns after power-up
+* The mode lines can be high for a moment while the supplies come up. A latch set then ran the
+* whole power-down sequence inside every operating-point search and made each run several
+* times slower.
+xr_arm vcc arm_rc vss rppd w=0.5u l=380u b=0 $ 200 kohm, with 0.1 pF about 20 ns
+xc_arm arm_rc vss cap_cmim w=8u l=8u
+xmn_arm_a arm_b arm_rc vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_arm_a arm_b arm_rc vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_arm_b armed arm_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmp_arm_b armed arm_b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 
 * delay stage 1
 xr_dly1 pd_latch_h pd_rc1 vss rppd w=0.5u l=380u b=0 $ 200 kohm, with 0.3 pF about 40 ns

@@ -293,3 +293,7 @@ The attempts below were trial runs on modified copies, not kept. Each used a sho
 The follower loads now open as soon as pd is latched, rather than when the sinks stop, so the IF followers carry no current while the supply falls, and the LO pair bases are fed through 1.5 kohm. The short copies then gave 1.41, 1.33 and 1.32 V on entry and 1.36, 1.29 and 1.26 V on exit at fast_hot, slow_cold and tt.
 
 A run of the same copy with `option reltol=1e-3` took half the time and gave the same worst Vce within 2 mV at fast_hot, but it lost the operating point at fast_hot in normal mode, so every sign-off deck keeps reltol at 1e-4.
+
+## Slow operating points after the pd latch
+
+With the pd latch in place every whole-circuit run took several times longer, for example 10 to 13 minutes for a `downconvert` or `lo_phase` run at tt in the first CI attempt on a clean clone, against about 2 minutes before. Runs with the latch unable to set were as fast as before (12.8 s for `signoff sim benches/levels.toml levels --corner tt`, trial run on a modified copy, not kept), while removing the pull-up of the third stage or the latch capacitors changed nothing. The mode lines can be high for a moment while the supplies come up in the 2 us transient that finds the operating point, and the latch then ran the whole power-down sequence inside every operating-point search. Small capacitors on the level shifter nodes did not stop it. The latch is now armed about 20 ns after power-up by an RC and two inverters, and `signoff sim benches/levels.toml levels --corner tt,slow_cold,fast_hot --out build/levcheck -j 3` takes 15 s for all three corners.
