@@ -19,39 +19,46 @@ The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of the final design on 2026-12-24 (2036 s on 8 cores, 782 s of them for the planted faults), which ran `signoff run` on both configurations. Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
+The figures below come from one `.ci/run` on a clean clone of this design on 2026-12-24, which ran `signoff run` on both configurations side by side, except the two stability rows, whose fast_hot runs lost their operating point in that run (see below). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | downconvert | at least 6 dB | 11.08 dB | | | 5.08 dB | met |
-| conversion_gain | downconvert | at least 6 dB | 11.08 dB | 11.80 dB | 9.84 dB | 3.84 dB | met |
-| lo_phase_error, 2.625 and 2.8875 GHz | lo_phase | at most 3 deg | 0.29, 0.27 deg | 0.17, 0.17 deg | 0.43, 0.39 deg | 2.57 deg | met |
-| offset_sigma | offset | at most 10 mV | 1.79 mV | | | 8.21 mV | met |
-| lo_offset_shift, worst of 30 | offset | at most 10 mV | 3.78 mV (seed 18) | | | 6.22 mV | met |
+| function_tt | downconvert | at least 6 dB | 10.06 dB | | | 4.06 dB | met |
+| conversion_gain | downconvert | at least 6 dB | 10.06 dB | 11.32 dB | 8.46 dB | 2.46 dB | met |
+| lo_phase_error, worst of 2.625 and 2.8875 GHz | lo_phase | at most 3 deg | 0.44 deg | 0.27 deg | 0.66 deg | 2.34 deg | met |
+| offset_sigma (90 % interval) | offset | at most 10 mV | 2.17 mV (1.80 to 2.78) | | | 7.83 mV | met |
+| lo_offset_shift, worst of 30 | offset | at most 10 mV | 3.40 mV (sample 25) | | | 6.60 mV | met |
 | readout_error | readout | at most 5 % | 0.47 % | 0.45 % | 0.51 % | 4.49 % | met |
-| supply_current | downconvert | at most 20 mA at tt | 13.36 mA | | | 6.64 mA | met |
-| vce_max | downconvert | at most 1.5 V | 1.29 V | 1.31 V | 1.41 V | 0.09 V | met |
+| supply_current | downconvert | at most 20 mA at tt | 15.13 mA | | | 4.87 mA | met |
+| vce_max | downconvert | at most 1.5 V | 1.30 V | 1.26 V | 1.35 V | 0.15 V | met |
 | p1db | model | at least -18 dBm | | | | | model not built, in `signoff/pending` |
 | model_gain_agreement | model | at most 0.5 dB | | | | | model not built, in `signoff/pending` |
-| lo2_leakage (stretch), worst of 30 | offset | at most -35 dBc | -43.59 dBc (seed 19) | | | 8.59 dB | met |
-| nf_dsb (stretch, estimate from .noise) | noise | at most 14 dB | 7.43 dB | 7.71 dB | 7.93 dB | 6.07 dB | met |
+| lo2_leakage (stretch), worst of 30 | offset | at most -35 dBc | -43.62 dBc (sample 19) | | | 8.62 dB | met |
+| nf_dsb (stretch, estimate from .noise) | noise | at most 14 dB | 8.38 dB | 7.91 dB | 10.76 dB | 3.24 dB | met |
 | logic and flow rows | logic, flow | | | | | | register not built, in `signoff/pending` |
-| vce_min (project) | downconvert | at least 0.3 V | 0.44 V | 0.303 V | 0.33 V | 3 mV | met |
-| vce_max_m15 (project, RF -15 dBm) | downconvert | at most 1.5 V | 1.29 V | 1.31 V | 1.47 V | 0.03 V | met |
-| vce_min_m15 (project, RF -15 dBm) | downconvert | at least 0.3 V | 0.44 V | 0.303 V | 0.33 V | 3 mV | met |
-| transition_vce (project, LO silent) | transitions | at most 1.5 V | 1.31 V | 1.39 V | 1.40 V | 0.10 V | met |
-| powerdown_current (project, LO silent) | transitions | at most 10 uA | 1.86 uA | 1.91 uA | 1.93 uA | 8.07 uA | met |
-| pd_edge_vce (project, LO running) | pd_edges | at most 1.5 V | 1.33 V | 1.33 V | 1.42 V | 0.08 V | met |
+| vce_min (project) | downconvert | at least 0.3 V | 0.446 V | 0.447 V | 0.334 V | 34 mV | met |
+| vce_max_m15, vce_min_m15 (project, RF -15 dBm) | downconvert | 0.3 to 1.5 V | 0.439 to 1.305 V | 0.388 to 1.265 V | 0.334 to 1.355 V | 34 mV | met |
+| vce_max_m10, vce_min_m10 (project, RF -10 dBm) | downconvert | 0.3 to 1.5 V | 0.365 to 1.396 V | 0.336 to 1.339 V | 0.332 to 1.437 V | 32 mV | met |
+| vce_max_m10_hot, vce_min_m10_hot (project, RF -10 dBm, tt at 3.6 V and 85 C) | downconvert | 0.3 to 1.5 V | 0.334 to 1.465 V | | | 34 mV | met |
+| compression_m15 (project) | compression | at most 1 dB | 0.39 dB | 0.89 dB | 0.23 dB | 0.11 dB | met |
+| vce_min_lo, vce_max_lo (project, LO -8 and -2 dBm) | downconvert | 0.3 to 1.5 V | 0.318 to 1.430 V | 0.369 to 1.343 V | 0.309 to 1.476 V | 9 mV | met |
+| gain_lo (project, LO -8 and -2 dBm) | downconvert | at least 6 dB | 8.26 dB | 10.01 dB | 6.17 dB | 0.17 dB | met |
+| transition_vce (project, LO silent) | transitions | at most 1.5 V | 1.31 V | 1.36 V | 1.29 V | 0.14 V | met |
+| powerdown_current (project, LO silent) | transitions | at most 10 uA | 1.48 uA | 1.28 uA | 1.76 uA | 8.24 uA | met |
+| pd_pulse_vce (project, pd pulses of 2, 10, 30, 60 and 120 ns, LO running) | pd_edges | at most 1.5 V | 1.33 V | 1.46 V | 1.45 V | 37 mV | met |
+| pd_edge_vce (project, the 120 ns pulse) | pd_edges | at most 1.5 V | 1.33 V | 1.33 V | 1.41 V | 91 mV | met |
 | powerdown_lo_current (project, LO running) | powerdown | at most 10 uA | 1.48 uA | 1.25 uA | 1.76 uA | 8.24 uA | met |
-| powerdown_vbe (project, LO running) | powerdown | at most 0.3 V | 0.105 V | 0.113 V | 0.097 V | 0.187 V | met |
-| follower_ringdown (project) | stability | at most 1 % | 0.24 % | 0.63 % | 0.14 % | 0.37 % | met |
-| core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 11.75 dB | 12.45 dB | 10.46 dB | 4.46 dB | met, SIGNOFF PASS |
+| powerdown_vbe (project, LO running) | powerdown | at most 0.3 V | 0.178 V | 0.288 V | 0.161 V | 12 mV | met |
+| if_follower_ringdown, lo_follower_ringdown (project) | stability | at most 1 % | 0.17 %, 0.15 % | 0.57 %, 0.13 % | 0.13 %, 0.19 % | 0.43 % | not met in the CI run, see below |
+| core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 10.93 dB | 12.18 dB | 9.22 dB | 3.22 dB | met, SIGNOFF PASS |
 
-That run ended SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, extraction, the core gain row and the planted LVS fault) and SIGNOFF OPEN for `signoff/bhamix.toml`, where only the rows of the model, the register and its flow failed, each listed in `signoff/pending`. The three planted circuit faults were caught in the same run. The readout copy fault left 555 to 565 % of readout error. 5 nH in series with the p-side IF follower bases, which the faulty copy brings out of the drawn core on a net of their own (`tests/faults/if_follower_base.patch`), left 43.9 to 70.4 % of the kick after 2 ns, and 5 nH at the p-side LO follower base (`tests/faults/lo_follower_base.patch`) left 92.2 to 105.2 %. The `stability` bench finds its operating point by Newton with gmin stepping before the transient search, because an oscillating copy had not left the 2 us transient after 31 minutes at slow_cold and fast_hot (`doc/failures.md`).
+The offset interval is the two-sided 90 % chi-square confidence interval of a sigma from 30 samples, 0.83 to 1.28 times the sample sigma (`benches/measure/confidence.py`).
 
-The gain spreads 1.96 dB over the three corners. The narrowest margins are the Vce floor of the LO pair `xlo.xqp` at slow_cold (0.303 V against 0.3 V) and the lower quad at -15 dBm and fast_hot (1.47 V against 1.5 V).
+In that CI run both `stability` runs at fast_hot lost their operating point in the Newton search that the deck used, so `signoff/bhamix.toml` ended SIGNOFF FAIL on the rows `if_follower_ringdown` and `lo_follower_ringdown` and, through them, on the two follower faults. The deck now finds its operating point by the same 2 us transient as every other bench. The stability figures in the table come from `signoff sim signoff/bhamix.toml stability --corner fast_hot,tt,slow_cold` on a copy of this revision with that change alone, and the IF figure is given before the LO figure in each cell. On the same footing the LO follower fault copy left 97.4 % of the kick at slow_cold. The whole of `.ci/run` has not been run again after that change. The rest of that CI run met every row that is not in `signoff/pending`, the readout fault was caught, and `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 125 s. The run took 2505 s in all, with the recorded make targets running beside it at low priority, so it is over the 30-minute aim.
 
-The benches were also run at five crossings of the supply, temperature and process ranges by `make crossings`, and `doc/crossings.md` holds that table. Every row is met there, with the lowest gain 8.97 dB (ss transistors with fast passives) and the largest Vce 1.49 V (typical process, 3.6 V, 85 C, RF at -15 dBm). The block bench `core_op` runs at every crossing as well, with its gain between 9.70 and 12.18 dB. The table was made by one `make crossings` run of the present design. The `stability` rows were rerun with `make crossings CROSSING_BENCHES=stability` after its operating-point search changed, and gave the same figures. `doc/offset_corners.md` holds the offset bench over 30 seeds at slow_cold and fast_hot. `doc/levels.md` holds the DC levels, where every npn stays at or below 1.14 V of DC Vce and 1.05 V at 3.6 V and -40 C. `doc/self_mixing.md` holds the self-mixing share at tt, 0.22 mV on average with a sigma of 0.12 mV and at most 0.41 mV over 30 seeds.
+The gain spreads 2.86 dB over the three corners. It lies 1.0 dB below the design before this revision at tt and 1.4 dB below at fast_hot, because the upper quad now switches 2.25 mA a side with the same LO (`doc/failures.md`). The narrowest margins are the gain at fast_hot with the LO at -8 dBm (6.17 dB against 6 dB), the LO pair sink `xbias.xq_ilo1` at fast_hot with the LO at -2 dBm (0.309 V against 0.3 V), the largest Vbe in power-down at slow_cold (0.288 V against 0.3 V) and the compression at slow_cold (0.89 dB against 1 dB).
+
+The records in `doc/` are not all of this design. `doc/levels.md` was remade by `make levels` on it, and every npn stays at or below 1.07 V of DC Vce there and 1.065 V at 3.6 V and -40 C. `doc/crossings.md`, `doc/offset_corners.md` and `doc/self_mixing.md` still hold the runs of the design before this revision and say so, and `doc/vce_mismatch.md` has not been made yet. `make crossings`, `make offset-corners`, `make self-mixing` and `make vce-mismatch` remake them.
 
 ## Blocks
 
@@ -133,7 +140,7 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 | `offset` | `vos_mv`, `shift_mv`, `lo2_dbc` | one transient a sample, LO source off and then on at -5 dBm, RF terminated |
 | `readout` | `error_pct` | readout mode with ibias_out at 1.2 V, against the tail current over 50 |
 | `noise` | `nf_dsb_db` | an estimate from `.noise`, described below |
-| `stability` | `ringdown_pct` | a 20 ps current kick at each follower base and output of one group in turn, the IF followers (`group` 0) or the LO followers (`group` 1), 1 mA and 0.2 mA at the small LO follower bases, LO silent, and what is left of the first swing 2 ns later. The operating point comes from Newton with gmin stepping, with the transient search as the fallback. |
+| `stability` | `ringdown_pct` | a 20 ps current kick at each follower base and output of one group in turn, the IF followers (`group` 0) or the LO followers (`group` 1), 1 mA and 0.2 mA at the small LO follower bases, LO silent, and what is left of the first swing 2 ns later. |
 | `transitions` | `vce_max_v`, `pd_supply_ua` | normal, LO-only, normal, power-down and normal with the LO silent, the Vce scan over the whole record, and the supply current late in power-down |
 | `pd_edges` | `vce_max_v` | one pd pulse of `pd_width` (200 ns unless a row sets it) from normal mode with the LO at -5 dBm, the Vce scan over the whole record until the exit has finished |
 | `powerdown` | `pd_supply_ua`, `vbe_max_v` | power-down with the LO at -5 dBm, the supply current and the largest Vbe of any npn over the last 26 LO periods |
@@ -144,7 +151,7 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis.
 
 Block benches exercise part of the macro on its own. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`. No row uses `levels` or `self_mixing` either, and their make targets run them. `bias_modes` walks the bias block through the modes. The LO chain has no block bench of its own, because `lo_phase` measures it loaded by the drawn quads.
 
-`core_op` runs the switching core without its LO chain. The core, the transconductor, the IF output, the degeneration inductors, the bias block and the core's supply switch are placed as in the macro, on the surroundings above, and an ideal LO at 2.62 GHz is AC-coupled into the quad bases. The bases are biased from vlq and vuq through the splitter's DC paths, and the LO sources are set to the 352 mV (I) and 391 mV (Q) peak differential that `lo_phase` finds there at tt, of which the coupling delivers 351 and 389 mV. A bench source holds the LO pair sink at its level in the macro, so `idd_ma` is the vcc current of the core, the transconductor, the IF output and the bias block alone. The bench prints the figures of `downconvert` with the LO fundamental at the quad bases and the mean operating levels over the IF period (both sides averaged). The table below comes from `signoff sim signoff/bhamix.toml core_op --corner C` at each corner C.
+`core_op` runs the switching core without its LO chain. The core, the transconductor, the IF output, the degeneration inductors, the bias block and the core's supply switch are placed as in the macro, on the surroundings above, and an ideal LO at 2.62 GHz is AC-coupled into the quad bases. The bases are biased from vlq and vuq through the splitter's DC paths, and the LO sources are set to the 352 mV (I) and 391 mV (Q) peak differential that `lo_phase` finds there at tt, of which the coupling delivers 351 and 389 mV. A bench source holds the LO pair sink at its level in the macro, so `idd_ma` is the vcc current of the core, the transconductor, the IF output and the bias block alone. The bench prints the figures of `downconvert` with the LO fundamental at the quad bases and the mean operating levels over the IF period (both sides averaged). The table below comes from `signoff sim signoff/bhamix.toml core_op --corner C` at each corner C on the design before this revision (commit 04cbad7), and has not been remade. On this revision the same bench gave 8.58 dB at fast_hot (`signoff sim signoff/bhamix.toml core_op --corner tt,slow_cold,fast_hot --out build/sim/core_op -j 3`), while its runs at tt and slow_cold reached the 30-minute limit on a machine shared with a CI run.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -297,3 +297,7 @@ A run of the same copy with `option reltol=1e-3` took half the time and gave the
 ## Slow operating points after the pd latch
 
 With the pd latch in place every whole-circuit run took several times longer, for example 10 to 13 minutes for a `downconvert` or `lo_phase` run at tt in the first CI attempt on a clean clone, against about 2 minutes before. Runs with the latch unable to set were as fast as before (12.8 s for `signoff sim benches/levels.toml levels --corner tt`, trial run on a modified copy, not kept), while removing the pull-up of the third stage or the latch capacitors changed nothing. The mode lines can be high for a moment while the supplies come up in the 2 us transient that finds the operating point, and the latch then ran the whole power-down sequence inside every operating-point search. Small capacitors on the level shifter nodes did not stop it. The latch is now armed about 20 ns after power-up by an RC and two inverters, and `signoff sim benches/levels.toml levels --corner tt,slow_cold,fast_hot --out build/levcheck -j 3` takes 15 s for all three corners.
+
+## Stability operating point at fast_hot
+
+In the CI run on a clean clone of this revision, both `stability` runs at fast_hot lost their operating point: Newton with dynamic gmin stepping drove the resistors far beyond their voltage range, and the transient fallback then stopped with 'timestep too small'. The deck now finds its operating point by the same 2 us transient as every other bench. The fault-free runs then gave 0.17, 0.57 and 0.13 % for the IF followers and 0.15, 0.13 and 0.19 % for the LO followers at tt, slow_cold and fast_hot (`signoff sim signoff/bhamix.toml stability --corner fast_hot,tt,slow_cold --out build/s -j 6`, on a copy of this revision with only that line changed, not kept). The oscillating fault copies had once kept that transient busy for 31 minutes with all eight kicks in one run. With four kicks a run, the LO follower copy finished at slow_cold in under 5 minutes with 97.4 % left.

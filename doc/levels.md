@@ -26,46 +26,46 @@ Levels are in V. Differential nodes are given on their p side. Where the archite
 |---|---|---|---|---|---|---|---|---|---|
 | supplies | vcc |  | 3.000 | 3.600 | 3.000 | 3.600 | 3.300 | 3.000 | 3.600 |
 | supplies | vcclo |  | 3.000 | 3.600 | 3.000 | 3.600 | 3.300 | 3.000 | 3.600 |
-| supplies | vcc_core (switched) |  | 2.973 | 3.566 | 2.962 | 3.555 | 3.264 | 2.969 | 3.557 |
-| supplies | vcclo_sw (switched) |  | 2.975 | 3.572 | 2.969 | 3.565 | 3.270 | 2.971 | 3.568 |
-| bias | mirror |  | 1.000 | 1.079 | 0.897 | 0.977 | 0.987 | 0.999 | 0.981 |
-| bias | vlq |  | 1.728 | 1.758 | 1.512 | 1.547 | 1.633 | 1.736 | 1.539 |
-| bias | vlo_bias |  | 1.760 | 1.805 | 1.549 | 1.598 | 1.675 | 1.767 | 1.591 |
-| bias | vuq |  | 2.488 | 2.860 | 2.406 | 2.785 | 2.633 | 2.495 | 2.770 |
-| bias | vgm |  | 1.726 | 1.757 | 1.505 | 1.540 | 1.629 | 1.731 | 1.536 |
-| bias | vdump |  | 1.518 | 1.545 | 1.329 | 1.360 | 1.435 | 1.525 | 1.352 |
-| bias | uq_c (vuq sink) |  | 1.195 | 0.982 | 0.940 | 0.759 | 0.964 | 1.236 | 0.681 |
-| transconductor | base_p | 1.63 at tt | 1.721 | 1.748 | 1.488 | 1.516 | 1.615 | 1.722 | 1.522 |
-| transconductor | tail | 0.75 at tt | 0.825 | 0.837 | 0.694 | 0.705 | 0.764 | 0.821 | 0.714 |
-| transconductor | gm_col_p | vcc - 1.5 s | 1.717 (1.910) | 1.739 (1.925) | 1.545 (1.691) | 1.596 (1.706) | 1.646 (1.800) | 1.751 (1.910) | 1.527 (1.706) |
-| lower quad | lq_p | 0.75 at tt | 0.861 | 0.879 | 0.749 | 0.767 | 0.813 | 0.861 | 0.772 |
-| lower quad | lo_ip | 1.63 at tt | 1.724 | 1.752 | 1.499 | 1.529 | 1.623 | 1.728 | 1.529 |
-| upper quad | mid_a (lower-quad collector) | 1.77 at tt | 1.552 | 1.875 | 1.579 | 1.909 | 1.729 | 1.557 | 1.893 |
-| upper quad | lo_qp | vcc - 0.65 s | 2.488 (2.528) | 2.860 (2.874) | 2.405 (2.433) | 2.784 (2.779) | 2.632 (2.650) | 2.494 (2.528) | 2.769 (2.779) |
-| IF output | out_p | vcc - 0.45 s | 2.617 (2.673) | 3.049 (3.098) | 2.559 (2.607) | 2.999 (3.032) | 2.805 (2.850) | 2.623 (2.673) | 2.982 (3.032) |
-| IF output | ef_col_p | vcc - 0.3 s | 2.712 (2.782) | 3.242 (3.265) | 2.696 (2.738) | 3.225 (3.221) | 2.968 (3.000) | 2.709 (2.782) | 3.228 (3.221) |
-| IF output | if_p | 1.97 at tt | 1.761 | 2.189 | 1.825 | 2.257 | 2.009 | 1.763 | 2.244 |
-| LO buffer | bp (pair base) |  | 1.758 | 1.802 | 1.542 | 1.587 | 1.669 | 1.763 | 1.585 |
-| LO buffer | i_lo (pair tail) |  | 0.779 | 0.775 | 0.651 | 0.650 | 0.712 | 0.781 | 0.649 |
-| LO buffer | kp (pair collector) |  | 1.330 | 1.576 | 1.313 | 1.565 | 1.446 | 1.336 | 1.550 |
-| LO buffer | g (cascode base) |  | 2.230 | 2.491 | 2.115 | 2.385 | 2.303 | 2.241 | 2.363 |
-| LO buffer | tp (cascode collector) |  | 2.236 | 2.501 | 2.134 | 2.413 | 2.318 | 2.251 | 2.380 |
-| LO buffer | h (load top) |  | 2.936 | 3.516 | 2.925 | 3.505 | 3.220 | 2.933 | 3.506 |
-| LO buffer | f (follower collector) | vcclo - 0.2 s | 2.143 (2.855) | 2.568 (3.377) | 2.159 (2.825) | 2.578 (3.347) | 2.362 (3.100) | 2.136 (2.855) | 2.592 (3.347) |
-| LO buffer | lo_p (follower emitter) |  | 1.327 | 1.585 | 1.329 | 1.599 | 1.459 | 1.334 | 1.575 |
-| splitter | xp (input) |  | 1.724 | 1.753 | 1.500 | 1.531 | 1.624 | 1.729 | 1.530 |
+| supplies | vcc_core (switched) |  | 2.969 | 3.560 | 2.957 | 3.548 | 3.258 | 2.964 | 3.550 |
+| supplies | vcclo_sw (switched) |  | 2.974 | 3.569 | 2.966 | 3.560 | 3.267 | 2.970 | 3.564 |
+| bias | mirror |  | 0.999 | 1.078 | 0.896 | 0.974 | 0.985 | 0.998 | 0.980 |
+| bias | vlq |  | 1.728 | 1.758 | 1.512 | 1.546 | 1.633 | 1.735 | 1.539 |
+| bias | vlo_bias |  | 1.760 | 1.805 | 1.548 | 1.597 | 1.674 | 1.767 | 1.591 |
+| bias | vuq |  | 2.463 | 2.824 | 2.377 | 2.745 | 2.600 | 2.470 | 2.730 |
+| bias | vgm |  | 1.726 | 1.756 | 1.504 | 1.540 | 1.629 | 1.730 | 1.535 |
+| bias | vdump |  | 1.518 | 1.544 | 1.328 | 1.359 | 1.435 | 1.525 | 1.352 |
+| bias | uq_c (vuq sink) |  | 1.175 | 0.953 | 0.923 | 0.737 | 0.942 | 1.219 | 0.651 |
+| transconductor | base_p | 1.63 at tt | 1.720 | 1.748 | 1.488 | 1.516 | 1.615 | 1.721 | 1.521 |
+| transconductor | tail | 0.71 to 0.81 at tt | 0.825 | 0.837 | 0.694 | 0.705 | 0.764 | 0.821 | 0.714 |
+| transconductor | gm_col_p | vcc - 1.6 s | 1.717 (1.837) | 1.740 (1.814) | 1.551 (1.603) | 1.606 (1.580) | 1.650 (1.700) | 1.753 (1.837) | 1.530 (1.580) |
+| lower quad | lq_p | 0.71 to 0.81 at tt | 0.848 | 0.864 | 0.728 | 0.741 | 0.794 | 0.846 | 0.751 |
+| lower quad | lo_ip | 1.63 at tt | 1.722 | 1.748 | 1.492 | 1.518 | 1.617 | 1.724 | 1.523 |
+| upper quad | mid_a (lower-quad collector) | 1.73 at tt | 1.476 | 1.765 | 1.492 | 1.789 | 1.631 | 1.483 | 1.770 |
+| upper quad | lo_qp | vcc - 0.65 s | 2.463 (2.528) | 2.824 (2.874) | 2.376 (2.433) | 2.743 (2.779) | 2.599 (2.650) | 2.470 (2.528) | 2.729 (2.779) |
+| IF output | out_p | vcc - 0.45 s | 2.443 (2.673) | 2.787 (3.098) | 2.376 (2.607) | 2.733 (3.032) | 2.583 (2.850) | 2.457 (2.673) | 2.701 (3.032) |
+| IF output | ef_col_p | vcc - 0.3 s | 2.502 (2.782) | 2.994 (3.265) | 2.479 (2.738) | 2.967 (3.221) | 2.735 (3.000) | 2.496 (2.782) | 2.977 (3.221) |
+| IF output | if_p | 2.01 at tt | 1.590 | 1.929 | 1.644 | 1.995 | 1.791 | 1.599 | 1.968 |
+| LO buffer | bp (pair base) |  | 1.760 | 1.804 | 1.546 | 1.594 | 1.673 | 1.766 | 1.589 |
+| LO buffer | i_lo (pair tail) | 0.71 to 0.81 at tt | 0.781 | 0.779 | 0.657 | 0.658 | 0.717 | 0.784 | 0.655 |
+| LO buffer | kp (pair collector) | 1.45 at tt | 1.505 | 1.734 | 1.446 | 1.680 | 1.590 | 1.511 | 1.664 |
+| LO buffer | g (cascode base) |  | 2.396 | 2.641 | 2.237 | 2.489 | 2.438 | 2.408 | 2.468 |
+| LO buffer | tp (cascode collector) |  | 2.392 | 2.691 | 2.298 | 2.611 | 2.496 | 2.407 | 2.578 |
+| LO buffer | h (load top) |  | 2.962 | 3.552 | 2.953 | 3.542 | 3.252 | 2.959 | 3.544 |
+| LO buffer | f (follower collector) | 2.36 at tt | 2.349 | 2.759 | 2.327 | 2.736 | 2.542 | 2.347 | 2.743 |
+| LO buffer | lo_p (follower emitter) |  | 1.496 | 1.786 | 1.506 | 1.807 | 1.648 | 1.505 | 1.783 |
+| splitter | xp (input) |  | 1.722 | 1.749 | 1.494 | 1.521 | 1.618 | 1.725 | 1.525 |
 
 ## Supply currents
 
 | Run | vcc (mA) | vcclo (mA) | vddl (uA) | vcc and vcclo (mA) |
 |---|---|---|---|---|
-| tt_cold_lv | 7.052 | 3.878 | 0.000 | 10.930 |
-| tt_cold_hv | 10.067 | 4.951 | 0.000 | 15.018 |
-| tt_hot_lv | 7.773 | 3.895 | 0.003 | 11.667 |
-| tt_hot_hv | 10.615 | 4.948 | 0.004 | 15.562 |
-| tt | 8.905 | 4.424 | 0.000 | 13.329 |
-| slow_cold | 6.275 | 3.524 | 0.000 | 9.799 |
-| fast_hot | 12.096 | 5.489 | 0.022 | 17.585 |
+| tt_cold_lv | 8.087 | 4.096 | 0.000 | 12.183 |
+| tt_cold_hv | 11.637 | 5.512 | 0.000 | 17.150 |
+| tt_hot_lv | 8.831 | 4.264 | 0.003 | 13.095 |
+| tt_hot_hv | 12.151 | 5.649 | 0.004 | 17.800 |
+| tt | 10.205 | 4.891 | 0.000 | 15.096 |
+| slow_cold | 7.172 | 3.712 | 0.000 | 10.884 |
+| fast_hot | 13.915 | 6.267 | 0.022 | 20.181 |
 
 ## Vce by block
 
@@ -73,31 +73,31 @@ Only npns that carry more than 10 uA count. The architecture gives the DC range 
 
 | Largest Vce (V) | Architecture | tt_cold_lv | tt_cold_hv | tt_hot_lv | tt_hot_hv | tt | slow_cold | fast_hot | Device |
 |---|---|---|---|---|---|---|---|---|---|
-| transconductor pair | 0.95 to 1.17 | 0.887 | 0.894 | 0.846 | 0.883 | 0.875 | 0.925 | 0.803 | xcore.x82 (gm_col_n base_n le_n), slow_cold |
-| lower quad | 0.84 to 1.20 | 0.692 | 0.996 | 0.830 | 1.141 | 0.916 | 0.697 | 1.121 | xcore.x96 (mid_a lo_ip lq_p), tt_hot_hv |
-| upper quad | 1.00 to 1.16 | 0.976 | 1.044 | 0.879 | 0.952 | 0.961 | 0.980 | 0.945 | xcore.xupper_ap2 (out_p lo_qp e_ap2), tt_cold_hv |
-| IF followers | 0.96 to 1.11 | 0.951 | 1.053 | 0.871 | 0.968 | 0.960 | 0.946 | 0.983 | xcore.x106 (ef_col_n out_n if_n), tt_cold_hv |
-| current sinks | 0.50 to 0.60 | 0.703 | 0.650 | 0.570 | 0.519 | 0.609 | 0.707 | 0.516 | xbias.xq_lqp1 (lq_p mirror lqp_e1), slow_cold |
-| LO pair |  | 0.479 | 0.697 | 0.582 | 0.804 | 0.641 | 0.485 | 0.785 | xlo.xqp (kp bp dp), tt_hot_hv |
-| LO cascodes |  | 0.905 | 0.924 | 0.821 | 0.848 | 0.873 | 0.915 | 0.830 | xlo.xqcp (tp g kp), tt_cold_hv |
-| LO followers | 0.95 to 1.07 | 0.816 | 0.982 | 0.830 | 0.979 | 0.903 | 0.802 | 1.017 | xlo.xqfn (f tn lo_n), fast_hot |
-| reference and level generators |  | 1.038 | 0.880 | 0.762 | 0.774 | 0.820 | 1.083 | 0.770 | xbias.xq_uq (uq_c mirror uq_e), slow_cold |
+| transconductor pair | 0.85 to 0.89 | 0.887 | 0.895 | 0.852 | 0.893 | 0.879 | 0.927 | 0.806 | xcore.x82 (gm_col_n base_n le_n), slow_cold |
+| lower quad | 0.69 to 1.14 | 0.628 | 0.901 | 0.764 | 1.048 | 0.837 | 0.637 | 1.019 | xcore.x96 (mid_a lo_ip lq_p), tt_hot_hv |
+| upper quad | 0.88 to 1.04 | 0.836 | 0.828 | 0.738 | 0.740 | 0.784 | 0.847 | 0.719 | xcore.xupper_ap4 (out_p lo_qp e_ap4), slow_cold |
+| IF followers | 0.87 to 1.05 | 0.912 | 1.065 | 0.835 | 0.972 | 0.944 | 0.897 | 1.008 | xcore.x106 (ef_col_n out_n if_n), tt_cold_hv |
+| current sinks | 0.40 to 0.70 | 0.699 | 0.645 | 0.563 | 0.510 | 0.603 | 0.702 | 0.510 | xbias.xq_lqn1 (lq_n mirror lqn_e1), slow_cold |
+| LO pair | 0.48 to 0.80 | 0.896 | 0.912 | 0.796 | 0.911 | 0.853 | 0.903 | 0.894 | xlo.xqld (ld ld vss), tt_cold_hv |
+| LO cascodes | 0.82 to 0.92 | 0.888 | 0.957 | 0.852 | 0.931 | 0.906 | 0.896 | 0.914 | xlo.xqcp (tp g kp), tt_cold_hv |
+| LO followers | 0.82 to 0.98 | 0.853 | 0.973 | 0.821 | 0.928 | 0.894 | 0.843 | 0.960 | xlo.xqfn (f tn lo_n), tt_cold_hv |
+| reference and level generators |  | 1.019 | 0.880 | 0.761 | 0.774 | 0.820 | 1.067 | 0.769 | xbias.xq_uq (uq_c mirror uq_e), slow_cold |
 | dump devices |  | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA |  |
 
 | Smallest Vce (V) | Architecture | tt_cold_lv | tt_cold_hv | tt_hot_lv | tt_hot_hv | tt | slow_cold | fast_hot | Device |
 |---|---|---|---|---|---|---|---|---|---|
-| transconductor pair | 0.95 to 1.17 | 0.887 | 0.894 | 0.846 | 0.883 | 0.875 | 0.925 | 0.803 | xcore.x102 (gm_col_p base_p le_p), fast_hot |
-| lower quad | 0.84 to 1.20 | 0.692 | 0.996 | 0.830 | 1.141 | 0.916 | 0.697 | 1.121 | xcore.x78 (mid_b lo_ip lq_n), tt_cold_lv |
-| upper quad | 1.00 to 1.16 | 0.976 | 1.044 | 0.879 | 0.952 | 0.961 | 0.980 | 0.945 | xcore.xupper_an5 (out_n lo_qn e_an5), tt_hot_lv |
-| IF followers | 0.96 to 1.11 | 0.951 | 1.053 | 0.871 | 0.968 | 0.960 | 0.946 | 0.983 | xcore.x69 (ef_col_p out_p if_p), tt_hot_lv |
-| current sinks | 0.50 to 0.60 | 0.621 | 0.546 | 0.471 | 0.402 | 0.508 | 0.627 | 0.394 | xbias.xq_ilo1 (i_lo mirror ilo_e1), fast_hot |
-| LO pair |  | 0.479 | 0.697 | 0.582 | 0.804 | 0.641 | 0.485 | 0.785 | xlo.xqn (kn bn dn), tt_cold_lv |
-| LO cascodes |  | 0.905 | 0.924 | 0.821 | 0.848 | 0.873 | 0.915 | 0.830 | xlo.xqcn (tn g kn), tt_hot_lv |
-| LO followers | 0.95 to 1.07 | 0.816 | 0.982 | 0.830 | 0.979 | 0.903 | 0.802 | 1.017 | xlo.xqfp (f tp lo_p), slow_cold |
-| reference and level generators |  | 0.843 | 0.754 | 0.720 | 0.514 | 0.761 | 0.847 | 0.427 | xbias.xq_uq (uq_c mirror uq_e), fast_hot |
+| transconductor pair | 0.85 to 0.89 | 0.887 | 0.895 | 0.852 | 0.893 | 0.879 | 0.927 | 0.806 | xcore.x102 (gm_col_p base_p le_p), fast_hot |
+| lower quad | 0.69 to 1.14 | 0.628 | 0.901 | 0.764 | 1.048 | 0.837 | 0.637 | 1.019 | xcore.x78 (mid_b lo_ip lq_n), tt_cold_lv |
+| upper quad | 0.88 to 1.04 | 0.836 | 0.828 | 0.738 | 0.740 | 0.784 | 0.847 | 0.719 | xcore.xupper_an5 (out_n lo_qn e_an5), fast_hot |
+| IF followers | 0.87 to 1.05 | 0.912 | 1.065 | 0.835 | 0.972 | 0.944 | 0.897 | 1.008 | xcore.x69 (ef_col_p out_p if_p), tt_hot_lv |
+| current sinks | 0.40 to 0.70 | 0.624 | 0.550 | 0.478 | 0.413 | 0.514 | 0.632 | 0.400 | xbias.xq_ilo1 (i_lo mirror ilo_e1), fast_hot |
+| LO pair | 0.48 to 0.80 | 0.651 | 0.829 | 0.689 | 0.707 | 0.757 | 0.658 | 0.703 | xlo.xqn (kn bn dn), tt_cold_lv |
+| LO cascodes | 0.82 to 0.92 | 0.888 | 0.957 | 0.852 | 0.931 | 0.906 | 0.896 | 0.914 | xlo.xqcn (tn g kn), tt_hot_lv |
+| LO followers | 0.82 to 0.98 | 0.853 | 0.973 | 0.821 | 0.928 | 0.894 | 0.843 | 0.960 | xlo.xqfp (f tp lo_p), tt_hot_lv |
+| reference and level generators |  | 0.843 | 0.726 | 0.719 | 0.494 | 0.740 | 0.847 | 0.399 | xbias.xq_uq (uq_c mirror uq_e), fast_hot |
 | dump devices |  | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA |  |
 
 ## Against the architecture
 
-Over the four crossings the DC Vce leaves the architecture's range for the transconductor pair (0.85 to 0.89 V against 0.95 to 1.17 V), the lower quad (0.69 to 1.14 V against 0.84 to 1.20 V), the upper quad (0.88 to 1.04 V against 1.00 to 1.16 V), the IF followers (0.87 to 1.05 V against 0.96 to 1.11 V), the current sinks (0.40 to 0.70 V against 0.50 to 0.60 V) and the LO followers (0.82 to 0.98 V against 0.95 to 1.07 V). At 3.6 V and -40 C the largest DC Vce of any npn is 1.053 V, which meets the 1.3 V rule of the headroom budget. The largest DC Vce of any run is 1.141 V (tt_hot_hv), within the specification's 1.5 V. The largest departures of the s-scaled levels from the architecture are gm_col_p -193 mV (tt_cold_lv), lo_qp -40 mV (tt_cold_lv), out_p -56 mV (tt_cold_lv), ef_col_p -73 mV (slow_cold) and f -809 mV (tt_cold_hv). Between -40 and 85 C the Vbe of the lower vlq diode (xbias.xq_lqd2) moves -0.86 mV/K at 3.0 V and -0.84 mV/K at 3.6 V, against -0.9 mV/K in the architecture. Its current also follows vcc. No key node moves more than 0.001 mV over the 20 ns of any record.
+Over the four crossings the DC Vce stays inside the architecture's range for the current sinks (0.41 to 0.70 V against 0.40 to 0.70 V) and the LO followers (0.82 to 0.97 V against 0.82 to 0.98 V). Over the four crossings the DC Vce leaves the architecture's range for the transconductor pair (0.85 to 0.90 V against 0.85 to 0.89 V), the lower quad (0.63 to 1.05 V against 0.69 to 1.14 V), the upper quad (0.74 to 0.84 V against 0.88 to 1.04 V), the IF followers (0.83 to 1.06 V against 0.87 to 1.05 V), the LO pair (0.65 to 0.91 V against 0.48 to 0.80 V) and the LO cascodes (0.85 to 0.96 V against 0.82 to 0.92 V). At 3.6 V and -40 C the largest DC Vce of any npn is 1.065 V, which meets the 1.3 V rule of the headroom budget. The largest DC Vce of any run is 1.067 V (slow_cold), within the specification's 1.5 V. The largest departures of the s-scaled levels from the architecture are gm_col_p -120 mV (tt_cold_lv), lo_qp -65 mV (tt_cold_lv), out_p -331 mV (fast_hot) and ef_col_p -286 mV (slow_cold). Between -40 and 85 C the Vbe of the lower vlq diode (xbias.xq_lqd2) moves -0.87 mV/K at 3.0 V and -0.85 mV/K at 3.6 V, against -0.9 mV/K in the architecture. Its current also follows vcc. No key node moves more than 0.001 mV over the 20 ns of any record.
 
