@@ -1,48 +1,26 @@
 #!/usr/bin/env python3
 """Offset over the mismatch samples of make offset-corners"""
 
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import confidence  # noqa: E402
+import samples as samples_module  # noqa: E402
 
 FIGURES = ("vos_mv", "vos_off_mv", "shift_mv", "lo2_dbc")
-SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
-PRINTED = re.compile(r"^(\w+) = (\S+)$")
-
-
-class ReportError(Exception):
-    pass
+ReportError = samples_module.SampleError
 
 
 def samples(folder):
     """{sample number: {figure: value}} of one run folder, and the samples that printed no figures."""
-    runs = Path(folder) / "spec" / "offset"
-    if not runs.is_dir():
-        raise ReportError(f"{runs} is missing")
     found, failed = {}, []
-    for run in sorted(runs.iterdir()):
-        match = SAMPLE.match(run.name)
-        if not match:
-            continue
-        number = int(match[2])
-        log = run / "post.log"
-        printed = {}
-        if log.is_file():
-            for line in log.read_text(errors="replace").splitlines():
-                if (figure := PRINTED.match(line.strip())) and figure[1] in FIGURES:
-                    try:
-                        printed[figure[1]] = float(figure[2])
-                    except ValueError:
-                        raise ReportError(f"{log}: {line.strip()!r} is not a number") from None
+    for number, lines, log in samples_module.post_logs(Path(folder) / "spec" / "offset"):
+        printed = samples_module.printed_figures(lines, FIGURES, log)
         if set(FIGURES) <= printed.keys():
             found[number] = printed
         else:
             failed.append(number)
-    if not found and not failed:
-        raise ReportError(f"{runs} holds no sample")
     return found, failed
 
 

@@ -5,45 +5,27 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import samples as samples_module  # noqa: E402
+
 FIGURES = ("gain_db", "vce_max_v", "vce_min_v")
-SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
-PRINTED = re.compile(r"^(\w+) = (\S+)$")
 DEVICE = re.compile(r"^downconvert: (worst|lowest) device (\S+)$")
 CEILING, FLOOR = 1.5, 0.3
-
-
-class ReportError(Exception):
-    pass
+ReportError = samples_module.SampleError
 
 
 def samples(folder):
     """{sample: figures with the worst and the lowest device} of one run folder, and the silent samples."""
-    runs = Path(folder) / "spec" / "downconvert"
-    if not runs.is_dir():
-        raise ReportError(f"{runs} is missing")
     found, failed = {}, []
-    for run in sorted(runs.iterdir()):
-        match = SAMPLE.match(run.name)
-        if not match:
-            continue
-        log = run / "post.log"
-        printed = {}
-        if log.is_file():
-            for line in log.read_text(errors="replace").splitlines():
-                line = line.strip()
-                if (figure := PRINTED.match(line)) and figure[1] in FIGURES:
-                    try:
-                        printed[figure[1]] = float(figure[2])
-                    except ValueError:
-                        raise ReportError(f"{log}: {line!r} is not a number") from None
-                elif device := DEVICE.match(line):
-                    printed[device[1]] = device[2]
+    for number, lines, log in samples_module.post_logs(Path(folder) / "spec" / "downconvert"):
+        printed = samples_module.printed_figures(lines, FIGURES, log)
+        for line in lines:
+            if device := DEVICE.match(line):
+                printed[device[1]] = device[2]
         if set(FIGURES) | {"worst", "lowest"} <= printed.keys():
-            found[int(match[2])] = printed
+            found[number] = printed
         else:
-            failed.append(int(match[2]))
-    if not found and not failed:
-        raise ReportError(f"{runs} holds no sample")
+            failed.append(number)
     return found, failed
 
 

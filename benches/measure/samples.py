@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Post logs of the mismatch samples in a signoff run folder"""
+
+import re
+from pathlib import Path
+
+SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
+PRINTED = re.compile(r"^(\w+) = (\S+)$")
+
+
+class SampleError(Exception):
+    pass
+
+
+def post_logs(runs):
+    """(sample number, lines of its post.log, the log) for every sample folder, with no lines where the log is missing."""
+    runs = Path(runs)
+    if not runs.is_dir():
+        raise SampleError(f"{runs} is missing")
+    found = []
+    for run in sorted(runs.iterdir()):
+        if match := SAMPLE.match(run.name):
+            log = run / "post.log"
+            lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+            found.append((int(match[2]), [line.strip() for line in lines], log))
+    if not found:
+        raise SampleError(f"{runs} holds no sample")
+    return found
+
+
+def printed_figures(lines, names, log):
+    """The figures among names that the lines print as 'name = value'."""
+    figures = {}
+    for line in lines:
+        if (figure := PRINTED.match(line)) and figure[1] in names:
+            try:
+                figures[figure[1]] = float(figure[2])
+            except ValueError:
+                raise SampleError(f"{log}: {line!r} is not a number") from None
+    return figures
