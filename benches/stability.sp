@@ -32,12 +32,15 @@ ikick8 vss xdut.lo_n pulse(0 {kick_lo} 20n 1p 1p 19p 1)
 
 .save v(xdut.out_p) v(if_p) v(xdut.out_n) v(if_n) v(xdut.xlo.tp) v(xdut.lo_p) v(xdut.xlo.tn) v(xdut.lo_n)
 
+* Find the operating point by a 200 ns transient. Newton lost it at fast_hot, and an oscillating
+* fault copy spent over 20 minutes in the 2 us transient that the other benches use.
 * The run ends 1.5 ns after the last watch window, because an oscillating copy stopped with
 * 'timestep too small' on the final point of a run that ended with the window.
 .control
 set num_threads=1
 set filetype=binary
 
+optran 0 0 0 1n 200n 0
 tran 5p 26n 3n 5p
 write stability.raw
 if followers = 0

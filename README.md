@@ -49,12 +49,12 @@ The figures below come from one `.ci/run` on a clean clone of this design on 202
 | pd_edge_vce (project, the 120 ns pulse) | pd_edges | at most 1.5 V | 1.33 V | 1.33 V | 1.41 V | 91 mV | met |
 | powerdown_lo_current (project, LO running) | powerdown | at most 10 uA | 1.48 uA | 1.25 uA | 1.76 uA | 8.24 uA | met |
 | powerdown_vbe (project, LO running) | powerdown | at most 0.3 V | 0.178 V | 0.288 V | 0.161 V | 12 mV | met |
-| if_follower_ringdown, lo_follower_ringdown (project) | stability | at most 1 % | 0.17 %, 0.15 % | 0.57 %, 0.13 % | 0.13 %, 0.19 % | 0.43 % | not met in the CI run, see below |
+| if_follower_ringdown, lo_follower_ringdown (project) | stability | at most 1 % | 0.21 %, 0.16 % | 0.70 %, 0.12 % | 0.20 %, 0.19 % | 0.30 % | not met in the CI run, see below |
 | core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 10.93 dB | 12.18 dB | 9.22 dB | 3.22 dB | met, SIGNOFF PASS |
 
 The offset interval is the two-sided 90 % chi-square confidence interval of a sigma from 30 samples, 0.83 to 1.28 times the sample sigma (`benches/measure/confidence.py`).
 
-In that CI run both `stability` runs at fast_hot lost their operating point in the Newton search that the deck used, so `signoff/bhamix.toml` ended SIGNOFF FAIL on the rows `if_follower_ringdown` and `lo_follower_ringdown` and, through them, on the two follower faults. The deck now finds its operating point by the same 2 us transient as every other bench. The stability figures in the table come from `signoff sim signoff/bhamix.toml stability --corner fast_hot,tt,slow_cold` on a copy of this revision with that change alone, and the IF figure is given before the LO figure in each cell. On the same footing the LO follower fault copy left 97.4 % of the kick at slow_cold. The whole of `.ci/run` has not been run again after that change. The rest of that CI run met every row that is not in `signoff/pending`, the readout fault was caught, and `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 125 s. The run took 2505 s in all, with the recorded make targets running beside it at low priority, so it is over the 30-minute aim.
+In that CI run both `stability` runs at fast_hot lost their operating point in the Newton search that the deck used, so `signoff/bhamix.toml` ended SIGNOFF FAIL on the rows `if_follower_ringdown` and `lo_follower_ringdown` and, through them, on the two follower faults. The deck now finds its operating point by a 200 ns transient. The stability figures in the table come from `signoff sim signoff/bhamix.toml stability --corner tt,slow_cold,fast_hot` on a copy of this revision with that change alone, and the IF figure is given before the LO figure in each cell. With a 2 us transient in its place the LO follower fault copy left 97.4 % and 98.3 % of the kick at slow_cold and tt, while the IF follower fault copy had not finished after 21 minutes. The fault copies have not been run with the 200 ns transient. The whole of `.ci/run` has not been run again after that change. The rest of that CI run met every row that is not in `signoff/pending`, the readout fault was caught, and `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 125 s. The run took 2505 s in all, with the recorded make targets running beside it at low priority, so it is over the 30-minute aim.
 
 The gain spreads 2.86 dB over the three corners. It lies 1.0 dB below the design before this revision at tt and 1.4 dB below at fast_hot, because the upper quad now switches 2.25 mA a side with the same LO (`doc/failures.md`). The narrowest margins are the gain at fast_hot with the LO at -8 dBm (6.17 dB against 6 dB), the LO pair sink `xbias.xq_ilo1` at fast_hot with the LO at -2 dBm (0.309 V against 0.3 V), the largest Vbe in power-down at slow_cold (0.288 V against 0.3 V) and the compression at slow_cold (0.89 dB against 1 dB).
 

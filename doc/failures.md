@@ -300,4 +300,4 @@ With the pd latch in place every whole-circuit run took several times longer, fo
 
 ## Stability operating point at fast_hot
 
-In the CI run on a clean clone of this revision, both `stability` runs at fast_hot lost their operating point: Newton with dynamic gmin stepping drove the resistors far beyond their voltage range, and the transient fallback then stopped with 'timestep too small'. The deck now finds its operating point by the same 2 us transient as every other bench. The fault-free runs then gave 0.17, 0.57 and 0.13 % for the IF followers and 0.15, 0.13 and 0.19 % for the LO followers at tt, slow_cold and fast_hot (`signoff sim signoff/bhamix.toml stability --corner fast_hot,tt,slow_cold --out build/s -j 6`, on a copy of this revision with only that line changed, not kept). The oscillating fault copies had once kept that transient busy for 31 minutes with all eight kicks in one run. With four kicks a run, the LO follower copy finished at slow_cold in under 5 minutes with 97.4 % left.
+In the CI run on a clean clone of this revision, both `stability` runs at fast_hot lost their operating point: Newton with dynamic gmin stepping drove the resistors far beyond their voltage range, and the transient fallback then stopped with 'timestep too small'. The deck first used the same 2 us transient as every other bench. The fault-free runs then gave 0.17, 0.57 and 0.13 % for the IF followers and 0.15, 0.13 and 0.19 % for the LO followers at tt, slow_cold and fast_hot (`signoff sim signoff/bhamix.toml stability --corner fast_hot,tt,slow_cold --out build/s -j 6`, on a copy of this revision with only that line changed, not kept). The oscillating fault copies had once kept that transient busy for 31 minutes with all eight kicks in one run. With four kicks a run, the LO follower copy finished at slow_cold in under 5 minutes with 97.4 % left. The IF follower copy, however, had not finished after 21 minutes at tt and slow_cold in the faults check of `signoff run signoff/bhamix.toml --only faults`, so the deck now uses a 200 ns transient, which gave 0.21, 0.70 and 0.20 % for the IF followers and 0.16, 0.12 and 0.19 % for the LO followers at tt, slow_cold and fast_hot (`signoff sim signoff/bhamix.toml stability --corner tt,slow_cold,fast_hot --out build/s -j 6`, copy of this revision, not kept). The fault copies have not been run with it.
