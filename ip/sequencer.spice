@@ -4,7 +4,7 @@
 
 * Leaving power-down, the sinks start first, vuq follows about 40 ns later, the switched
 * load supplies 40 ns after that on a slow ramp, and the LO hold lets go 80 ns later again.
-* Entering it, the hold comes on and the load supplies go off at once, and the rest follows
+* Entering it, the hold comes on, the follower loads open and the load supplies go off at once, and the rest follows
 * in reverse. Every npn then gains or loses its current with its collector held low, and
 * the LO swing stays off the LO chain while its supply moves.
 
