@@ -14,6 +14,21 @@ rhold hold ibias_out 100
 
 xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out bhamix
 
+* Damp the IF outputs with 10 ohm and 30 pF to ground during the operating-point search, and let
+* them go 1 ns into the run, 4 ns before the first kick. The operating point comes from a 200 ns
+* transient, and the 5 nH follower-base fault copy spent 343 s at tt resolving every cycle of its
+* oscillation there; damped, two corners took 44 s and still missed the row by 33 and 34 %
+* (trial runs on a patched copy, not kept). 50 ohm and 10 pF did not stop it at tt. The series
+* capacitor leaves every DC level as it is, and the ring-down of the design moved by 0.005 %.
+vdamp damp_on 0 pwl(0 1 1n 1 1.5n 0)
+sdamp_p if_p damp_p damp_on 0 damp_switch
+rdamp_p damp_p damp_cp 10
+cdamp_p damp_cp vss 30p
+sdamp_n if_n damp_n damp_on 0 damp_switch
+rdamp_n damp_n damp_cn 10
+cdamp_n damp_cn vss 30p
+.model damp_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
 * kick each follower base and output of one group in turn
 * 1 mA for 20 ps is 20 fC, some 20 mV on the 1 pF IF nodes. The LO follower bases carry
 * only some 30 fF, so they get a fifth of that to stay linear. Rows run the IF followers

@@ -301,3 +301,9 @@ With the pd latch in place every whole-circuit run took several times longer, fo
 ## Stability operating point at fast_hot
 
 In the CI run on a clean clone of this revision, both `stability` runs at fast_hot lost their operating point: Newton with dynamic gmin stepping drove the resistors far beyond their voltage range, and the transient fallback then stopped with 'timestep too small'. The deck first used the same 2 us transient as every other bench. The fault-free runs then gave 0.17, 0.57 and 0.13 % for the IF followers and 0.15, 0.13 and 0.19 % for the LO followers at tt, slow_cold and fast_hot (`signoff sim signoff/bhamix.toml stability --corner fast_hot,tt,slow_cold --out build/s -j 6`, on a copy of this revision with only that line changed, not kept). The oscillating fault copies had once kept that transient busy for 31 minutes with all eight kicks in one run. With four kicks a run, the LO follower copy finished at slow_cold in under 5 minutes with 97.4 % left. The IF follower copy, however, had not finished after 21 minutes at tt and slow_cold in the faults check of `signoff run signoff/bhamix.toml --only faults`, so the deck now uses a 200 ns transient, which gave 0.21, 0.70 and 0.20 % for the IF followers and 0.16, 0.12 and 0.19 % for the LO followers at tt, slow_cold and fast_hot (`signoff sim signoff/bhamix.toml stability --corner tt,slow_cold,fast_hot --out build/s -j 6`, copy of this revision, not kept). The fault copies have not been run with it.
+
+## Long faults phase and slow whole-circuit runs
+
+The CI run of commit b88709a on a clean clone passed, but took 3650 s against the 30-minute aim. The 5 nH IF follower-base fault copy oscillates from the moment its followers are biased, and the 200 ns transient that finds the stability operating point then resolves every cycle: 343 s at tt for one corner even with the looser step control below (`signoff sim build/exp-t.toml stability --corner tt --at group=0 --out build/f-stab200 -j 1`, on a patched copy and a trial configuration, not kept). Runs of 50 ns were faster but left the fault-free design drifting by about 1 mV/ns at the kicks, which read as 7 to 28 % left. The deck now damps both IF outputs with 10 ohm and 30 pF to ground through a switch that opens 1 ns into the run, 4 ns before the first kick: the fault copy took 44 s for tt and slow_cold together and still missed the row by 32.9 and 34.4 %, and the fault-free figures moved by 0.005 % or less (0.215, 0.706 and 0.198 % at tt, slow_cold and fast_hot; trial runs, not kept). 50 ohm and 10 pF still let the copy oscillate at tt.
+
+The spec phase of that run spent some 17900 CPU-seconds, 63 % of them in the 15 `pd_edges` runs of about 12.5 minutes each. ngspice's default trtol of 7 set the time step, not the 10 ps limit: the same 120 ns `pd_edges` record took 292 s with the limit at 10 ps and 290 s at 20 ps. With trtol 20 it took 2.5 times less, and `downconvert` 2.4 times less, with the figures unchanged within 0.01 dB of gain, 0.01 mV of offset, 0.3 mV of Vce and 0.004 degrees of LO phase at tt, slow_cold and fast_hot (trial runs on copies of the benches and the configuration, not kept). `option reltol=1e-3` alone ran 3 times faster but loosens Newton's tolerance as well, and it once lost the normal-mode operating point at fast_hot, so every configuration now sets trtol=20 and keeps reltol at 1e-4.
