@@ -132,3 +132,28 @@ The drawn and extracted core, the corner closure and the crossings were read by 
      - low, records
      - Each figure names the command that remakes it with its output under ``build/``, or says that it came from a trial run on a modified copy that was not kept.
      - Reading the docs. No committed file holds an absolute path.
+
+Findings of the repair's own records
+====================================
+
+The records that the repair of D1 to D5 added found two more cases. They are listed here with their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The first ``make vce-mismatch`` put 4 of 30 samples at fast_hot under the 0.3 V floor, the lowest 0.260 V, all on ``xbias.xq_uq``, the sink that sets vuq, whose collector sat 6.9 kohm below vuq.
+     - medium
+     - ``xr_uqx`` is 6.5 kohm, which raises the sink's collector by 0.12 V at fast_hot and changes no other level.
+     - ``make vce-mismatch`` (``doc/vce_mismatch.md``): every sample of both corners within 0.3 to 1.5 V. ``make levels`` (``doc/levels.md``).
+   * - E2
+     - ``make crossings`` misses seven figures outside the sign-off corners: at ss, 3.6 V and -40 C the IF followers reach 1.58 V with RF at -10 dBm, the LO cascode 1.55 V with the LO at -2 dBm, and a diode of the cascode-base stack 0.301 V of Vbe in power-down; with ss transistors and fast passives the gain is 5.27 dB with the LO at -8 dBm; with ff transistors and slow passives the LO cascode falls to 0.259 V with the LO at -2 dBm, and at -10 dBm RF the upper quad falls to 0.265 V and the IF followers reach 1.502 V.
+     - medium
+     - Not repaired yet. The causes read so far are in ``doc/failures.md``, section "Crossings outside the sign-off corners".
+     - ``make crossings`` (``doc/crossings.md``). The item stands in ``signoff/pending`` as ``crossing_misses``.

@@ -80,8 +80,9 @@ xr_ilo2 ilo_e2 vss vss rppd w=18.75u l=19u b=0
 * 3.6 V and 85 C, and the lower quad under the LO and RF swing at 3.0 V and -40 C.
 xmp_uq uq_top pd_d1 vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8 as=12p ad=12p ps=50u pd=50u $ 30 mV, taken out of R_UQ
 xr_uq uq_top vuq vss rppd w=1u l=10.25u b=0 $ 2.73 k, 0.685 V at 240 uA with the switch
-xr_uqx vuq uq_c vss rppd w=1u l=26.5u b=0 $ 6.9 k, drops the sink node to about 1.0 V
-xq_uq uq_c mirror uq_e vss npn13G2 Nx=3 $ 240 uA, node 0.7 to 1.3 V over the crossings
+xr_uqx vuq uq_c vss rppd w=1u l=24.95u b=0 $ 6.5 k, drops the sink node to about 1.1 V
+* 6.9 k left xq_uq 0.33 V at fast_hot with the LO running, and 4 of 30 mismatch samples under 0.3 V.
+xq_uq uq_c mirror uq_e vss npn13G2 Nx=3 $ 240 uA, Vce about 0.45 V at fast_hot and 1.15 V at slow_cold
 xr_euq uq_e vss vss rppd w=6u l=19u b=0 $ 830 ohm, 200 mV
 xc_vuq vuq vss cap_cmim w=30u l=30u $ 1.35 pF
 

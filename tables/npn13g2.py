@@ -9,7 +9,9 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("npn13g2.py: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
 RUN = Path(os.environ.get("TABLES_RUN", HERE.parent / "build/tables"))
 NX_VALUES = (1, 2, 4)
 VBE_GRID = [round(0.70 + 0.01 * step, 3) for step in range(31)]

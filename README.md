@@ -58,7 +58,7 @@ In that CI run both `stability` runs at fast_hot lost their operating point in t
 
 The gain spreads 2.86 dB over the three corners. It lies 1.0 dB below the design before this revision at tt and 1.4 dB below at fast_hot, because the upper quad now switches 2.25 mA a side with the same LO (`doc/failures.md`). The narrowest margins are the gain at fast_hot with the LO at -8 dBm (6.17 dB against 6 dB), the LO pair sink `xbias.xq_ilo1` at fast_hot with the LO at -2 dBm (0.309 V against 0.3 V), the largest Vbe in power-down at slow_cold (0.288 V against 0.3 V) and the compression at slow_cold (0.89 dB against 1 dB).
 
-The records in `doc/` are not all of this design. `doc/levels.md` was remade by `make levels` on it, and every npn stays at or below 1.07 V of DC Vce there and 1.065 V at 3.6 V and -40 C. `doc/crossings.md`, `doc/offset_corners.md` and `doc/self_mixing.md` still hold the runs of the design before this revision and say so, and `doc/vce_mismatch.md` has not been made yet. `make crossings`, `make offset-corners`, `make self-mixing` and `make vce-mismatch` remake them.
+Every record in `doc/` was remade on this design, each by its make target on 8 cores shared among the targets. `make levels` (`doc/levels.md`): every npn stays at or below 1.14 V of DC Vce, and 1.065 V at 3.6 V and -40 C. `make vce-mismatch` (`doc/vce_mismatch.md`): over 30 seeds the Vce stays within 0.423 to 1.282 V at slow_cold and 0.315 to 1.443 V at fast_hot, the floor set by the LO pair sink `xbias.xq_ilo2`. `make offset-corners` (`doc/offset_corners.md`): the offset sigma is 1.64 mV (1.35 to 2.09) at slow_cold and 2.77 mV (2.29 to 3.55) at fast_hot, and the worst change when the LO is enabled 2.97 and 3.70 mV. `make self-mixing` (`doc/self_mixing.md`): at tt the self-mixing share of the IF offset is 0.193 mV on average over 30 seeds, sigma 0.094 mV, largest 0.332 mV (seed 3). `make crossings` (`doc/crossings.md`) misses seven figures at three of the five crossings, all at the largest allowed RF or LO input or in power-down: at ss, 3.6 V and -40 C the IF followers reach 1.581 V at -10 dBm RF, the LO cascode 1.549 V at -2 dBm LO, and a stack diode 0.301 V of Vbe in power-down; with ss transistors and fast passives the gain is 5.27 dB at -8 dBm LO; with ff transistors and slow passives the LO cascode falls to 0.259 V at -2 dBm LO, and at -10 dBm RF the upper quad falls to 0.265 V and the IF followers reach 1.502 V. No change has been tried for them yet, so they stand in `signoff/pending` as `crossing_misses`, and `doc/failures.md` gives what was read of their causes.
 
 ## Blocks
 
@@ -99,8 +99,8 @@ Terminals reach Metal3 tracks along each row, and nets shared between arrays run
 | vcc, vcclo | supply | 3.0 to 3.6 V, core and bias on vcc, LO buffer on vcclo |
 | vss | ground | common ground and substrate |
 | vddl | supply | 1.08 to 1.32 V, logic side of the level shifters |
-| rf_p, rf_n | in | RF from a 100 ohm differential source, AC-coupled on chip, at most -10 dBm available (the largest input that keeps every npn at or below 1.5 V of Vce) |
-| lo_in | in | LO, single-ended, -5 dBm from 50 ohm (-8 to -2 dBm allowed), AC-coupled and terminated on chip |
+| rf_p, rf_n | in | RF from a 100 ohm differential source, AC-coupled on chip, at most -10 dBm available (the largest input that keeps every npn at or below 1.5 V of Vce at the sign-off corners and at typical process, 3.6 V and 85 C; at ss, 3.6 V and -40 C the IF followers reach 1.58 V at -10 dBm, and with ff transistors and slow passives the upper quad falls to 0.265 V, see below) |
+| lo_in | in | LO, single-ended, -5 dBm from 50 ohm (-8 to -2 dBm allowed at the sign-off corners; at ss, 3.6 V and -40 C the LO cascode reaches 1.55 V at -2 dBm, with ff transistors and slow passives it falls to 0.26 V at -2 dBm, and with ss transistors and fast passives the gain is 5.3 dB at -8 dBm, see below), AC-coupled and terminated on chip |
 | if_p, if_n | out | baseband from DC-coupled emitter followers |
 | pd, lo_only, readout | in | one-hot mode lines at vddl, all low in normal mode |
 | ibias_out | out | readout current sink, held at 1.2 V by the tester |
@@ -151,20 +151,20 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis.
 
 Block benches exercise part of the macro on its own. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`. No row uses `levels` or `self_mixing` either, and their make targets run them. `bias_modes` walks the bias block through the modes. The LO chain has no block bench of its own, because `lo_phase` measures it loaded by the drawn quads.
 
-`core_op` runs the switching core without its LO chain. The core, the transconductor, the IF output, the degeneration inductors, the bias block and the core's supply switch are placed as in the macro, on the surroundings above, and an ideal LO at 2.62 GHz is AC-coupled into the quad bases. The bases are biased from vlq and vuq through the splitter's DC paths, and the LO sources are set to the 352 mV (I) and 391 mV (Q) peak differential that `lo_phase` finds there at tt, of which the coupling delivers 351 and 389 mV. A bench source holds the LO pair sink at its level in the macro, so `idd_ma` is the vcc current of the core, the transconductor, the IF output and the bias block alone. The bench prints the figures of `downconvert` with the LO fundamental at the quad bases and the mean operating levels over the IF period (both sides averaged). The table below comes from `signoff sim signoff/bhamix.toml core_op --corner C` at each corner C on the design before this revision (commit 04cbad7), and has not been remade. On this revision the same bench gave 8.58 dB at fast_hot (`signoff sim signoff/bhamix.toml core_op --corner tt,slow_cold,fast_hot --out build/sim/core_op -j 3`), while its runs at tt and slow_cold reached the 30-minute limit on a machine shared with a CI run.
+`core_op` runs the switching core without its LO chain. The core, the transconductor, the IF output, the degeneration inductors, the bias block and the core's supply switch are placed as in the macro, on the surroundings above, and an ideal LO at 2.62 GHz is AC-coupled into the quad bases. The bases are biased from vlq and vuq through the splitter's DC paths, and the LO sources are set to the 352 mV (I) and 391 mV (Q) peak differential that `lo_phase` finds there at tt, of which the coupling delivers 351 and 389 mV. A bench source holds the LO pair sink at its level in the macro, so `idd_ma` is the vcc current of the core, the transconductor, the IF output and the bias block alone. The bench prints the figures of `downconvert` with the LO fundamental at the quad bases and the mean operating levels over the IF period (both sides averaged). The table below comes from `signoff sim signoff/bhamix.toml core_op --corner tt,slow_cold,fast_hot --out build/sim/core_op -j 2` on this design.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| `gain_db` | 11.00 dB | 11.89 dB | 9.86 dB |
-| `idd_ma` | 8.91 mA | 6.28 mA | 12.10 mA |
-| `vce_max_v` | 1.14 V | 1.10 V | 1.33 V |
-| `vce_min_v` | 0.50 V | 0.52 V | 0.41 V |
+| `gain_db` | 10.03 dB | 11.30 dB | 8.57 dB |
+| `idd_ma` | 10.21 mA | 7.17 mA | 13.92 mA |
+| `vce_max_v` | 1.05 V | 1.16 V | 1.22 V |
+| `vce_min_v` | 0.50 V | 0.46 V | 0.45 V |
 | `lo_i_mv`, `lo_q_mv` | 351, 389 mV | 351, 389 mV | 351, 389 mV |
 | `tail_v` | 0.765 V | 0.822 V | 0.715 V |
-| `lq_v` | 0.902 V | 0.954 V | 0.857 V |
-| `mid_v` | 1.831 V | 1.665 V | 1.991 V |
-| `out_v` | 2.805 V | 2.623 V | 2.981 V |
-| `if_v` | 2.009 V | 1.764 V | 2.245 V |
-| `lo_i_v`, `lo_q_v` | 1.623, 2.632 V | 1.729, 2.494 V | 1.530, 2.769 V |
+| `lq_v` | 0.879 V | 0.937 V | 0.832 V |
+| `mid_v` | 1.730 V | 1.588 V | 1.865 V |
+| `out_v` | 2.583 V | 2.456 V | 2.701 V |
+| `if_v` | 1.791 V | 1.599 V | 1.969 V |
+| `lo_i_v`, `lo_q_v` | 1.617, 2.599 V | 1.725, 2.470 V | 1.523, 2.728 V |
 
 Every operating point is found by a 2 us transient from rest (`optran`), because the kit's HBT self-heating model hands the first Newton iteration a NaN. Sign-off notes this for each bench.

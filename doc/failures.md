@@ -307,3 +307,25 @@ In the CI run on a clean clone of this revision, both `stability` runs at fast_h
 The CI run of commit b88709a on a clean clone passed, but took 3650 s against the 30-minute aim. The 5 nH IF follower-base fault copy oscillates from the moment its followers are biased, and the 200 ns transient that finds the stability operating point then resolves every cycle: 343 s at tt for one corner even with the looser step control below (`signoff sim build/exp-t.toml stability --corner tt --at group=0 --out build/f-stab200 -j 1`, on a patched copy and a trial configuration, not kept). Runs of 50 ns were faster but left the fault-free design drifting by about 1 mV/ns at the kicks, which read as 7 to 28 % left. The deck now damps both IF outputs with 10 ohm and 30 pF to ground through a switch that opens 1 ns into the run, 4 ns before the first kick: the fault copy took 44 s for tt and slow_cold together and still missed the row by 32.9 and 34.4 %, and the fault-free figures moved by 0.005 % or less (0.215, 0.706 and 0.198 % at tt, slow_cold and fast_hot; trial runs, not kept). 50 ohm and 10 pF still let the copy oscillate at tt.
 
 The spec phase of that run spent some 17900 CPU-seconds, 63 % of them in the 15 `pd_edges` runs of about 12.5 minutes each. ngspice's default trtol of 7 set the time step, not the 10 ps limit: the same 120 ns `pd_edges` record took 292 s with the limit at 10 ps and 290 s at 20 ps. With trtol 20 it took 2.5 times less, and `downconvert` 2.4 times less, with the figures unchanged within 0.01 dB of gain, 0.01 mV of offset, 0.3 mV of Vce and 0.004 degrees of LO phase at tt, slow_cold and fast_hot (trial runs on copies of the benches and the configuration, not kept). `option reltol=1e-3` alone ran 3 times faster but loosens Newton's tolerance as well, and it once lost the normal-mode operating point at fast_hot, so every configuration now sets trtol=20 and keeps reltol at 1e-4.
+
+## vuq sink under mismatch at fast_hot
+
+The first run of `make vce-mismatch` on commit 074e439 (30 seeds at slow_cold and fast_hot, output in `build/vce-slow_cold` and `build/vce-fast_hot`, since remade on the repaired design) met the 1.5 V ceiling everywhere, but at fast_hot 4 of the 30 samples fell below the 0.3 V floor, the lowest 0.260 V in sample 19, all at `xbias.xq_uq`, the sink that sets vuq. Its collector sat 240 uA x 6.9 kohm below vuq, which left it 0.33 V at fast_hot with the LO running, and a 1 to 2 % mismatch of its current against the reference moves that 9.6 kohm drop by 30 to 60 mV. The 6.9 kohm was sized for the largest Vce at slow_cold and 3.6 V with -40 C, which was 1.07 V DC against the 1.3 V rule of the headroom budget. `xr_uqx` is now 6.5 kohm, which raises the node by 0.12 V at fast_hot and 0.07 V at slow_cold and changes no other level: `downconvert` at slow_cold gave 1.161 V on `xq_uq`, and at fast_hot the smallest Vce of 0.334 V is again the LO pair sink's (`signoff sim signoff/bhamix.toml downconvert --corner fast_hot,slow_cold --out build/sim/uqx-downconvert -j 8`).
+
+## Crossings outside the sign-off corners
+
+`make crossings` on the design with the 6.5 kohm vuq sink resistor (output in `build/crossings`, one folder a bench and crossing, written up in `doc/crossings.md`) met every row at ff_hot_lv and tt_hot_hv and missed figures at the other three. No design change has been tried for them yet, so they stand in `signoff/pending` under `crossing_misses` with these figures.
+
+| Crossing | Row and case | Figure | Limit | Device |
+|---|---|---|---|---|
+| ss_cold_hv (ss, 3.6 V, -40 C) | `vce_max_m10`, RF -10 dBm | 1.581 V | at most 1.5 V | IF followers `xcore.x106` to `x109` (n side) |
+| ss_cold_hv | `vce_max_lo`, LO -2 dBm | 1.549 V | at most 1.5 V | LO cascode `xlo.xqcp` |
+| ss_cold_hv | `powerdown_vbe`, LO -5 dBm in power-down | 0.301 V | at most 0.3 V | diode `xlo.xqz1` of the cascode-base stack |
+| ss_passives_fast (ss npn, bcs passives, 3.3 V, 27 C) | `gain_lo`, LO -8 dBm | 5.27 dB | at least 6 dB | |
+| ff_passives_slow (ff npn, wcs passives, 3.3 V, 27 C) | `vce_min_lo`, LO -2 dBm | 0.259 V | at least 0.3 V | LO cascode `xlo.xqcp`, LO follower `xlo.xqfp` 0.267 V |
+| ff_passives_slow | `vce_min_m10`, RF -10 dBm | 0.265 V | at least 0.3 V | upper quad `xcore.xupper_bp2`, `xupper_bp4` |
+| ff_passives_slow | `vce_max_m10`, RF -10 dBm | 1.502 V | at most 1.5 V | IF followers `xcore.x106` to `x109` |
+
+The commands are `signoff sim benches/crossings.toml downconvert --corner ss_cold_hv --out build/crossings/downconvert-ss_cold_hv -j 1`, the same with `powerdown` for the power-down figure (`build/crossings/powerdown-ss_cold_hv`), and `signoff sim benches/crossings.toml downconvert --corner CROSSING --out build/crossings/downconvert-CROSSING -j 1` for ss_passives_fast and ff_passives_slow. The downconvert runs at ff_passives_slow also run the rows' own case of 3.6 V and 85 C on those process corners, which is not a crossing of the report and is left out of it; there the IF followers reach 1.546 V and the upper quad 0.213 V at -10 dBm. At nominal drive ss_cold_hv gives 1.401 V (LO cascode) and 11.38 dB, and -15 dBm RF gives 1.402 V, so the misses come from the largest allowed inputs on top of the coldest and highest-supply DC levels.
+
+Causes as far as they were read from the runs. The IF followers have their largest DC Vce in the cold at 3.6 V (1.065 V at typical process, 3.6 V and -40 C in `doc/levels.md`), and the gain is highest there, so the -10 dBm IF swing (430 mV, against 290 to 350 mV at ff_hot_lv, tt_hot_hv and ss_passives_fast) lifts them by some 0.5 V. Slow passives raise the load and the gain as well (431 mV of IF at ff_passives_slow), and there the same swing also takes the upper quad, whose collector is the IF node, under the floor. Their smallest DC Vce is 0.835 V at 3.0 V and 85 C, so a larger follower collector drop for all conditions would trade this miss for the floor there; the drop would have to follow Vbe as well as s. The LO cascode sits at 0.96 V DC at typical process, 3.6 V and -40 C and swings some 0.6 V at -2 dBm; lowering its window at high supply means taking less of its base level from the collector common mode without giving up the LO pair's floor margin at slow_cold. With ff transistors and slow passives its Vce spans 0.26 to 1.47 V at -2 dBm, 1.21 V, wider than the 1.2 V window at any level, so there the swing itself has to shrink; why it is widest at that crossing was not traced. The power-down Vbe of the stack diode was not traced. With ss transistors and fast passives the gain is the lowest of any case at nominal drive too (7.65 dB), and -8 dBm of LO takes it below 6 dB. The block bench `bias_modes` also stops in its operating-point transient at tt_hot_hv ('timestep too small'); no row uses it.

@@ -31,17 +31,17 @@ Levels are in V. Differential nodes are given on their p side. Where the archite
 | bias | mirror |  | 0.999 | 1.078 | 0.896 | 0.974 | 0.985 | 0.998 | 0.980 |
 | bias | vlq |  | 1.728 | 1.758 | 1.512 | 1.546 | 1.633 | 1.735 | 1.539 |
 | bias | vlo_bias |  | 1.760 | 1.805 | 1.548 | 1.597 | 1.674 | 1.767 | 1.591 |
-| bias | vuq |  | 2.463 | 2.824 | 2.377 | 2.745 | 2.600 | 2.470 | 2.730 |
+| bias | vuq |  | 2.463 | 2.824 | 2.377 | 2.744 | 2.600 | 2.470 | 2.729 |
 | bias | vgm |  | 1.726 | 1.756 | 1.504 | 1.540 | 1.629 | 1.730 | 1.535 |
 | bias | vdump |  | 1.518 | 1.544 | 1.328 | 1.359 | 1.435 | 1.525 | 1.352 |
-| bias | uq_c (vuq sink) |  | 1.175 | 0.953 | 0.923 | 0.737 | 0.942 | 1.219 | 0.651 |
+| bias | uq_c (vuq sink) |  | 1.249 | 1.060 | 1.006 | 0.852 | 1.037 | 1.291 | 0.770 |
 | transconductor | base_p | 1.63 at tt | 1.720 | 1.748 | 1.488 | 1.516 | 1.615 | 1.721 | 1.521 |
 | transconductor | tail | 0.71 to 0.81 at tt | 0.825 | 0.837 | 0.694 | 0.705 | 0.764 | 0.821 | 0.714 |
 | transconductor | gm_col_p | vcc - 1.6 s | 1.717 (1.837) | 1.740 (1.814) | 1.551 (1.603) | 1.606 (1.580) | 1.650 (1.700) | 1.753 (1.837) | 1.530 (1.580) |
 | lower quad | lq_p | 0.71 to 0.81 at tt | 0.848 | 0.864 | 0.728 | 0.741 | 0.794 | 0.846 | 0.751 |
 | lower quad | lo_ip | 1.63 at tt | 1.722 | 1.748 | 1.492 | 1.518 | 1.617 | 1.724 | 1.523 |
-| upper quad | mid_a (lower-quad collector) | 1.73 at tt | 1.476 | 1.765 | 1.492 | 1.789 | 1.631 | 1.483 | 1.770 |
-| upper quad | lo_qp | vcc - 0.65 s | 2.463 (2.528) | 2.824 (2.874) | 2.376 (2.433) | 2.743 (2.779) | 2.599 (2.650) | 2.470 (2.528) | 2.729 (2.779) |
+| upper quad | mid_a (lower-quad collector) | 1.73 at tt | 1.476 | 1.765 | 1.492 | 1.789 | 1.630 | 1.483 | 1.769 |
+| upper quad | lo_qp | vcc - 0.65 s | 2.463 (2.528) | 2.823 (2.874) | 2.375 (2.433) | 2.743 (2.779) | 2.599 (2.650) | 2.470 (2.528) | 2.728 (2.779) |
 | IF output | out_p | vcc - 0.45 s | 2.443 (2.673) | 2.787 (3.098) | 2.376 (2.607) | 2.733 (3.032) | 2.583 (2.850) | 2.457 (2.673) | 2.701 (3.032) |
 | IF output | ef_col_p | vcc - 0.3 s | 2.502 (2.782) | 2.994 (3.265) | 2.479 (2.738) | 2.967 (3.221) | 2.735 (3.000) | 2.496 (2.782) | 2.977 (3.221) |
 | IF output | if_p | 2.01 at tt | 1.590 | 1.929 | 1.644 | 1.995 | 1.791 | 1.599 | 1.968 |
@@ -60,7 +60,7 @@ Levels are in V. Differential nodes are given on their p side. Where the archite
 | Run | vcc (mA) | vcclo (mA) | vddl (uA) | vcc and vcclo (mA) |
 |---|---|---|---|---|
 | tt_cold_lv | 8.087 | 4.096 | 0.000 | 12.183 |
-| tt_cold_hv | 11.637 | 5.512 | 0.000 | 17.150 |
+| tt_cold_hv | 11.638 | 5.512 | 0.000 | 17.150 |
 | tt_hot_lv | 8.831 | 4.264 | 0.003 | 13.095 |
 | tt_hot_hv | 12.151 | 5.649 | 0.004 | 17.800 |
 | tt | 10.205 | 4.891 | 0.000 | 15.096 |
@@ -74,30 +74,30 @@ Only npns that carry more than 10 uA count. The architecture gives the DC range 
 | Largest Vce (V) | Architecture | tt_cold_lv | tt_cold_hv | tt_hot_lv | tt_hot_hv | tt | slow_cold | fast_hot | Device |
 |---|---|---|---|---|---|---|---|---|---|
 | transconductor pair | 0.85 to 0.89 | 0.887 | 0.895 | 0.852 | 0.893 | 0.879 | 0.927 | 0.806 | xcore.x82 (gm_col_n base_n le_n), slow_cold |
-| lower quad | 0.69 to 1.14 | 0.628 | 0.901 | 0.764 | 1.048 | 0.837 | 0.637 | 1.019 | xcore.x96 (mid_a lo_ip lq_p), tt_hot_hv |
-| upper quad | 0.88 to 1.04 | 0.836 | 0.828 | 0.738 | 0.740 | 0.784 | 0.847 | 0.719 | xcore.xupper_ap4 (out_p lo_qp e_ap4), slow_cold |
+| lower quad | 0.69 to 1.14 | 0.628 | 0.901 | 0.764 | 1.047 | 0.837 | 0.637 | 1.019 | xcore.x89 (mid_a lo_im lq_n), tt_hot_hv |
+| upper quad | 0.88 to 1.04 | 0.836 | 0.829 | 0.738 | 0.741 | 0.785 | 0.847 | 0.720 | xcore.xupper_ap4 (out_p lo_qp e_ap4), slow_cold |
 | IF followers | 0.87 to 1.05 | 0.912 | 1.065 | 0.835 | 0.972 | 0.944 | 0.897 | 1.008 | xcore.x106 (ef_col_n out_n if_n), tt_cold_hv |
-| current sinks | 0.40 to 0.70 | 0.699 | 0.645 | 0.563 | 0.510 | 0.603 | 0.702 | 0.510 | xbias.xq_lqn1 (lq_n mirror lqn_e1), slow_cold |
+| current sinks | 0.40 to 0.70 | 0.699 | 0.645 | 0.563 | 0.510 | 0.603 | 0.702 | 0.510 | xbias.xq_lqn2 (lq_n mirror lqn_e2), slow_cold |
 | LO pair | 0.48 to 0.80 | 0.896 | 0.912 | 0.796 | 0.911 | 0.853 | 0.903 | 0.894 | xlo.xqld (ld ld vss), tt_cold_hv |
 | LO cascodes | 0.82 to 0.92 | 0.888 | 0.957 | 0.852 | 0.931 | 0.906 | 0.896 | 0.914 | xlo.xqcp (tp g kp), tt_cold_hv |
 | LO followers | 0.82 to 0.98 | 0.853 | 0.973 | 0.821 | 0.928 | 0.894 | 0.843 | 0.960 | xlo.xqfn (f tn lo_n), tt_cold_hv |
-| reference and level generators |  | 1.019 | 0.880 | 0.761 | 0.774 | 0.820 | 1.067 | 0.769 | xbias.xq_uq (uq_c mirror uq_e), slow_cold |
+| reference and level generators |  | 1.093 | 0.880 | 0.830 | 0.774 | 0.835 | 1.139 | 0.769 | xbias.xq_uq (uq_c mirror uq_e), slow_cold |
 | dump devices |  | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA |  |
 
 | Smallest Vce (V) | Architecture | tt_cold_lv | tt_cold_hv | tt_hot_lv | tt_hot_hv | tt | slow_cold | fast_hot | Device |
 |---|---|---|---|---|---|---|---|---|---|
 | transconductor pair | 0.85 to 0.89 | 0.887 | 0.895 | 0.852 | 0.893 | 0.879 | 0.927 | 0.806 | xcore.x102 (gm_col_p base_p le_p), fast_hot |
-| lower quad | 0.69 to 1.14 | 0.628 | 0.901 | 0.764 | 1.048 | 0.837 | 0.637 | 1.019 | xcore.x78 (mid_b lo_ip lq_n), tt_cold_lv |
-| upper quad | 0.88 to 1.04 | 0.836 | 0.828 | 0.738 | 0.740 | 0.784 | 0.847 | 0.719 | xcore.xupper_an5 (out_n lo_qn e_an5), fast_hot |
+| lower quad | 0.69 to 1.14 | 0.628 | 0.901 | 0.764 | 1.047 | 0.837 | 0.637 | 1.019 | xcore.x74 (mid_b lo_im lq_p), tt_cold_lv |
+| upper quad | 0.88 to 1.04 | 0.836 | 0.829 | 0.738 | 0.741 | 0.785 | 0.847 | 0.720 | xcore.xupper_an5 (out_n lo_qn e_an5), fast_hot |
 | IF followers | 0.87 to 1.05 | 0.912 | 1.065 | 0.835 | 0.972 | 0.944 | 0.897 | 1.008 | xcore.x69 (ef_col_p out_p if_p), tt_hot_lv |
 | current sinks | 0.40 to 0.70 | 0.624 | 0.550 | 0.478 | 0.413 | 0.514 | 0.632 | 0.400 | xbias.xq_ilo1 (i_lo mirror ilo_e1), fast_hot |
 | LO pair | 0.48 to 0.80 | 0.651 | 0.829 | 0.689 | 0.707 | 0.757 | 0.658 | 0.703 | xlo.xqn (kn bn dn), tt_cold_lv |
 | LO cascodes | 0.82 to 0.92 | 0.888 | 0.957 | 0.852 | 0.931 | 0.906 | 0.896 | 0.914 | xlo.xqcn (tn g kn), tt_hot_lv |
 | LO followers | 0.82 to 0.98 | 0.853 | 0.973 | 0.821 | 0.928 | 0.894 | 0.843 | 0.960 | xlo.xqfp (f tp lo_p), tt_hot_lv |
-| reference and level generators |  | 0.843 | 0.726 | 0.719 | 0.494 | 0.740 | 0.847 | 0.399 | xbias.xq_uq (uq_c mirror uq_e), fast_hot |
+| reference and level generators |  | 0.843 | 0.833 | 0.719 | 0.608 | 0.784 | 0.847 | 0.517 | xbias.xq_uq (uq_c mirror uq_e), fast_hot |
 | dump devices |  | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA | none above 10 uA |  |
 
 ## Against the architecture
 
-Over the four crossings the DC Vce stays inside the architecture's range for the current sinks (0.41 to 0.70 V against 0.40 to 0.70 V) and the LO followers (0.82 to 0.97 V against 0.82 to 0.98 V). Over the four crossings the DC Vce leaves the architecture's range for the transconductor pair (0.85 to 0.90 V against 0.85 to 0.89 V), the lower quad (0.63 to 1.05 V against 0.69 to 1.14 V), the upper quad (0.74 to 0.84 V against 0.88 to 1.04 V), the IF followers (0.83 to 1.06 V against 0.87 to 1.05 V), the LO pair (0.65 to 0.91 V against 0.48 to 0.80 V) and the LO cascodes (0.85 to 0.96 V against 0.82 to 0.92 V). At 3.6 V and -40 C the largest DC Vce of any npn is 1.065 V, which meets the 1.3 V rule of the headroom budget. The largest DC Vce of any run is 1.067 V (slow_cold), within the specification's 1.5 V. The largest departures of the s-scaled levels from the architecture are gm_col_p -120 mV (tt_cold_lv), lo_qp -65 mV (tt_cold_lv), out_p -331 mV (fast_hot) and ef_col_p -286 mV (slow_cold). Between -40 and 85 C the Vbe of the lower vlq diode (xbias.xq_lqd2) moves -0.87 mV/K at 3.0 V and -0.85 mV/K at 3.6 V, against -0.9 mV/K in the architecture. Its current also follows vcc. No key node moves more than 0.001 mV over the 20 ns of any record.
+Over the four crossings the DC Vce stays inside the architecture's range for the current sinks (0.41 to 0.70 V against 0.40 to 0.70 V) and the LO followers (0.82 to 0.97 V against 0.82 to 0.98 V). Over the four crossings the DC Vce leaves the architecture's range for the transconductor pair (0.85 to 0.90 V against 0.85 to 0.89 V), the lower quad (0.63 to 1.05 V against 0.69 to 1.14 V), the upper quad (0.74 to 0.84 V against 0.88 to 1.04 V), the IF followers (0.83 to 1.06 V against 0.87 to 1.05 V), the LO pair (0.65 to 0.91 V against 0.48 to 0.80 V) and the LO cascodes (0.85 to 0.96 V against 0.82 to 0.92 V). At 3.6 V and -40 C the largest DC Vce of any npn is 1.065 V, which meets the 1.3 V rule of the headroom budget. The largest DC Vce of any run is 1.139 V (slow_cold), within the specification's 1.5 V. The largest departures of the s-scaled levels from the architecture are gm_col_p -120 mV (tt_cold_lv), lo_qp -65 mV (tt_cold_lv), out_p -331 mV (fast_hot) and ef_col_p -286 mV (slow_cold). Between -40 and 85 C the Vbe of the lower vlq diode (xbias.xq_lqd2) moves -0.87 mV/K at 3.0 V and -0.85 mV/K at 3.6 V, against -0.9 mV/K in the architecture. Its current also follows vcc. No key node moves more than 0.001 mV over the 20 ns of any record.
 
