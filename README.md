@@ -19,44 +19,46 @@ The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of this design on 2026-12-24, which ran `signoff run` on both configurations side by side, except the two stability rows, whose fast_hot runs lost their operating point in that run (see below). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
+The figures below come from one `.ci/run` on a clean clone of commit bd35f5b on 2026-12-25, which ran `signoff run` on both configurations side by side (log in `build/ci/` of the clone). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt | downconvert | at least 6 dB | 10.06 dB | | | 4.06 dB | met |
-| conversion_gain | downconvert | at least 6 dB | 10.06 dB | 11.32 dB | 8.46 dB | 2.46 dB | met |
-| lo_phase_error, worst of 2.625 and 2.8875 GHz | lo_phase | at most 3 deg | 0.44 deg | 0.27 deg | 0.66 deg | 2.34 deg | met |
+| conversion_gain | downconvert | at least 6 dB | 10.06 dB | 11.31 dB | 8.44 dB | 2.44 dB | met |
+| lo_phase_error, worst of 2.625 and 2.8875 GHz | lo_phase | at most 3 deg | 0.44 deg | 0.27 deg | 0.67 deg | 2.33 deg | met |
 | offset_sigma (90 % interval) | offset | at most 10 mV | 2.17 mV (1.80 to 2.78) | | | 7.83 mV | met |
-| lo_offset_shift, worst of 30 | offset | at most 10 mV | 3.40 mV (sample 25) | | | 6.60 mV | met |
+| lo_offset_shift, worst of 30 | offset | at most 10 mV | 3.41 mV (sample 25) | | | 6.59 mV | met |
 | readout_error | readout | at most 5 % | 0.47 % | 0.45 % | 0.51 % | 4.49 % | met |
 | supply_current | downconvert | at most 20 mA at tt | 15.13 mA | | | 4.87 mA | met |
 | vce_max | downconvert | at most 1.5 V | 1.30 V | 1.26 V | 1.35 V | 0.15 V | met |
 | p1db | model | at least -18 dBm | | | | | model not built, in `signoff/pending` |
 | model_gain_agreement | model | at most 0.5 dB | | | | | model not built, in `signoff/pending` |
-| lo2_leakage (stretch), worst of 30 | offset | at most -35 dBc | -43.62 dBc (sample 19) | | | 8.62 dB | met |
-| nf_dsb (stretch, estimate from .noise) | noise | at most 14 dB | 8.38 dB | 7.91 dB | 10.76 dB | 3.24 dB | met |
+| lo2_leakage (stretch), worst of 30 | offset | at most -35 dBc | -43.61 dBc (sample 19) | | | 8.61 dB | met |
+| nf_dsb (stretch, estimate from .noise) | noise | at most 14 dB | 8.36 dB | 9.75 dB | 11.15 dB | 2.85 dB | met |
 | logic and flow rows | logic, flow | | | | | | register not built, in `signoff/pending` |
 | vce_min (project) | downconvert | at least 0.3 V | 0.446 V | 0.447 V | 0.334 V | 34 mV | met |
-| vce_max_m15, vce_min_m15 (project, RF -15 dBm) | downconvert | 0.3 to 1.5 V | 0.439 to 1.305 V | 0.388 to 1.265 V | 0.334 to 1.355 V | 34 mV | met |
-| vce_max_m10, vce_min_m10 (project, RF -10 dBm) | downconvert | 0.3 to 1.5 V | 0.365 to 1.396 V | 0.336 to 1.339 V | 0.332 to 1.437 V | 32 mV | met |
-| vce_max_m10_hot, vce_min_m10_hot (project, RF -10 dBm, tt at 3.6 V and 85 C) | downconvert | 0.3 to 1.5 V | 0.334 to 1.465 V | | | 34 mV | met |
-| compression_m15 (project) | compression | at most 1 dB | 0.39 dB | 0.89 dB | 0.23 dB | 0.11 dB | met |
-| vce_min_lo, vce_max_lo (project, LO -8 and -2 dBm) | downconvert | 0.3 to 1.5 V | 0.318 to 1.430 V | 0.369 to 1.343 V | 0.309 to 1.476 V | 9 mV | met |
-| gain_lo (project, LO -8 and -2 dBm) | downconvert | at least 6 dB | 8.26 dB | 10.01 dB | 6.17 dB | 0.17 dB | met |
+| vce_max_m15, vce_min_m15 (project, RF -15 dBm) | downconvert | 0.3 to 1.5 V | 0.440 to 1.305 V | 0.388 to 1.265 V | 0.334 to 1.355 V | 34 mV | met |
+| vce_max_m10, vce_min_m10 (project, RF -10 dBm) | downconvert | 0.3 to 1.5 V | 0.366 to 1.395 V | 0.335 to 1.341 V | 0.332 to 1.436 V | 32 mV | met |
+| vce_max_m10_hot, vce_min_m10_hot (project, RF -10 dBm, tt at 3.6 V and 85 C) | downconvert | 0.3 to 1.5 V | 0.335 to 1.464 V | | | 35 mV | met |
+| compression_m15 (project) | compression | at most 1 dB | 0.40 dB | 0.91 dB | 0.24 dB | 0.09 dB | met |
+| vce_min_lo, vce_max_lo (project, LO -8 and -2 dBm) | downconvert | 0.3 to 1.5 V | 0.319 to 1.430 V | 0.369 to 1.342 V | 0.309 to 1.476 V | 9 mV | met |
+| gain_lo (project, LO -8 and -2 dBm) | downconvert | at least 6 dB | 8.26 dB | 10.01 dB | 6.16 dB | 0.16 dB | met |
 | transition_vce (project, LO silent) | transitions | at most 1.5 V | 1.31 V | 1.36 V | 1.29 V | 0.14 V | met |
 | powerdown_current (project, LO silent) | transitions | at most 10 uA | 1.48 uA | 1.28 uA | 1.76 uA | 8.24 uA | met |
-| pd_pulse_vce (project, pd pulses of 2, 10, 30, 60 and 120 ns, LO running) | pd_edges | at most 1.5 V | 1.33 V | 1.46 V | 1.45 V | 37 mV | met |
+| pd_pulse_vce (project, pd pulses of 2, 10, 30, 60 and 120 ns, LO running) | pd_edges | at most 1.5 V | 1.33 V | 1.46 V | 1.45 V | 36 mV | met |
 | pd_edge_vce (project, the 120 ns pulse) | pd_edges | at most 1.5 V | 1.33 V | 1.33 V | 1.41 V | 91 mV | met |
 | powerdown_lo_current (project, LO running) | powerdown | at most 10 uA | 1.48 uA | 1.25 uA | 1.76 uA | 8.24 uA | met |
-| powerdown_vbe (project, LO running) | powerdown | at most 0.3 V | 0.178 V | 0.288 V | 0.161 V | 12 mV | met |
-| if_follower_ringdown, lo_follower_ringdown (project) | stability | at most 1 % | 0.21 %, 0.16 % | 0.70 %, 0.12 % | 0.20 %, 0.19 % | 0.30 % | not met in the CI run, see below |
-| core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 10.93 dB | 12.18 dB | 9.22 dB | 3.22 dB | met, SIGNOFF PASS |
+| powerdown_vbe (project, LO running) | powerdown | at most 0.3 V | 0.177 V | 0.288 V | 0.161 V | 12 mV | met |
+| if_follower_ringdown, lo_follower_ringdown (project) | stability | at most 1 % | 0.21 %, 0.15 % | 0.71 %, 0.12 % | 0.20 %, 0.18 % | 0.29 % | met |
+| core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 10.92 dB | 12.17 dB | 9.21 dB | 3.21 dB | met, SIGNOFF PASS |
 
 The offset interval is the two-sided 90 % chi-square confidence interval of a sigma from 30 samples, 0.83 to 1.28 times the sample sigma (`benches/measure/confidence.py`).
 
-In that CI run both `stability` runs at fast_hot lost their operating point in the Newton search that the deck used, so `signoff/bhamix.toml` ended SIGNOFF FAIL on the rows `if_follower_ringdown` and `lo_follower_ringdown` and, through them, on the two follower faults. The deck now finds its operating point by a 200 ns transient. The stability figures in the table come from `signoff sim signoff/bhamix.toml stability --corner tt,slow_cold,fast_hot` on a copy of this revision with that change alone, and the IF figure is given before the LO figure in each cell. With a 2 us transient in its place the LO follower fault copy left 97.4 % and 98.3 % of the kick at slow_cold and tt, while the IF follower fault copy had not finished after 21 minutes. The fault copies have not been run with the 200 ns transient. The whole of `.ci/run` has not been run again after that change. The rest of that CI run met every row that is not in `signoff/pending`, the readout fault was caught, and `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 125 s. The run took 2505 s in all, with the recorded make targets running beside it at low priority, so it is over the 30-minute aim.
+The stability deck finds its operating point by a 200 ns transient with both IF outputs damped for its first nanosecond, and the IF figure is given before the LO figure in each cell. Every row that is not in `signoff/pending` was met, `signoff/bhamix.toml` ended SIGNOFF OPEN on the model, register and flow rows of `signoff/pending` alone, and all three of its planted faults were caught: the readout copy fault at 556 to 564 %, the IF follower base fault at 32.6 to 36.6 % and the LO follower base fault at 98.2 to 99.6 %. `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 305 s.
 
-The gain spreads 2.86 dB over the three corners. It lies 1.0 dB below the design before this revision at tt and 1.4 dB below at fast_hot, because the upper quad now switches 2.25 mA a side with the same LO (`doc/failures.md`). The narrowest margins are the gain at fast_hot with the LO at -8 dBm (6.17 dB against 6 dB), the LO pair sink `xbias.xq_ilo1` at fast_hot with the LO at -2 dBm (0.309 V against 0.3 V), the largest Vbe in power-down at slow_cold (0.288 V against 0.3 V) and the compression at slow_cold (0.89 dB against 1 dB).
+The run took 5137 s in all, far over the 30-minute aim: 3628 s for the rows of `signoff/bhamix.toml`, 1462 s for its faults and 45 s for the set-up, the tests, the tables and the layout before sign-off. The 15 `pd_edges` runs took 830 to 1040 s each with every core busy, and the LO follower fault copy at tt alone took 1459 s, close to the 30-minute limit of a run (`doc/failures.md`, section "CI time after the looser step control").
+
+The gain spreads 2.87 dB over the three corners. The narrowest margins are the gain at fast_hot with the LO at -8 dBm (6.16 dB against 6 dB), the LO pair sink `xbias.xq_ilo1` at fast_hot with the LO at -2 dBm (0.309 V against 0.3 V), the largest Vbe in power-down at slow_cold (0.288 V against 0.3 V) and the compression at slow_cold (0.91 dB against 1 dB).
 
 Every record in `doc/` was remade on this design, each by its make target on 8 cores shared among the targets. `make levels` (`doc/levels.md`): every npn stays at or below 1.14 V of DC Vce, and 1.065 V at 3.6 V and -40 C. `make vce-mismatch` (`doc/vce_mismatch.md`): over 30 seeds the Vce stays within 0.423 to 1.282 V at slow_cold and 0.315 to 1.443 V at fast_hot, the floor set by the LO pair sink `xbias.xq_ilo2`. `make offset-corners` (`doc/offset_corners.md`): the offset sigma is 1.64 mV (1.35 to 2.09) at slow_cold and 2.77 mV (2.29 to 3.55) at fast_hot, and the worst change when the LO is enabled 2.97 and 3.70 mV. `make self-mixing` (`doc/self_mixing.md`): at tt the self-mixing share of the IF offset is 0.193 mV on average over 30 seeds, sigma 0.094 mV, largest 0.332 mV (seed 3). `make crossings` (`doc/crossings.md`) misses seven figures at three of the five crossings, all at the largest allowed RF or LO input or in power-down: at ss, 3.6 V and -40 C the IF followers reach 1.581 V at -10 dBm RF, the LO cascode 1.549 V at -2 dBm LO, and a stack diode 0.301 V of Vbe in power-down; with ss transistors and fast passives the gain is 5.27 dB at -8 dBm LO; with ff transistors and slow passives the LO cascode falls to 0.259 V at -2 dBm LO, and at -10 dBm RF the upper quad falls to 0.265 V and the IF followers reach 1.502 V. No change has been tried for them yet, so they stand in `signoff/pending` as `crossing_misses`, and `doc/failures.md` gives what was read of their causes.
 
@@ -167,4 +169,4 @@ Block benches exercise part of the macro on its own. No row uses them, so sign-o
 | `if_v` | 1.791 V | 1.599 V | 1.969 V |
 | `lo_i_v`, `lo_q_v` | 1.617, 2.599 V | 1.725, 2.470 V | 1.523, 2.728 V |
 
-Every operating point is found by a 2 us transient from rest (`optran`), because the kit's HBT self-heating model hands the first Newton iteration a NaN. Sign-off notes this for each bench.
+Every operating point is found by a 2 us transient from rest (`optran`), because the kit's HBT self-heating model hands the first Newton iteration a NaN. Sign-off notes this for each bench. Every configuration sets ngspice's `trtol` to 20 and keeps `reltol` at 1e-4, which ran single transients about 2.5 times faster with the figures unchanged to within 0.01 dB of gain and 0.3 mV of Vce (`doc/failures.md`, section "Long faults phase and slow whole-circuit runs").
