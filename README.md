@@ -60,7 +60,7 @@ The run took 5137 s in all, far over the 30-minute aim: 3628 s for the rows of `
 
 The gain spreads 2.87 dB over the three corners. The narrowest margins are the gain at fast_hot with the LO at -8 dBm (6.16 dB against 6 dB), the LO pair sink `xbias.xq_ilo1` at fast_hot with the LO at -2 dBm (0.309 V against 0.3 V), the largest Vbe in power-down at slow_cold (0.288 V against 0.3 V) and the compression at slow_cold (0.91 dB against 1 dB).
 
-Every record in `doc/` was remade on this design, each by its make target on 8 cores shared among the targets. `make levels` (`doc/levels.md`): every npn stays at or below 1.14 V of DC Vce, and 1.065 V at 3.6 V and -40 C. `make vce-mismatch` (`doc/vce_mismatch.md`): over 30 seeds the Vce stays within 0.423 to 1.282 V at slow_cold and 0.315 to 1.443 V at fast_hot, the floor set by the LO pair sink `xbias.xq_ilo2`. `make offset-corners` (`doc/offset_corners.md`): the offset sigma is 1.64 mV (1.35 to 2.09) at slow_cold and 2.77 mV (2.29 to 3.55) at fast_hot, and the worst change when the LO is enabled 2.97 and 3.70 mV. `make self-mixing` (`doc/self_mixing.md`): at tt the self-mixing share of the IF offset is 0.193 mV on average over 30 seeds, sigma 0.094 mV, largest 0.332 mV (seed 3). `make crossings` (`doc/crossings.md`) misses seven figures at three of the five crossings, all at the largest allowed RF or LO input or in power-down: at ss, 3.6 V and -40 C the IF followers reach 1.581 V at -10 dBm RF, the LO cascode 1.549 V at -2 dBm LO, and a stack diode 0.301 V of Vbe in power-down; with ss transistors and fast passives the gain is 5.27 dB at -8 dBm LO; with ff transistors and slow passives the LO cascode falls to 0.259 V at -2 dBm LO, and at -10 dBm RF the upper quad falls to 0.265 V and the IF followers reach 1.502 V. No change has been tried for them yet, so they stand in `signoff/pending` as `crossing_misses`, and `doc/failures.md` gives what was read of their causes.
+Every record in `doc/` was remade on this design, each by its make target on 8 cores shared among the targets, and every whole-circuit run in them simulates the extracted core with the schematics of the other blocks. `make levels` (`doc/levels.md`): every npn stays at or below 1.14 V of DC Vce, and 1.065 V at 3.6 V and -40 C. `make vce-mismatch` (`doc/vce_mismatch.md`): over 30 seeds the Vce stays within 0.423 to 1.282 V at slow_cold and 0.315 to 1.443 V at fast_hot, the floor set by the LO pair sink `xbias.xq_ilo2`. `make offset-corners` (`doc/offset_corners.md`): the offset sigma is 1.64 mV (1.35 to 2.09) at slow_cold and 2.77 mV (2.29 to 3.55) at fast_hot, and the worst change when the LO is enabled 2.97 and 3.70 mV. `make self-mixing` (`doc/self_mixing.md`): at tt the self-mixing share of the IF offset is 0.193 mV on average over 30 seeds, sigma 0.094 mV, largest 0.332 mV (seed 3). `make crossings` (`doc/crossings.md`) misses seven figures at three of the five crossings, all at the largest allowed RF or LO input or in power-down: at ss, 3.6 V and -40 C the IF followers reach 1.581 V at -10 dBm RF, the LO cascode 1.549 V at -2 dBm LO, and a stack diode 0.301 V of Vbe in power-down; with ss transistors and fast passives the gain is 5.27 dB at -8 dBm LO; with ff transistors and slow passives the LO cascode falls to 0.259 V at -2 dBm LO, and at -10 dBm RF the upper quad falls to 0.265 V and the IF followers reach 1.502 V. No change has been tried for them yet, so they stand in `signoff/pending` as `crossing_misses`, and `doc/failures.md` gives what was read of their causes.
 
 ## Blocks
 

@@ -328,8 +328,8 @@ The first run of `make vce-mismatch` on commit 074e439 (30 seeds at slow_cold an
 
 The commands are `signoff sim benches/crossings.toml downconvert --corner ss_cold_hv --out build/crossings/downconvert-ss_cold_hv -j 1`, the same with `powerdown` for the power-down figure (`build/crossings/powerdown-ss_cold_hv`), and `signoff sim benches/crossings.toml downconvert --corner CROSSING --out build/crossings/downconvert-CROSSING -j 1` for ss_passives_fast and ff_passives_slow. The downconvert runs at ff_passives_slow also run the rows' own case of 3.6 V and 85 C on those process corners, which is not a crossing of the report and is left out of it; there the IF followers reach 1.546 V and the upper quad 0.213 V at -10 dBm. At nominal drive ss_cold_hv gives 1.401 V (LO cascode) and 11.38 dB, and -15 dBm RF gives 1.402 V, so the misses come from the largest allowed inputs on top of the coldest and highest-supply DC levels.
 
-Causes as far as they were read from the runs. The IF followers have their largest DC Vce in the cold at 3.6 V (1.065 V at typical process, 3.6 V and -40 C in `doc/levels.md`), and the gain is highest there, so the -10 dBm IF swing (430 mV, against 290 to 350 mV at ff_hot_lv, tt_hot_hv and ss_passives_fast) lifts them by some 0.5 V. Slow passives raise the load and the gain as well (431 mV of IF at ff_passives_slow), and there the same swing also takes the upper quad, whose collector is the IF node, under the floor. Their smallest DC Vce is 0.835 V at 3.0 V and 85 C, so a larger follower collector drop for all conditions would trade this miss for the floor there; the drop would have to follow Vbe as well as s. The LO cascode sits at 0.96 V DC at typical process, 3.6 V and -40 C and swings some 0.6 V at -2 dBm; lowering its window at high supply means taking less of its base level from the collector common mode without giving up the LO pair's floor margin at slow_cold. With ff transistors and slow passives its Vce spans 0.26 to 1.47 V at -2 dBm, 1.21 V, wider than the 1.2 V window at any level, so there the swing itself has to shrink; why it is widest at that crossing was not traced. The power-down Vbe of the stack diode was not traced. With ss transistors and fast passives the gain is the lowest of any case at nominal drive too (7.65 dB), and -8 dBm of LO takes it below 6 dB. The block bench `bias_modes` also stops in its operating-point transient at tt_hot_hv ('timestep too small'); no row uses it.
+Causes as far as they were read from the runs. The IF followers have their largest DC Vce in the cold at 3.6 V (1.065 V at typical process, 3.6 V and -40 C in `doc/levels.md`), and the gain is highest there, so the -10 dBm IF swing is the largest of these crossings (430 mV, against 290 to 354 mV at ss_passives_fast, ff_hot_lv and tt_hot_hv). The gain is also high at ff_passives_slow (11.95 dB at nominal drive, 431 mV of IF at -10 dBm), and there the swing also takes the upper quad, whose collector is the IF node, under the floor. How much of the follower's Vce at -10 dBm is DC level and how much swing was not read from the waveforms. Their smallest DC Vce is 0.835 V at 3.0 V and 85 C, so a larger follower collector drop for all conditions would trade this miss for the floor there; the drop would have to follow Vbe as well as s. The LO cascode sits at 0.96 V DC at typical process, 3.6 V and -40 C and swings some 0.6 V at -2 dBm; lowering its window at high supply means taking less of its base level from the collector common mode without giving up the LO pair's floor margin at slow_cold. With ff transistors and slow passives its Vce spans 0.26 to 1.47 V at -2 dBm, 1.21 V, wider than the 1.2 V window at any level, so there the swing itself has to shrink; why it is widest at that crossing was not traced. The power-down Vbe of the stack diode was not traced. With ss transistors and fast passives the gain is the lowest of any case at nominal drive too (7.65 dB), and -8 dBm of LO takes it below 6 dB. The block bench `bias_modes` also stops in its operating-point transient at tt_hot_hv ('timestep too small'); no row uses it.
 
 ## CI time after the looser step control
 
-The CI run of commit bd35f5b on a clean clone (`.ci/run`, logs in the clone's `build/ci/`) was green but took 5137 s against the 30-minute aim, longer than the 3650 s of commit b88709a. The rows of `signoff/bhamix.toml` took 3628 s and its faults 1462 s. With all 8 cores busy, each of the 15 `pd_edges` runs took 830 to 1040 s and each `downconvert` variant 300 to 660 s, so the single-run gains of trtol 20 measured on an idle machine did not carry over to a loaded one. The faults phase was one run long: the LO follower base fault copy at tt took 1459 s, while the same copy took 179 s at slow_cold and at fast_hot and the IF follower base copy 63 to 71 s a corner. The damping of the stability deck covers the IF outputs only, and the LO follower copy at tt oscillates through the whole 200 ns operating-point transient, so it stands within a few minutes of the 30-minute limit of a run, where it would stop and fail. Not tried yet: damping the LO follower outputs in the same way during the search, a shorter operating-point transient for the stability deck, and shorter `pd_edges` records.
+The CI run of commit bd35f5b on a clean clone (`.ci/run`, logs in the clone's `build/ci/`) was green but took 5137 s against the 30-minute aim, longer than the 3650 s of commit b88709a. The rows of `signoff/bhamix.toml` took 3628 s and its faults 1462 s. With all 8 cores busy, each of the 15 `pd_edges` runs took 830 to 1040 s and each `downconvert` variant 300 to 660 s, so the single-run gains of trtol 20 measured on an idle machine did not carry over to a loaded one. The faults phase was one run long: the LO follower base fault copy at tt took 1459 s, while the same copy took 179 s at slow_cold and at fast_hot and the IF follower base copy 63 to 71 s a corner. The damping of the stability deck covers the IF outputs only. Why the LO follower copy is slow at tt alone was not traced; an oscillation through the 200 ns operating-point transient, as the IF copy showed before its damping, is the likely cause. At 1459 s it stands within a few minutes of the 30-minute limit of a run, where it would stop and fail. Not tried yet: damping the LO follower outputs in the same way during the search, a shorter operating-point transient for the stability deck, and shorter `pd_edges` records.
