@@ -14,9 +14,8 @@ vhold hold 0 1.2
 rhold hold ibias_out 100
 
 * send one pd pulse from normal mode
-* The hold lets go up to 235 ns after the sequencer latch clears (slow_cold), and the latch
-* clears 200 ns after pd rises at the latest, so the record ends about 30 ns after the exit of
-* the default pulse and of every shorter one.
+* The sequencer latch keeps pd until its delay chain has run, and the hold lets go last, for every
+* pulse width 303 ns into the record at fast_hot, 364 ns at tt and 432 ns at slow_cold.
 .param pd_width=200n
 vpd_in pd_in 0 pwl(0 0 20n 0 20.1n {vddl} {20.1n+pd_width} {vddl} {20.2n+pd_width} 0)
 vlo_only_in lo_only_in 0 0
@@ -27,10 +26,23 @@ xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out b
 
 .save v(xdut.vcclo_sw) v(xdut.hold_h) v(xdut.hdr_off_h) v(xdut.xbias.xseq.pd_latch_h) v(xdut.xlo.bp) v(xdut.xlo.bn) v(xdut.xlo.g) v(xdut.vlo_bias)
 
+* End the record 60 ns after the hold lets go, the last step of the exit, in place of one fixed
+* length for every corner. In the 490 ns records of every corner and width (CI run of commit
+* bd35f5b) the largest Vce came 4 to 13 ns after pd rose, and from 40 ns after the hold let go
+* no npn passed 1.26 V at slow_cold, 1.30 V at tt or 1.35 V at fast_hot. 800 ns bounds a record
+* whose hold never lets go.
 .control
 set num_threads=1
 set filetype=binary
-tran 10p 490n 0 10p
+stop when time > 200n when v(xdut.hold_h) < 1
+tran 10p 800n 0 10p
+let hold_gone = time[length(time) - 1]
+let record_end = hold_gone + 60n
+if hold_gone < 799n
+  delete all
+  stop when time > $&record_end
+  resume
+end
 write pd_edges.raw
 .endc
 .end

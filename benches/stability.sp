@@ -14,12 +14,14 @@ rhold hold ibias_out 100
 
 xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out bhamix
 
-* Damp the IF outputs with 10 ohm and 30 pF to ground during the operating-point search, and let
-* them go 1 ns into the run, 4 ns before the first kick. The operating point comes from a 200 ns
-* transient, and the 5 nH follower-base fault copy spent 343 s at tt resolving every cycle of its
-* oscillation there; damped, two corners took 44 s and still missed the row by 33 and 34 %
-* (trial runs on a patched copy, not kept). 50 ohm and 10 pF did not stop it at tt. The series
-* capacitor leaves every DC level as it is, and the ring-down of the design moved by 0.005 %.
+* Damp the IF and LO follower outputs with 10 ohm and 30 pF to ground during the operating-point
+* search, and let them go 1 ns into the run, 4 ns before the first kick. The operating point comes
+* from a 200 ns transient, and a 5 nH follower-base fault copy spends it resolving every cycle of
+* its oscillation: the IF copy 343 s at tt, damped 44 s a corner, still missing the row by 33 and
+* 34 % (50 ohm and 10 pF did not stop it at tt); the LO copy 1459 s at tt in CI, damped 238 to
+* 282 s a corner on one thread, still missing the row by 99 % (trial runs on patched copies, not
+* kept). The series capacitors leave every DC level as it is. The ring-down of the design moved
+* by 0.005 % with the IF damping, and by at most 0.011 % more with the LO damping.
 vdamp damp_on 0 pwl(0 1 1n 1 1.5n 0)
 sdamp_p if_p damp_p damp_on 0 damp_switch
 rdamp_p damp_p damp_cp 10
@@ -27,6 +29,12 @@ cdamp_p damp_cp vss 30p
 sdamp_n if_n damp_n damp_on 0 damp_switch
 rdamp_n damp_n damp_cn 10
 cdamp_n damp_cn vss 30p
+sdamp_lp xdut.lo_p damp_lp damp_on 0 damp_switch
+rdamp_lp damp_lp damp_clp 10
+cdamp_lp damp_clp vss 30p
+sdamp_ln xdut.lo_n damp_ln damp_on 0 damp_switch
+rdamp_ln damp_ln damp_cln 10
+cdamp_ln damp_cln vss 30p
 .model damp_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * kick each follower base and output of one group in turn

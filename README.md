@@ -144,7 +144,7 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 | `noise` | `nf_dsb_db` | an estimate from `.noise`, described below |
 | `stability` | `ringdown_pct` | a 20 ps current kick at each follower base and output of one group in turn, the IF followers (`group` 0) or the LO followers (`group` 1), 1 mA and 0.2 mA at the small LO follower bases, LO silent, and what is left of the first swing 2 ns later. |
 | `transitions` | `vce_max_v`, `pd_supply_ua` | normal, LO-only, normal, power-down and normal with the LO silent, the Vce scan over the whole record, and the supply current late in power-down |
-| `pd_edges` | `vce_max_v` | one pd pulse of `pd_width` (200 ns unless a row sets it) from normal mode with the LO at -5 dBm, the Vce scan over the whole record until the exit has finished |
+| `pd_edges` | `vce_max_v` | one pd pulse of `pd_width` (200 ns unless a row sets it) from normal mode with the LO at -5 dBm, the Vce scan over the whole record, which ends 60 ns after the hold lets go, the last step of the exit |
 | `powerdown` | `pd_supply_ua`, `vbe_max_v` | power-down with the LO at -5 dBm, the supply current and the largest Vbe of any npn over the last 26 LO periods |
 | `levels` | node levels, supply currents, `vce_GROUP_max_v`, `vce_GROUP_min_v` | normal mode with the LO silent, the last point of a 20 ns transient, and the largest and smallest Vce of each block among the npns above 10 uA |
 | `self_mixing` | `vos_normal_mv`, `vos_lo_only_mv`, `self_mixing_mv` | LO at -5 dBm throughout and RF terminated, the mean differential IF over whole LO periods from 14 to 24 ns in normal mode and from 80 to 92 ns in LO-only mode, which starts at 24 ns |

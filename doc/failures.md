@@ -333,3 +333,21 @@ Causes as far as they were read from the runs. The IF followers have their large
 ## CI time after the looser step control
 
 The CI run of commit bd35f5b on a clean clone (`.ci/run`, logs in the clone's `build/ci/`) was green but took 5137 s against the 30-minute aim, longer than the 3650 s of commit b88709a. The rows of `signoff/bhamix.toml` took 3628 s and its faults 1462 s. With all 8 cores busy, each of the 15 `pd_edges` runs took 830 to 1040 s and each `downconvert` variant 300 to 660 s, so the single-run gains of trtol 20 measured on an idle machine did not carry over to a loaded one. The faults phase was one run long: the LO follower base fault copy at tt took 1459 s, while the same copy took 179 s at slow_cold and at fast_hot and the IF follower base copy 63 to 71 s a corner. The damping of the stability deck covers the IF outputs only. Why the LO follower copy is slow at tt alone was not traced; an oscillation through the 200 ns operating-point transient, as the IF copy showed before its damping, is the likely cause. At 1459 s it stands within a few minutes of the 30-minute limit of a run, where it would stop and fail. Not tried yet: damping the LO follower outputs in the same way during the search, a shorter operating-point transient for the stability deck, and shorter `pd_edges` records.
+
+## A fault copy over the 30-minute limit of a run, and the floor of CI time
+
+CI on the submission of commit 498ed81 failed after 5975 s: the LO follower base fault copy at tt was still running in `stability` when the 30-minute limit of a run stopped it, so the fault had no value at one corner and the faults check failed. The same copy had taken 1459 s in the green run of commit bd35f5b on this machine. A single run of the copy at tt (`signoff sim signoff/bhamix.toml stability --corner tt --at group=1 --out build/sim/trial-lo-tt -j 1`, on a patched copy, not kept) showed why: once kicked, the copy oscillates at 25 GHz with 0.5 V peak to peak on `lo_p`, and the time step falls to about 2 ps. Through the 200 ns operating-point transient the same oscillation costs some 100 000 steps. The stability deck now damps the LO follower outputs during the operating-point search as it already damped the IF outputs. The copy then took 238 s at tt, 263 s at slow_cold and 282 s at fast_hot on one thread and still missed the row by 99 % at every corner (the same command with `--corner slow_cold,fast_hot`, patched copy, not kept). On the design, the ring-down moved from 0.2148 to 0.2192 % (IF, tt), 0.1981 to 0.2086 % (IF, fast_hot), 0.7055 to 0.6998 % (IF, slow_cold) and by less than 0.0005 % on the LO followers (`signoff sim signoff/bhamix.toml stability --corner tt --at group=0,1 --out build/sim/trial-stab-tt -j 2`, and the same at slow_cold and fast_hot, on a copy with the new deck, not kept).
+
+`pd_edges` ran 490 ns at every corner, while the hold lets go, the last step of the exit, 303 ns into the record at fast_hot, 364 ns at tt and 432 ns at slow_cold, the same for every pulse width. In every record of that green run the largest Vce came 4 to 13 ns after pd rose, and from 40 ns after the hold let go no npn passed 1.26 V at slow_cold, 1.30 V at tt or 1.35 V at fast_hot. The record now stops 60 ns after the hold lets go, through ngspice's `stop when`. The 10 ns pulse at fast_hot gave the same 1.45031 V and ended at 363 ns (`signoff sim signoff/bhamix.toml pd_edges --corner fast_hot --at pd_width=1e-8 --out build/sim/trial-pdstop -j 1`, on a copy with the new deck, not kept). This saves about a quarter of each fast_hot run and an eighth of each tt run; slow_cold stays as it was. The `pd_edges` figures in `doc/crossings.md` come from the fixed 490 ns record and were not remade.
+
+Tried and not kept (trial runs on modified copies of the configuration or benches, not kept):
+
+| Change | Time | Figures | Why not kept |
+|---|---|---|---|
+| `pd_edges` step limit 20 ps and 30 ps in place of 10 ps (slow_cold, 10 ns pulse) | 999 s and 1004 s against 889 s | 1.4517 V and 1.4487 V against 1.4639 V | slower, since the error estimate sets a step near 10 ps anyway and more steps are rejected, and the peak Vce fell by 12 to 15 mV |
+| KLU in place of Sparse 1.3 (`downconvert` and its variants at tt) | 3 to 21 % less per run | gain and Vce equal to every printed digit | KLU gives wrong `.noise` results here, so the noise deck would have to switch back, and the gain is small; not worth a solver change under every record |
+| operating-point transient with a 10 ns in place of a 1 ns step | the search 3 times faster, some 25 s less per run | `nf_dsb_db` 8.241 against 8.36 dB at tt, `powerdown.vbe_max_v` 0.1737 against 0.1766 V | the search leaves high-impedance nodes unsettled after 2 us, so the figures depend on its step |
+
+That last trial found that the 2 us search does not settle the cascode-base diode stack of the LO buffer in power-down. A 20 us search with the 1 ns step gave `powerdown.vbe_max_v` 0.1674 V at tt and 0.2749 V at slow_cold, against 0.1766 and 0.2877 V from the 2 us search, and 0.2875 V at the ss_cold_hv crossing, against the 0.301 V that stands in `crossing_misses` (`signoff sim signoff/bhamix.toml powerdown --corner tt,slow_cold --out build/sim/trial-pdlong -j 2` and `signoff sim benches/crossings.toml powerdown --corner ss_cold_hv --out build/sim/trial-pdlong-sch -j 1`, on a copy with `optran 0 0 0 1n 20u 0`, not kept). The signed-off power-down Vbe is therefore read before the stack has settled, and the settled figure was lower in all three cases. A 20 us search with a 10 ns step stopped with 'timestep too small' at ss_cold_hv, and a 20 us search with a 1 ns step costs about 200 s more a run, so the bench was left as it is and the crossing figure stays listed.
+
+What sets the floor. A whole-circuit transient spends about two thirds of its time loading the device models and a fifth factoring the matrix (`rusage all` after a 6 ns `downconvert` at tt: 12.0 s of transient, 8.0 s load, 2.7 s factor, 0.6 s solve, and 19 s before it in the operating-point search, trial copy, not kept), so the cost follows the simulated time with the LO running, about 2 s per ns on one idle thread. With every core busy a run takes 1.5 to 2 times as long as alone. The rows need some 15 × 0.4 us of `pd_edges`, 16 × 82 ns of `downconvert`, 30 × 40 ns of offset samples, 3 × 82 ns of noise and 6 × 42 ns of compression, with the LO running, plus the faults, which start only once the rows have finished. That is near 19 000 CPU-seconds of single-thread time, about an hour on this machine with all cores busy, against the 30-minute aim; the aim is out of reach with the rows of the drawn-core review in, unless the sequencer's delays become shorter, which would change the power-down design that those rows sign off.
