@@ -19,7 +19,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit bd35f5b on 2026-12-25, which ran `signoff run` on both configurations side by side (log in `build/ci/` of the clone). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
+The figures below come from one `.ci/run` on a clean clone of commit 90c9aa5 on 2026-12-25, which ran `signoff run` on both configurations side by side (log in `build/ci/` of the clone). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,14 +49,14 @@ The figures below come from one `.ci/run` on a clean clone of commit bd35f5b on 
 | pd_edge_vce (project, the 120 ns pulse) | pd_edges | at most 1.5 V | 1.33 V | 1.33 V | 1.41 V | 91 mV | met |
 | powerdown_lo_current (project, LO running) | powerdown | at most 10 uA | 1.48 uA | 1.25 uA | 1.76 uA | 8.24 uA | met |
 | powerdown_vbe (project, LO running) | powerdown | at most 0.3 V | 0.177 V | 0.288 V | 0.161 V | 12 mV | met |
-| if_follower_ringdown, lo_follower_ringdown (project) | stability | at most 1 % | 0.21 %, 0.15 % | 0.71 %, 0.12 % | 0.20 %, 0.18 % | 0.29 % | met |
+| if_follower_ringdown, lo_follower_ringdown (project) | stability | at most 1 % | 0.22 %, 0.15 % | 0.70 %, 0.12 % | 0.21 %, 0.18 % | 0.30 % | met |
 | core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 10.92 dB | 12.17 dB | 9.21 dB | 3.21 dB | met, SIGNOFF PASS |
 
 The offset interval is the two-sided 90 % chi-square confidence interval of a sigma from 30 samples, 0.83 to 1.28 times the sample sigma (`benches/measure/confidence.py`).
 
-The stability deck finds its operating point by a 200 ns transient with both IF outputs damped for its first nanosecond, and the IF figure is given before the LO figure in each cell. Every row that is not in `signoff/pending` was met, `signoff/bhamix.toml` ended SIGNOFF OPEN on the model, register and flow rows of `signoff/pending` alone, and all three of its planted faults were caught: the readout copy fault at 556 to 564 %, the IF follower base fault at 32.6 to 36.6 % and the LO follower base fault at 98.2 to 99.6 %. `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 305 s.
+The stability deck finds its operating point by a 200 ns transient with both IF outputs and both LO follower outputs damped until its first nanosecond, and the IF figure is given before the LO figure in each cell. Every row that is not in `signoff/pending` was met, `signoff/bhamix.toml` ended SIGNOFF OPEN on the model, register and flow rows of `signoff/pending` alone, and all three of its planted faults were caught: the readout copy fault at 556 to 564 %, the IF follower base fault at 32.6 to 36.9 % and the LO follower base fault at 98.7 to 99.9 %. `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 365 s.
 
-The run took 5137 s in all, far over the 30-minute aim: 3628 s for the rows of `signoff/bhamix.toml`, 1462 s for its faults and 45 s for the set-up, the tests, the tables and the layout before sign-off. The 15 `pd_edges` runs took 830 to 1040 s each with every core busy, and the LO follower fault copy at tt alone took 1459 s, close to the 30-minute limit of a run (`doc/failures.md`, section "CI time after the looser step control").
+The run took 4696 s in all, far over the 30-minute aim: 4230 s for the rows of `signoff/bhamix.toml`, 407 s for its faults and 57 s for the set-up, the tests, the tables and the layout before sign-off. The rows spent 32 500 CPU-seconds, 15 000 of them in the 15 `pd_edges` runs (719 to 1358 s each with every core busy), 7400 in the 16 `downconvert` runs and 5300 in the 30 offset samples. The same benches ran 11 to 49 % slower than in the run of commit bd35f5b on the same machine (`downconvert` 7400 against 6000 CPU-seconds, the offset samples 5300 against 4800, `powerdown` 440 against 290), so the shorter `pd_edges` records did not show in the total; the faults phase fell from 1462 to 407 s once the LO follower outputs were damped during the stability operating-point search. Why the 30-minute aim is out of reach with the drawn-core review's rows in is set out in `doc/failures.md`, section "A fault copy over the 30-minute limit of a run, and the floor of CI time".
 
 The gain spreads 2.87 dB over the three corners. The narrowest margins are the gain at fast_hot with the LO at -8 dBm (6.16 dB against 6 dB), the LO pair sink `xbias.xq_ilo1` at fast_hot with the LO at -2 dBm (0.309 V against 0.3 V), the largest Vbe in power-down at slow_cold (0.288 V against 0.3 V) and the compression at slow_cold (0.91 dB against 1 dB).
 
