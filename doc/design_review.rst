@@ -155,5 +155,5 @@ The records that the repair of D1 to D5 added found two more cases. They are lis
    * - E2
      - ``make crossings`` misses seven figures outside the sign-off corners: at ss, 3.6 V and -40 C the IF followers reach 1.58 V with RF at -10 dBm, the LO cascode 1.55 V with the LO at -2 dBm, and a diode of the cascode-base stack 0.301 V of Vbe in power-down; with ss transistors and fast passives the gain is 5.27 dB with the LO at -8 dBm; with ff transistors and slow passives the LO cascode falls to 0.259 V with the LO at -2 dBm, and at -10 dBm RF the upper quad falls to 0.265 V and the IF followers reach 1.502 V.
      - medium
-     - Not repaired yet. The causes read so far are in ``doc/failures.md``, section "Crossings outside the sign-off corners".
+     - Not repaired yet. The causes read so far are in ``doc/failures.md``, section "Crossings outside the sign-off corners". A diode with 5 kohm across it, in place of the IF follower collector drop, cleared both IF follower misses on copies of five -10 dBm runs (third attempt, not yet in the design). The power-down Vbe was read before the diode stack had settled. A 20 us operating-point search gave 0.288 V on a copy.
      - ``make crossings`` (``doc/crossings.md``). The item stands in ``signoff/pending`` as ``crossing_misses``.

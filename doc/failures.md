@@ -314,7 +314,7 @@ The first run of `make vce-mismatch` on commit 074e439 (30 seeds at slow_cold an
 
 ## Crossings outside the sign-off corners
 
-`make crossings` on the design with the 6.5 kohm vuq sink resistor (output in `build/crossings`, one folder a bench and crossing, written up in `doc/crossings.md`) met every row at ff_hot_lv and tt_hot_hv and missed figures at the other three. No design change has been tried for them yet, so they stand in `signoff/pending` under `crossing_misses` with these figures.
+`make crossings` on the design with the 6.5 kohm vuq sink resistor (output in `build/crossings`, one folder a bench and crossing, written up in `doc/crossings.md`) met every row at ff_hot_lv and tt_hot_hv and missed figures at the other three. They stand in `signoff/pending` under `crossing_misses` with these figures. When they were listed, no design change had been tried for them. The attempts for the IF followers follow below the table.
 
 | Crossing | Row and case | Figure | Limit | Device |
 |---|---|---|---|---|
@@ -329,6 +329,19 @@ The first run of `make vce-mismatch` on commit 074e439 (30 seeds at slow_cold an
 The commands are `signoff sim benches/crossings.toml downconvert --corner ss_cold_hv --out build/crossings/downconvert-ss_cold_hv -j 1`, the same with `powerdown` for the power-down figure (`build/crossings/powerdown-ss_cold_hv`), and `signoff sim benches/crossings.toml downconvert --corner CROSSING --out build/crossings/downconvert-CROSSING -j 1` for ss_passives_fast and ff_passives_slow. The downconvert runs at ff_passives_slow also run the rows' own case of 3.6 V and 85 C on those process corners, which is not a crossing of the report and is left out of it; there the IF followers reach 1.546 V and the upper quad 0.213 V at -10 dBm. At nominal drive ss_cold_hv gives 1.401 V (LO cascode) and 11.38 dB, and -15 dBm RF gives 1.402 V, so the misses come from the largest allowed inputs on top of the coldest and highest-supply DC levels.
 
 Causes as far as they were read from the runs. The IF followers have their largest DC Vce in the cold at 3.6 V (1.065 V at typical process, 3.6 V and -40 C in `doc/levels.md`), and the gain is highest there, so the -10 dBm IF swing is the largest of these crossings (430 mV, against 290 to 354 mV at ss_passives_fast, ff_hot_lv and tt_hot_hv). The gain is also high at ff_passives_slow (11.95 dB at nominal drive, 431 mV of IF at -10 dBm), and there the swing also takes the upper quad, whose collector is the IF node, under the floor. How much of the follower's Vce at -10 dBm is DC level and how much swing was not read from the waveforms. Their smallest DC Vce is 0.835 V at 3.0 V and 85 C, so a larger follower collector drop for all conditions would trade this miss for the floor there; the drop would have to follow Vbe as well as s. The LO cascode sits at 0.96 V DC at typical process, 3.6 V and -40 C and swings some 0.6 V at -2 dBm; lowering its window at high supply means taking less of its base level from the collector common mode without giving up the LO pair's floor margin at slow_cold. With ff transistors and slow passives its Vce spans 0.26 to 1.47 V at -2 dBm, 1.21 V, wider than the 1.2 V window at any level, so there the swing itself has to shrink; why it is widest at that crossing was not traced. The power-down Vbe of the stack diode was not traced. With ss transistors and fast passives the gain is the lowest of any case at nominal drive too (7.65 dB), and -8 dBm of LO takes it below 6 dB. The block bench `bias_modes` also stops in its operating-point transient at tt_hot_hv ('timestep too small'); no row uses it.
+
+### IF followers at a -10 dBm blocker: three attempts on copies
+
+The IF follower's collector hangs from vcc through 1.2 kohm with 2 pF, which does not hold it at 20 MHz. At -10 dBm each side's IF swings about 0.215 V, the follower current follows it through the emitter loads, and the collector moves the other way, so the follower's Vce spans about 1.2 V in each IF period. That is the whole 0.3 to 1.5 V window. Each attempt changed `if_out` in the `run.sp` of five existing -10 dBm runs and reran them with ngspice and the same start-up file: ss_cold_hv, ff_passives_slow and ff_hot_lv from `make crossings`, and slow_cold and fast_hot from the CI run of commit 90c9aa5. The copies are in `build/attempt-if1` to `build/attempt-if3` and are not kept. `downconvert.py` scanned them as in the rows, over the last IF period. The diodes that attempts 2 and 3 add are not in `ip/`, so the scan leaves them out. Their Vce is their own Vbe, about 0.8 V.
+
+| Attempt | ss_cold_hv | ff_passives_slow | slow_cold | Result |
+|---|---|---|---|---|
+| before: 1.2 kohm | IF followers up to 1.581 V | 1.502 V | lowest npn 0.335 V (lower quad) | the crossing misses |
+| 1: 1.45 kohm | 0.285 to 1.518 V | 0.210 to 1.449 V | 0.280 V | the span stays near 1.23 V, so no resistor fits it in the window |
+| 2: an npn diode (Nx=4) with 10 kohm across it | 0.480 to 1.000 V | largest npn 1.338 V (LO cascode) | 0.291 V | the collector no longer moves, but it sits one Vbe below vcc, too low at 3.0 V and -40 C |
+| 3: an npn diode (Nx=16) with 5 kohm across it | 0.517 to 1.051 V | 0.473 to 1.039 V | 0.327 to 0.791 V | both IF follower misses clear |
+
+In attempt 3 the followers stay within 0.327 to 1.106 V over all five runs. The largest Vce at ss_cold_hv is then 1.404 V, on the LO cascode. The gain moved by 0.01 dB or less. Attempt 3 is not in the design yet. Landing it changes `if_out`, so every row, the stability ring-down, the faults and every record would have to be rerun, and that takes longer than this session had left after its CI run. Its floor margin at slow_cold is 27 mV. The upper quad's 0.265 V at ff_passives_slow is a separate miss, and none of these attempts moved it.
 
 ## CI time after the looser step control
 
