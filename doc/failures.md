@@ -343,6 +343,18 @@ The IF follower's collector hangs from vcc through 1.2 kohm with 2 pF, which doe
 
 In attempt 3 the followers stay within 0.327 to 1.106 V over all five runs. The largest Vce at ss_cold_hv is then 1.404 V, on the LO cascode. The gain moved by 0.01 dB or less. Attempt 3 is not in the design yet. Landing it changes `if_out`, so every row, the stability ring-down, the faults and every record would have to be rerun, and that takes longer than this session had left after its CI run. Its floor margin at slow_cold is 27 mV. The upper quad's 0.265 V at ff_passives_slow is a separate miss, and none of these attempts moved it.
 
+Attempt 3 was then put into `ip/if_out.spice` on a copy of commit 44eeb88, with the npn probe list made again so that the scan includes the two diodes. On that copy, `signoff sim signoff/bhamix.toml downconvert --corner slow_cold --out build/sim/trial-if3-dc -j 5` and `signoff sim signoff/bhamix.toml stability powerdown transitions --corner slow_cold --out build/sim/trial-if3-misc -j 3` (not kept) met every row they ran at slow_cold:
+
+- conversion gain 11.31 dB
+- Vce 0.447 to 1.264 V at -30 dBm, 0.382 to 1.265 V at -15 dBm and 0.327 to 1.268 V at -10 dBm
+- 0.369 to 1.342 V and at least 10.01 dB with the LO at -8 and -2 dBm
+- 0.352 to 1.486 V at -10 dBm with 3.6 V and 85 C on slow_cold's process
+- transition_vce 1.365 V
+- powerdown_vbe 0.2923 V against 0.2877 V before, on the unsettled `xlo.xqz1`
+- IF ring-down 0.767 % against 0.700 % before, and LO ring-down 0.114 %
+
+The other corners, the faults and the records were not run on it.
+
 ## CI time after the looser step control
 
 The CI run of commit bd35f5b on a clean clone (`.ci/run`, logs in the clone's `build/ci/`) was green but took 5137 s against the 30-minute aim, longer than the 3650 s of commit b88709a. The rows of `signoff/bhamix.toml` took 3628 s and its faults 1462 s. With all 8 cores busy, each of the 15 `pd_edges` runs took 830 to 1040 s and each `downconvert` variant 300 to 660 s, so the single-run gains of trtol 20 measured on an idle machine did not carry over to a loaded one. The faults phase was one run long: the LO follower base fault copy at tt took 1459 s, while the same copy took 179 s at slow_cold and at fast_hot and the IF follower base copy 63 to 71 s a corner. The damping of the stability deck covers the IF outputs only. Why the LO follower copy is slow at tt alone was not traced; an oscillation through the 200 ns operating-point transient, as the IF copy showed before its damping, is the likely cause. At 1459 s it stands within a few minutes of the 30-minute limit of a run, where it would stop and fail. Not tried yet: damping the LO follower outputs in the same way during the search, a shorter operating-point transient for the stability deck, and shorter `pd_edges` records.
