@@ -23,18 +23,16 @@ xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out b
 * kept). The series capacitors leave every DC level as it is. The ring-down of the design moved
 * by 0.005 % with the IF damping, and by at most 0.011 % more with the LO damping.
 vdamp damp_on 0 pwl(0 1 1n 1 1.5n 0)
-sdamp_p if_p damp_p damp_on 0 damp_switch
-rdamp_p damp_p damp_cp 10
-cdamp_p damp_cp vss 30p
-sdamp_n if_n damp_n damp_on 0 damp_switch
-rdamp_n damp_n damp_cn 10
-cdamp_n damp_cn vss 30p
-sdamp_lp xdut.lo_p damp_lp damp_on 0 damp_switch
-rdamp_lp damp_lp damp_clp 10
-cdamp_lp damp_clp vss 30p
-sdamp_ln xdut.lo_n damp_ln damp_on 0 damp_switch
-rdamp_ln damp_ln damp_cln 10
-cdamp_ln damp_cln vss 30p
+xdamp_p if_p damp_on vss output_damper
+xdamp_n if_n damp_on vss output_damper
+xdamp_lp xdut.lo_p damp_on vss output_damper
+xdamp_ln xdut.lo_n damp_on vss output_damper
+
+.subckt output_damper node on vss
+s1 node mid on 0 damp_switch
+r1 mid cap 10
+c1 cap vss 30p
+.ends output_damper
 .model damp_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * kick each follower base and output of one group in turn
