@@ -19,7 +19,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 90c9aa5 on 2026-12-25, which ran `signoff run` on both configurations side by side (log in `build/ci/` of the clone). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
+The figures below come from one `.ci/run` on a clean clone of commit 30140c2 on 2026-12-25, which ran `signoff run` on both configurations side by side (log in `build/ci/` of the clone). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,9 +54,9 @@ The figures below come from one `.ci/run` on a clean clone of commit 90c9aa5 on 
 
 The offset interval is the two-sided 90 % chi-square confidence interval of a sigma from 30 samples, 0.83 to 1.28 times the sample sigma (`benches/measure/confidence.py`).
 
-The stability deck finds its operating point by a 200 ns transient with both IF outputs and both LO follower outputs damped until its first nanosecond, and the IF figure is given before the LO figure in each cell. Every row that is not in `signoff/pending` was met, `signoff/bhamix.toml` ended SIGNOFF OPEN on the model, register and flow rows of `signoff/pending` alone, and all three of its planted faults were caught: the readout copy fault at 556 to 564 %, the IF follower base fault at 32.6 to 36.9 % and the LO follower base fault at 98.7 to 99.9 %. `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 365 s.
+The stability deck finds its operating point by a 200 ns transient with both IF outputs and both LO follower outputs damped until its first nanosecond, and the IF figure is given before the LO figure in each cell. Every row that is not in `signoff/pending` was met, `signoff/bhamix.toml` ended SIGNOFF OPEN on the model, register and flow rows of `signoff/pending` alone, and all three of its planted faults were caught: the readout copy fault at 556 to 564 %, the IF follower base fault at 32.6 to 36.9 % and the LO follower base fault at 98.7 to 99.9 %. `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 269 s.
 
-The run took 4696 s in all, far over the 30-minute aim: 4230 s for the rows of `signoff/bhamix.toml`, 407 s for its faults and 57 s for the set-up, the tests, the tables and the layout before sign-off. The rows spent 32 500 CPU-seconds, 15 000 of them in the 15 `pd_edges` runs (719 to 1358 s each with every core busy), 7400 in the 16 `downconvert` runs and 5300 in the 30 offset samples. The same benches ran 11 to 49 % slower than in the run of commit bd35f5b on the same machine (`downconvert` 7400 against 6000 CPU-seconds, the offset samples 5300 against 4800, `powerdown` 440 against 290), so the shorter `pd_edges` records did not show in the total; the faults phase fell from 1462 to 407 s once the LO follower outputs were damped during the stability operating-point search. Why the 30-minute aim is out of reach with the drawn-core review's rows in is set out in `doc/failures.md`, section "A fault copy over the 30-minute limit of a run, and the floor of CI time".
+The run took 3684 s in all, over the 30-minute aim: 3252 s for the rows of `signoff/bhamix.toml`, 388 s for its faults and 43 s for the set-up, the tests, the tables and the layout before sign-off. The rows spent 25 000 CPU-seconds, 11 600 of them in the 15 `pd_edges` runs (522 to 1011 s each with every core busy), 5300 in the 16 `downconvert` runs and 4200 in the 30 offset samples; the LO follower base fault copy took 182 to 212 s a corner. Its figures equal those of the run of commit 90c9aa5, to every printed digit; that commit differs only in writing the stability deck's four dampers out element by element. That run took 4696 s, its unchanged benches 11 to 49 % slower than in the run of commit bd35f5b, so this machine's speed under full load varies from run to run. Why the 30-minute aim is out of reach with the drawn-core review's rows in is set out in `doc/failures.md`, section "A fault copy over the 30-minute limit of a run, and the floor of CI time".
 
 The gain spreads 2.87 dB over the three corners. The narrowest margins are the gain at fast_hot with the LO at -8 dBm (6.16 dB against 6 dB), the LO pair sink `xbias.xq_ilo1` at fast_hot with the LO at -2 dBm (0.309 V against 0.3 V), the largest Vbe in power-down at slow_cold (0.288 V against 0.3 V) and the compression at slow_cold (0.91 dB against 1 dB).
 

@@ -378,3 +378,5 @@ That last trial found that the 2 us search does not settle the cascode-base diod
 What sets the floor. A whole-circuit transient spends about two thirds of its time loading the device models and a fifth factoring the matrix (`rusage all` after a 6 ns `downconvert` at tt: 12.0 s of transient, 8.0 s load, 2.7 s factor, 0.6 s solve, and 19 s before it in the operating-point search, trial copy, not kept), so the cost follows the simulated time with the LO running, about 2 s per ns on one idle thread. With every core busy a run takes 1.5 to 2 times as long as alone. The rows need some 15 × 0.4 us of `pd_edges`, 16 × 82 ns of `downconvert`, 30 × 40 ns of offset samples, 3 × 82 ns of noise and 6 × 42 ns of compression, with the LO running, plus the faults, which start only once the rows have finished. That is near 19 000 CPU-seconds of single-thread time, about an hour on this machine with all cores busy, against the 30-minute aim; the aim is out of reach with the rows of the drawn-core review in, unless the sequencer's delays become shorter, which would change the power-down design that those rows sign off.
 
 CI on a clean clone of commit 90c9aa5, with both changes, was green and took 4696 s: 4230 s for the rows, 407 s for the faults. The LO follower base copy took 199 to 204 s a corner in the faults phase. The rows spent 32 500 CPU-seconds against some 28 800 in the run of commit bd35f5b: `downconvert`, the offset samples, `noise`, `compression`, `lo_phase`, `transitions`, `readout` and `powerdown`, whose decks did not change, ran 11 to 49 % slower with every core busy than in that run on the same machine, while `stability` took the same 360 CPU-seconds, so the shorter `pd_edges` records (15 000 CPU-seconds against 14 200) were lost in that spread. The cause of the spread between the two runs was not traced.
+
+A second CI run, on a clean clone of commit 30140c2, whose stability deck writes the four dampers as one subcircuit, was green in 3684 s: 3252 s for the rows (25 000 CPU-seconds, 11 600 in `pd_edges`) and 388 s for the faults, with every figure equal to that of the run of commit 90c9aa5. The two runs differ by about 1000 s on benches whose circuit did not change. The cause of that spread was not traced.
