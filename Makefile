@@ -8,7 +8,7 @@ BENCH ?= downconvert
 CORNER ?= tt
 CONFIG := signoff/bhamix.toml
 
-.PHONY: all setup tables netlists probes extracted-probes layout sim downconvert test signoff crossings offset-corners vce-mismatch levels self-mixing clean
+.PHONY: all setup tables netlists probes extracted-probes layout sim downconvert test signoff crossings offset-corners vce-mismatch levels self-mixing lo-phase-sweep datasheet clean
 
 all: netlists probes test
 
@@ -109,5 +109,47 @@ self-mixing: setup
 	done
 	$(BIN)/python benches/measure/self_mixing_report.py build/self-mixing $(SELF_MIXING_CORNERS) > doc/self_mixing.md
 
+# LO phase error across the LO band at the three corners
+LO_SWEEP := 2.625e9,2.6775e9,2.73e9,2.7825e9,2.835e9,2.8875e9
+
+lo-phase-sweep: setup
+	signoff sim $(CONFIG) lo_phase --corner tt,slow_cold,fast_hot --at flo=$(LO_SWEEP) --out build/lo-phase-sweep -j $(JOBS) | tee build/lo-phase-sweep.log
+
+# datasheet table and curves from make signoff, make lo-phase-sweep and make model-records
+datasheet: setup
+	$(BIN)/python benches/measure/datasheet.py --run build/signoff/bhamix --lo-sweep build/lo-phase-sweep \
+		--model build/model-records --out doc --datasheet doc/datasheet.md
+
 clean:
 	rm -rf build
+
+# test-mode register bench and its stock flow, outside signoff
+LOGIC_OUT ?= build/logic
+FLOW_OUT ?= build/flow
+
+.PHONY: logic flow
+
+logic:
+	python3 benches/logic/logic_bench.py --out $(LOGIC_OUT)
+
+flow:
+	python3 flow/flow_bench.py --out $(FLOW_OUT)
+
+# mode walk through the register at the three corners, with vddl present and absent
+MODES_OUT ?= build/modes
+
+.PHONY: modes
+
+modes: setup extracted-probes
+	signoff sim $(CONFIG) modes --corner tt,slow_cold,fast_hot --out $(MODES_OUT) -j 2
+
+# model bench at the three corners, then the model's sweeps and their record
+MODEL_RECORDS ?= build/model-records
+
+.PHONY: model-records
+
+model-records: setup extracted-probes
+	mkdir -p $(MODEL_RECORDS)
+	printf '%s\n' tt slow_cold fast_hot | xargs -P 2 -I{} sh -c \
+		'signoff sim $(CONFIG) model --corner {} --out $(MODEL_RECORDS)/{} -j 1 > $(MODEL_RECORDS)/{}.log 2>&1' || true
+	$(BIN)/python benches/model/records.py $(MODEL_RECORDS) --doc doc/model_records.md

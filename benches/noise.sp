@@ -22,8 +22,8 @@ rhold hold ibias_out 100
 xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out bhamix
 
 * freeze both quads in one switching state
-* Noiseless bench currents, off for the gain run. About 0.4 V of differential drive reaches
-* each quad through the splitter's bias resistors.
+* Noiseless bench currents, off for the gain run. The upper quad needs about 0.6 V of drive,
+* because its emitter resistors drop some 0.34 V at DC, and 0.4 V left it half-steered.
 ifreeze_i xdut.lo_im xdut.lo_ip dc 0
 ifreeze_q xdut.lo_qn xdut.lo_qp dc 0
 
@@ -48,7 +48,7 @@ save all
 * freeze the LO and silence its source
 alter @v.xlo.vlo[sin] = [ 0 0 2.62e9 100p 0 0 ]
 alter ifreeze_i dc = 36u
-alter ifreeze_q dc = 560u
+alter ifreeze_q dc = 840u
 op
 let drive_i = v(xdut.lo_ip) - v(xdut.lo_im)
 let drive_q = v(xdut.lo_qp) - v(xdut.lo_qn)

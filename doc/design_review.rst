@@ -157,3 +157,21 @@ The records that the repair of D1 to D5 added found two more cases. They are lis
      - medium
      - Not repaired yet. The causes read so far are in ``doc/failures.md``, section "Crossings outside the sign-off corners". A diode with 5 kohm across it, in place of the IF follower collector drop, cleared both IF follower misses on copies of five -10 dBm runs (third attempt, not yet in the design). The power-down Vbe was read before the diode stack had settled. A 20 us operating-point search gave 0.288 V on a copy.
      - ``make crossings`` (``doc/crossings.md``). The item stands in ``signoff/pending`` as ``crossing_misses``.
+
+Findings of the model and the mode walk
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E3
+     - The ``noise`` bench froze the upper quad with 560 uA, about 0.4 V of drive against some 0.34 V of emitter-resistor drop, so the quad sat half-steered and passed 0.43 of the lower-quad current to the load where a full freeze passes 0.958. The noise estimate read 8.36 dB at tt against the model's 7.7 dB.
+     - low, stretch row
+     - The bench freezes the upper quad with 840 uA (0.6 V), and gives 7.72 dB at tt and 7.89 dB at slow_cold.
+     - ``noise`` at every corner in CI, and the model's noise estimate beside it (``make model-records``, ``doc/model_records.md``).

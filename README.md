@@ -19,7 +19,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 30140c2 on 2026-12-25, which ran `signoff run` on both configurations side by side (log in `build/ci/` of the clone). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
+The figures below come from one `.ci/run` on a clean clone of commit 30140c2 on 2026-12-25, which ran `signoff run` on both configurations side by side (log in `build/ci/` of the clone). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit. The rows of the model, the register, its flow and the mode walk were added after that run. Their figures come from `signoff sim signoff/bhamix.toml BENCH --corner tt,slow_cold,fast_hot` runs of the `model`, `logic`, `flow` and `modes` benches on this design (`make model-records` for the model, `build/model-records`).
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -31,11 +31,18 @@ The figures below come from one `.ci/run` on a clean clone of commit 30140c2 on 
 | readout_error | readout | at most 5 % | 0.47 % | 0.45 % | 0.51 % | 4.49 % | met |
 | supply_current | downconvert | at most 20 mA at tt | 15.13 mA | | | 4.87 mA | met |
 | vce_max | downconvert | at most 1.5 V | 1.30 V | 1.26 V | 1.35 V | 0.15 V | met |
-| p1db | model | at least -18 dBm | | | | | model not built, in `signoff/pending` |
-| model_gain_agreement | model | at most 0.5 dB | | | | | model not built, in `signoff/pending` |
+| p1db | model | at least -18 dBm | -11.1 dBm | -15.7 dBm | -8.3 dBm | 2.3 dB | met (model) |
+| model_gain_agreement | model | at most 0.5 dB | 0.02 dB | 0.01 dB | 0.11 dB | 0.39 dB | met |
 | lo2_leakage (stretch), worst of 30 | offset | at most -35 dBc | -43.61 dBc (sample 19) | | | 8.61 dB | met |
 | nf_dsb (stretch, estimate from .noise) | noise | at most 14 dB | 8.36 dB | 9.75 dB | 11.15 dB | 2.85 dB | met |
-| logic and flow rows | logic, flow | | | | | | register not built, in `signoff/pending` |
+| logic_bench, logic_reset | logic | at most 0 | 0 failures, 0 unknown | | | 0 | met |
+| flow_slack_slow, flow_slack_fast | flow | at least 0 ns | 0.90 ns slow, 0.26 ns fast | | | 0.26 ns | met |
+| flow_violations | flow | at most 0 | 0 | | | 0 | met |
+| gate_bench, gate_reset (project, final netlist) | flow | at most 0 | 0 failures, 0 unknown | | | 0 | met |
+| mode_settle (project) | modes | at most 1000 ns | 209 ns | 249 ns | 185 ns | 751 ns | met |
+| mode_walk (project) | modes | at most 0 | 0 | 0 | 0 | 0 | met |
+| mode_readout_error (project) | modes | at most 5 % | 0.47 % | 0.45 % | 0.51 % | 4.49 % | met |
+| vddl_absent_supply, _if_cm, _gm_bias, _readout (project, vddl at 0 V) | modes | 1 %, 10 mV, 10 mV, 1 uA | 0.010 % | 0.012 % | 0.009 % | 0.99 % | met, every level within 1e-8 mV of normal mode |
 | vce_min (project) | downconvert | at least 0.3 V | 0.446 V | 0.447 V | 0.334 V | 34 mV | met |
 | vce_max_m15, vce_min_m15 (project, RF -15 dBm) | downconvert | 0.3 to 1.5 V | 0.440 to 1.305 V | 0.388 to 1.265 V | 0.334 to 1.355 V | 34 mV | met |
 | vce_max_m10, vce_min_m10 (project, RF -10 dBm) | downconvert | 0.3 to 1.5 V | 0.366 to 1.395 V | 0.335 to 1.341 V | 0.332 to 1.436 V | 32 mV | met |
@@ -57,6 +64,8 @@ The offset interval is the two-sided 90 % chi-square confidence interval of a si
 The stability deck finds its operating point by a 200 ns transient with both IF outputs and both LO follower outputs damped until its first nanosecond, and the IF figure is given before the LO figure in each cell. Every row that is not in `signoff/pending` was met, `signoff/bhamix.toml` ended SIGNOFF OPEN on the model, register and flow rows of `signoff/pending` alone, and all three of its planted faults were caught: the readout copy fault at 556 to 564 %, the IF follower base fault at 32.6 to 36.9 % and the LO follower base fault at 98.7 to 99.9 %. `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 269 s.
 
 The run took 3684 s in all, over the 30-minute aim: 3252 s for the rows of `signoff/bhamix.toml`, 388 s for its faults and 43 s for the set-up, the tests, the tables and the layout before sign-off. The rows spent 25 000 CPU-seconds, 11 600 of them in the 15 `pd_edges` runs (522 to 1011 s each with every core busy), 5300 in the 16 `downconvert` runs and 4200 in the 30 offset samples; the LO follower base fault copy took 182 to 212 s a corner. Its figures equal those of the run of commit 90c9aa5, to every printed digit; that commit differs only in writing the stability deck's four dampers out element by element. That run took 4696 s, its unchanged benches 11 to 49 % slower than in the run of commit bd35f5b, so this machine's speed under full load varies from run to run. Why the 30-minute aim is out of reach with the drawn-core review's rows in is set out in `doc/failures.md`, section "A fault copy over the 30-minute limit of a run, and the floor of CI time".
+
+The model (`model/bhamix_model.py`, `doc/model_records.md`) prints its own estimates beside the transistor figures. Its gain lies within 0.11 dB of the transistors at every corner, and its compression at -15 dBm is 0.44, 1.16 and 0.23 dB at tt, slow_cold and fast_hot against 0.40, 0.91 and 0.24 dB from the `compression` bench, so it is 0.25 dB pessimistic at slow_cold. Its offset sigma, summed from the unit spread of the upper quad, the followers and the load resistors, is 3.24 mV at tt against the 2.17 mV that 30 seeds give the transistors, about 50 % high. Its 2LO leakage, the balanced figure at the RF pads without mismatch, is -44.2 dBc at tt against -43.6 dBc for the worst of 30 seeds. Its noise figure is 7.7, 7.9 and 8.2 dB. The `noise` bench gave 8.36, 9.75 and 11.15 dB in that run, read high because it left the upper quad half-steered, and with the quad frozen fully it gives 7.72 dB at tt and 7.89 dB at slow_cold (`doc/failures.md`, section "Upper quad half-steered in the noise bench"). At tt the model's figure splits into noise-factor shares of 1.0 for the source, 2.44 for the transconductor, 0.27 for the switching quads, 0.99 for the sinks and bias and 1.22 for the IF side.
 
 The gain spreads 2.87 dB over the three corners. The narrowest margins are the gain at fast_hot with the LO at -8 dBm (6.16 dB against 6 dB), the LO pair sink `xbias.xq_ilo1` at fast_hot with the LO at -2 dBm (0.309 V against 0.3 V), the largest Vbe in power-down at slow_cold (0.288 V against 0.3 V) and the compression at slow_cold (0.91 dB against 1 dB).
 
@@ -116,6 +125,8 @@ Terminals reach Metal3 tracks along each row, and nets shared between arrays run
 | Bias readout | readout | as normal, and a 1:50 copy of the transconductor tail sinks into ibias_out |
 | Power-down | pd | every mirror and the reference off, the load supplies switched off and discharged, follower loads opened, every npn base tied to a rail |
 
+The mode lines come from the test-mode register `rtl/bhamix_tm.sv`, synthesisable SystemVerilog on sg13g2_stdcell. It takes an 8-bit frame, the key 101101 and then mode[1:0] (00 normal, 01 LO-only, 10 readout, 11 power-down), MSB first on rising tm_clk while tm_load is low. A rising tm_clk with tm_load high copies the mode when the key matches and leaves it unchanged otherwise. rst_n is asynchronous and selects normal mode, tm_sdo returns each bit eight clocks after it went in, and tm_clk runs at up to 50 MHz. The mode is decoded ahead of the output flops, so the one-hot lines never glitch through a third mode. With vddl absent every level shifter output is low and the macro sits in normal mode. `doc/datasheet.md` is the user guide, with the frames, the power-down timing, the electrical characteristics and the main curves.
+
 Power-down is sequenced so that no npn carries current at high Vce while it turns on or off. When pd rises, a latch in the sequencer stretches it, so every pd pulse, however short, runs the whole entry and then the whole exit. On entry the LO followers are held with their bases on their collectors, the follower loads open, and the load supplies of the core and the LO buffer go off at once, vuq follows about 40 ns later and the mirrors about 40 ns after that. The latch clears once the delay chain has finished and pd is low, which keeps the macro down for at least about 130 ns at fast_hot, 150 ns at tt and 180 ns at slow_cold. On exit the mirrors start first, vuq follows about 40 ns later, and the load supplies rise about 40 ns after that on a ramp of some 10 ns. The hold lets go about 80 ns after the supplies have risen, so the LO can keep running through the mode change. From the moment the latch clears to the release of the hold takes about 160 ns at fast_hot, 200 ns at tt and 235 ns at slow_cold. Allow 450 ns after pd rises, or 250 ns after a long power-down ends, before you measure.
 
 ## Using it
@@ -125,7 +136,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, KLayout, Python 3 and th
 - `make downconvert` runs the main job, the whole circuit converting RF 5.26 GHz to a 20 MHz IF at typical, and prints the conversion gain. It draws and extracts the core first.
 - `make test` runs the tests of the measurement and rule scripts.
 
-`make layout` draws the core, and `make extracted-probes` extracts it and lists the device probes of the extracted core that the Vce scans read. Run both before `signoff`, because every whole-circuit row simulates the extracted core. `make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` rebuilds the device tables. Five recorded targets run outside CI. `make crossings` runs the benches at the crossings of the supply, temperature and process ranges (configuration `benches/crossings.toml`) and writes `doc/crossings.md`. `make offset-corners` runs the offset bench over 30 seeds at slow_cold and fast_hot and writes `doc/offset_corners.md`, and `make vce-mismatch` runs `downconvert` over 30 seeds at the same corners (configuration `benches/vce_mismatch.toml`) and writes the worst Vce of each corner with its device into `doc/vce_mismatch.md`. `make levels` runs the `levels` bench at the four typical-process crossings of 3.0 and 3.6 V with -40 and 85 C and at the three corners (configuration `benches/levels.toml`), and shows the DC node levels, supply currents and Vce extremes of each block against the headroom budget in `doc/levels.md`. `make self-mixing` runs the `self_mixing` bench over 30 seeds at tt (set `SELF_MIXING_CORNERS` for more corners, about 35 minutes each on 2 processes), and shows in `doc/self_mixing.md` how much of the IF offset comes from the LO mixing with itself, as the offset in normal mode less that in LO-only mode with the LO running. Each recorded target takes `JOBS` (default 4) for its parallel runs.
+`make layout` draws the core, and `make extracted-probes` extracts it and lists the device probes of the extracted core that the Vce scans read. Run both before `signoff`, because every whole-circuit row simulates the extracted core. `make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` rebuilds the device tables. Five recorded targets run outside CI. `make crossings` runs the benches at the crossings of the supply, temperature and process ranges (configuration `benches/crossings.toml`) and writes `doc/crossings.md`. `make offset-corners` runs the offset bench over 30 seeds at slow_cold and fast_hot and writes `doc/offset_corners.md`, and `make vce-mismatch` runs `downconvert` over 30 seeds at the same corners (configuration `benches/vce_mismatch.toml`) and writes the worst Vce of each corner with its device into `doc/vce_mismatch.md`. `make levels` runs the `levels` bench at the four typical-process crossings of 3.0 and 3.6 V with -40 and 85 C and at the three corners (configuration `benches/levels.toml`), and shows the DC node levels, supply currents and Vce extremes of each block against the headroom budget in `doc/levels.md`. `make self-mixing` runs the `self_mixing` bench over 30 seeds at tt (set `SELF_MIXING_CORNERS` for more corners, about 35 minutes each on 2 processes), and shows in `doc/self_mixing.md` how much of the IF offset comes from the LO mixing with itself, as the offset in normal mode less that in LO-only mode with the LO running. Each recorded target takes `JOBS` (default 4) for its parallel runs. `make model-records` runs the `model` bench at the three corners into `build/model-records` and sweeps the model for gain against RF power from -40 to -5 dBm and across 5.25 to 5.775 GHz (`doc/model_records.md`). `make lo-phase-sweep` runs `lo_phase` at six LO frequencies across the band at the three corners into `build/lo-phase-sweep`. `make datasheet` writes the characteristics table of `doc/datasheet.md` and its four plots from the sign-off run in `build/signoff/bhamix` (`make signoff`), that sweep and the model records. `make logic` and `make flow` run the register's testbench and its stock flow (about 1.5 minutes on one core), and `make modes` runs the mode walk at the three corners.
 
 CI (`.ci/run`) runs `make test`, rebuilds the tables, draws the core, checks it with the project's own rule script (`layout/rules.py`, LU.b and the wide-line spacing rules), and then runs `signoff run` on `signoff/bhamix.toml` and `signoff/core.toml` side by side. It prints each configuration's log with its time, and the time of the whole run. In each log the last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
@@ -148,6 +159,10 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 | `powerdown` | `pd_supply_ua`, `vbe_max_v` | power-down with the LO at -5 dBm, the supply current and the largest Vbe of any npn over the last 26 LO periods |
 | `levels` | node levels, supply currents, `vce_GROUP_max_v`, `vce_GROUP_min_v` | normal mode with the LO silent, the last point of a 20 ns transient, and the largest and smallest Vce of each block among the npns above 10 uA |
 | `self_mixing` | `vos_normal_mv`, `vos_lo_only_mv`, `self_mixing_mv` | LO at -5 dBm throughout and RF terminated, the mean differential IF over whole LO periods from 14 to 24 ns in normal mode and from 80 to 92 ns in LO-only mode, which starts at 24 ns |
+| `modes` | `settle_max_ns`, `wrong_modes`, `readout_error_pct`, `absent_supply_pct`, `absent_if_cm_mv`, `absent_gm_bias_mv`, `absent_readout_ua` | the test-mode register `rtl/bhamix_tm.sv` runs in Icarus through d_cosim, its mode lines pass the kit's stdcell buffers into the macro, and real 50 MHz frames walk normal, LO-only, readout, power-down and normal with the LO silent. A step has settled once the supply current stays within 1 % of its normal-mode value, the IF common mode and the transconductor bias within 10 mV, and the readout current within 1 % of its readout-mode value, each around its mean over the last 100 ns of the step. `wrong_modes` counts steps whose mode lines at the macro differ from the frame, and the readout current is taken at the end of the readout step against the tail over 50. With `vddl_absent` set, vddl is held at 0 V through 1 kohm with the register in reset until 1.2 us, and the `absent_` figures compare the macro then with normal mode after vddl has come up. |
+| `logic` | `failures`, `reset_unknown` | the register's self-checking Icarus testbench (`benches/logic/tb_bhamix_tm.sv`) against its own reference model, fixed seed: every mode to every mode, all 63 wrong keys, short and long frames, tm_load and reset in mid-frame, reset around a load edge and 2000 random frames, after a reset test that starts with every input unknown and counts unknown outputs |
+| `flow` | `slack_slow_ns`, `slack_fast_ns`, `violations`, `gate_failures`, `gate_reset_unknown` | the register through the stock OpenROAD flow on ihp-sg13g2 (`flow/flow_bench.py`), slow and fast corners with a 5 % derate, then the kit's fillers and the flow's DRC deck whole, density rules included, on the filled layout, and the `logic` testbench on the final netlist with the kit's stdcell models. The flow's own LVS step is left out, because it fails as installed. |
+| `model` | `p1db_dbm`, `gain_model_db`, `gain_transistors_db`, `gain_error_db`, the model's parameters and its offset, 2LO and noise estimates | a command (`benches/model/run.py`) that runs four block decks at the corner (bias currents from the transient operating point, the transconductance at RF from -30 to -10 dBm and across the band, the load and follower gain with the quads frozen, the switching core with the LO running and a test current into the lower quad, and `.noise` with the quads frozen), feeds their figures to the Python model `model/bhamix_model.py`, and compares the model's gain with one whole-circuit run at -30 dBm of its own |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The `noise` bench first measures the conversion gain with a transient. It then freezes both quads in one switching state with noiseless bench currents, shorts the load nodes differentially at 5.26 GHz, and takes the noise of the source, the transconductor and the frozen quads as the current into that short, referred to the RF input. A second `.noise` run at 20 MHz gives the noise of the load resistors, the followers and their loads at the output, and the estimate refers both through the measured conversion gain over two sidebands. Noise folded from the harmonics of 2LO and the extra noise of the quads while they switch are not counted.
 

@@ -380,3 +380,41 @@ What sets the floor. A whole-circuit transient spends about two thirds of its ti
 CI on a clean clone of commit 90c9aa5, with both changes, was green and took 4696 s: 4230 s for the rows, 407 s for the faults. The LO follower base copy took 199 to 204 s a corner in the faults phase. The rows spent 32 500 CPU-seconds against some 28 800 in the run of commit bd35f5b: `downconvert`, the offset samples, `noise`, `compression`, `lo_phase`, `transitions`, `readout` and `powerdown`, whose decks did not change, ran 11 to 49 % slower with every core busy than in that run on the same machine, while `stability` took the same 360 CPU-seconds, so the shorter `pd_edges` records (15 000 CPU-seconds against 14 200) were lost in that spread. The cause of the spread between the two runs was not traced.
 
 A second CI run, on a clean clone of commit 30140c2, whose stability deck writes the four dampers as one subcircuit, was green in 3684 s: 3252 s for the rows (25 000 CPU-seconds, 11 600 in `pd_edges`) and 388 s for the faults, with every figure equal to that of the run of commit 90c9aa5. The two runs differ by about 1000 s on benches whose circuit did not change. The cause of that spread was not traced.
+
+A probe of where the step goes (the slow_cold 10 ns `pd_edges` deck of that run, cut to a 6 ns transient with `rusage all`, run by hand in `build/timing/` with the run's `.spiceinit`, trial copies not kept) found that 482 of 1271 time points were rejected at reltol 1e-4 with gear integration, and that each accepted point took 4.5 Newton iterations at a step near the 10 ps limit. Trapezoidal integration rejected 257 points and cut the transient by 16 %. reltol 1e-3 rejected 43 points and cut it by 23 %, but an earlier trial at reltol 1e-3 lost the operating point at fast_hot, and ngspice applies one reltol to the operating-point search and the transient of one `tran`. Maximum order 1 took four times as long. None of these reaches the 30-minute aim on its own, so none was kept, and the CI time stays open with the analysis above.
+
+## Test-mode register bench and flow
+
+The first run of the register's Icarus bench (`make logic`) counted 4 unknown outputs after reset. The bench drove rst_n low from its declaration, so no falling edge reached the register's asynchronous reset before the first clock. The bench now starts with every input unknown and asserts rst_n 1 ns later, as at power-up, and counts 0. The RTL was not at fault.
+
+The first runs of the stock flow (`make flow`) wrote Yosys's history and Liberty cache under the home and temporary folders of the machine. The flow script now points HOME, XDG_STATE_HOME, XDG_CACHE_HOME and TMPDIR into its run folder, and runs the flow's Makefile from there, so nothing lands outside the run folder or in the flow's own tree.
+
+## Density markers of the register's flow
+
+The stock flow's DRC deck gave 15 markers on the routed register, every one a global density rule (Activ, GatPoly, Metal1 to 5, TopMetal1 and 2), on a block some 94 um wide. Three attempts, each run by `python3 flow/flow_bench.py --out DIR` with a changed flow set-up (trial copies, not kept), brought them to zero with the deck whole and its density rules on.
+
+| Attempt | Change | Markers | Cause of what was left |
+|---|---|---|---|
+| 1 | the flow's own metal fill (`USE_FILL = 1`) | 13 | the fill step fills the core and not the 17.5 um margin, 61 % of the block, fits no Metal1 between the rails, and holds no Activ or GatPoly fill |
+| 2 | the kit's Activ/GatPoly, Metal and TopMetal filler macros at their default distances | 7 | the fill cells carry only 16 to 22 % Activ, and the default distances of 1.5 to 2.0 um cap the metal pattern |
+| 3 | decap fill cells, the flow's metal fill, and the kit's fillers with the metal fill distance at 0.8 um | 0 | Activ 38 %, GatPoly 25 %, Metal1 to 5 40 to 47 %, TopMetal1 and 2 36 and 37 % |
+
+A metal fill distance of 1.0 um left one marker (Metal2 at 33.9 %). The kit floor for that distance is 0.42 um. The flow's `make drc` target copies the unfilled layout back over the final GDS before it runs, so `flow/flow_bench.py` runs the same deck with the same arguments on the filled layout `6_final_filled.gds`. `flow.violations` counts every marker of that run plus the routing violations.
+
+## Mode walk through the register
+
+The first full runs of `modes` (`signoff sim signoff/bhamix.toml modes --corner slow_cold,fast_hot`) stopped with 'timestep too small' at 3.24 us at slow_cold and 1.89 us at fast_hot, both on an edge of the bridge that took tm_sdo back to an analog pin during a frame shift (the cause is read from the timing). tm_sdo now stays a digital net, and the walk runs through at every corner.
+
+With vddl absent the operating-point search failed at slow_cold. Its start lifts vss by about 1.3 V through the ground bondwire, and a hard 0 V on vddl then forward-biases the junctions to vddl. The deck now feeds vddl through its own bondwire, and holds it at 0 V through 1 kohm when absent, where it still reads 0.00000 V.
+
+Three traps of the d_cosim set-up are handled in the bench: ngspice waits for ever when Icarus can't load the register, so `benches/measure/modes_walk.py compile` ends the ngspice that called it with an error; XSPICE sets trtol to 1 in any deck with an A device, so the deck sets `xtrtol` to the configuration's 20; and an adc_bridge with two thresholds passes an unknown level that the register can take as a clock edge, so each bridge has one threshold at vddl/2.
+
+## Model gain before the switching block bench
+
+The first model multiplied the transconductance, 2/pi, the load and the follower gain, and gave 13.6 dB at tt against the transistors' 10.06 dB. A diagnostic copy of the whole-circuit run (trial copy, not kept) showed that the switching core passes only 0.57 to 0.59 of the ideal commutated current into the load. The LO overdrive accounts for 0.965 of that and the loss at the node between the quads for about 0.93. The rest is taken to come from the upper quad's 1.2 kohm unit emitter resistors, which the 0.5 pF bypass shorts only at the LO frequency, so the IF part of the commutated current stays degenerated; that cause was inferred and not shown on its own. The model now takes the core's transfer from the switching block bench (`benches/model/switching.sp`), which drives a test current into the lower-quad emitters with the LO running and reads the IF at the loads, and agrees with the transistors within 0.11 dB at every corner (`make model-records`, `doc/model_records.md`).
+
+In the first load bench a freeze current pulled from one quad base to ground collapsed vuq and left the macro without bias (lo_qp at -1.3 V). The freeze sources now float between the two bases of each quad.
+
+## Upper quad half-steered in the noise bench
+
+The model's block benches found that the `noise` bench froze the upper quad with 560 uA of bench current, about 0.4 V of differential drive, while the quad's 150 ohm emitter resistors drop some 0.34 V at DC. The quad was left half-steered, and the lower-quad-to-load transfer at 20 MHz was 0.43 where 840 uA (0.6 V) gives 0.958, so the noise estimate read high. The bench now freezes the upper quad with 840 uA. At tt the estimate fell from 8.36 to 7.72 dB and at slow_cold from 9.75 to 7.89 dB (`signoff sim signoff/bhamix.toml noise --corner tt,slow_cold --out build/sim/trial-noise840 -j 2`, on a copy with the change, before it landed), beside the model's 7.7 and 7.9 dB.
