@@ -19,7 +19,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 30140c2 on 2026-12-25, which ran `signoff run` on both configurations side by side (log in `build/ci/` of the clone). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit. The rows of the model, the register, its flow and the mode walk were added after that run. Their figures come from `signoff sim signoff/bhamix.toml BENCH --corner tt,slow_cold,fast_hot` runs of the `model`, `logic`, `flow` and `modes` benches on this design (`make model-records` for the model, `build/model-records`).
+The figures below come from one `.ci/run` on a clean clone of commit 87d8be6 on 2026-12-25, which ran `signoff run` on both configurations side by side (log in `build/ci/` of the clone). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -31,10 +31,10 @@ The figures below come from one `.ci/run` on a clean clone of commit 30140c2 on 
 | readout_error | readout | at most 5 % | 0.47 % | 0.45 % | 0.51 % | 4.49 % | met |
 | supply_current | downconvert | at most 20 mA at tt | 15.13 mA | | | 4.87 mA | met |
 | vce_max | downconvert | at most 1.5 V | 1.30 V | 1.26 V | 1.35 V | 0.15 V | met |
-| p1db | model | at least -18 dBm | -11.1 dBm | -15.7 dBm | -8.3 dBm | 2.3 dB | met (model) |
+| p1db | model | at least -18 dBm | -11.14 dBm | -15.71 dBm | -8.27 dBm | 2.29 dB | met (model) |
 | model_gain_agreement | model | at most 0.5 dB | 0.02 dB | 0.01 dB | 0.11 dB | 0.39 dB | met |
 | lo2_leakage (stretch), worst of 30 | offset | at most -35 dBc | -43.61 dBc (sample 19) | | | 8.61 dB | met |
-| nf_dsb (stretch, estimate from .noise) | noise | at most 14 dB | 8.36 dB | 9.75 dB | 11.15 dB | 2.85 dB | met |
+| nf_dsb (stretch, estimate from .noise) | noise | at most 14 dB | 7.72 dB | 7.89 dB | 8.14 dB | 5.86 dB | met |
 | logic_bench, logic_reset | logic | at most 0 | 0 failures, 0 unknown | | | 0 | met |
 | flow_slack_slow, flow_slack_fast | flow | at least 0 ns | 0.90 ns slow, 0.26 ns fast | | | 0.26 ns | met |
 | flow_violations | flow | at most 0 | 0 | | | 0 | met |
@@ -61,11 +61,11 @@ The figures below come from one `.ci/run` on a clean clone of commit 30140c2 on 
 
 The offset interval is the two-sided 90 % chi-square confidence interval of a sigma from 30 samples, 0.83 to 1.28 times the sample sigma (`benches/measure/confidence.py`).
 
-The stability deck finds its operating point by a 200 ns transient with both IF outputs and both LO follower outputs damped until its first nanosecond, and the IF figure is given before the LO figure in each cell. Every row that is not in `signoff/pending` was met, `signoff/bhamix.toml` ended SIGNOFF OPEN on the model, register and flow rows of `signoff/pending` alone, and all three of its planted faults were caught: the readout copy fault at 556 to 564 %, the IF follower base fault at 32.6 to 36.9 % and the LO follower base fault at 98.7 to 99.9 %. `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 269 s.
+The stability deck finds its operating point by a 200 ns transient with both IF outputs and both LO follower outputs damped until its first nanosecond, and the IF figure is given before the LO figure in each cell. `signoff/bhamix.toml` ended SIGNOFF PASS with all 43 rows met, and all five of its planted faults were caught: the readout copy fault at 556 to 564 %, the IF follower base fault at 32.6 to 36.9 %, the LO follower base fault at 98.7 to 99.9 %, the degeneration inductors typed a decade low at -18.5 to -22.3 dBm of model P1dB, and the register key compared on five bits at 1180 logic failures. `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 215 s. The open items left in `signoff/pending` are findings that no row gates.
 
-The run took 3684 s in all, over the 30-minute aim: 3252 s for the rows of `signoff/bhamix.toml`, 388 s for its faults and 43 s for the set-up, the tests, the tables and the layout before sign-off. The rows spent 25 000 CPU-seconds, 11 600 of them in the 15 `pd_edges` runs (522 to 1011 s each with every core busy), 5300 in the 16 `downconvert` runs and 4200 in the 30 offset samples; the LO follower base fault copy took 182 to 212 s a corner. Its figures equal those of the run of commit 90c9aa5, to every printed digit; that commit differs only in writing the stability deck's four dampers out element by element. That run took 4696 s, its unchanged benches 11 to 49 % slower than in the run of commit bd35f5b, so this machine's speed under full load varies from run to run. Why the 30-minute aim is out of reach with the drawn-core review's rows in is set out in `doc/failures.md`, section "A fault copy over the 30-minute limit of a run, and the floor of CI time".
+The run took 4639 s in all, over the 30-minute aim: 3092 s for the rows of `signoff/bhamix.toml` and 1502 s for its faults, side by side with the 215 s of `signoff/core.toml`. The 15 `pd_edges` runs spent 10 300 CPU-seconds, the 16 `downconvert` runs 4700, the 30 offset samples 3300, the three `model` runs 2200 and the three `modes` runs 520. The faults phase is long because the degeneration fault reruns the `model` bench at every corner, some 8 to 13 minutes each. The earlier run of commit 30140c2, without the model, the register and the mode walk, took 3684 s, and every figure common to both runs is equal to every printed digit except the noise estimate, whose bench changed. Why the 30-minute aim is out of reach with the drawn-core review's rows in is set out in `doc/failures.md`, section "A fault copy over the 30-minute limit of a run, and the floor of CI time".
 
-The model (`model/bhamix_model.py`, `doc/model_records.md`) prints its own estimates beside the transistor figures. Its gain lies within 0.11 dB of the transistors at every corner, and its compression at -15 dBm is 0.44, 1.16 and 0.23 dB at tt, slow_cold and fast_hot against 0.40, 0.91 and 0.24 dB from the `compression` bench, so it is 0.25 dB pessimistic at slow_cold. Its offset sigma, summed from the unit spread of the upper quad, the followers and the load resistors, is 3.24 mV at tt against the 2.17 mV that 30 seeds give the transistors, about 50 % high. Its 2LO leakage, the balanced figure at the RF pads without mismatch, is -44.2 dBc at tt against -43.6 dBc for the worst of 30 seeds. Its noise figure is 7.7, 7.9 and 8.2 dB. The `noise` bench gave 8.36, 9.75 and 11.15 dB in that run, read high because it left the upper quad half-steered, and with the quad frozen fully it gives 7.72 dB at tt and 7.89 dB at slow_cold (`doc/failures.md`, section "Upper quad half-steered in the noise bench"). At tt the model's figure splits into noise-factor shares of 1.0 for the source, 2.44 for the transconductor, 0.27 for the switching quads, 0.99 for the sinks and bias and 1.22 for the IF side.
+The model (`model/bhamix_model.py`, `doc/model_records.md`) prints its own estimates beside the transistor figures. Its gain lies within 0.11 dB of the transistors at every corner, and its compression at -15 dBm is 0.44, 1.16 and 0.23 dB at tt, slow_cold and fast_hot against 0.40, 0.91 and 0.24 dB from the `compression` bench, so it is 0.25 dB pessimistic at slow_cold. Its offset sigma, summed from the unit spread of the upper quad, the followers and the load resistors, is 3.24 mV at tt against the 2.17 mV that 30 seeds give the transistors, about 50 % high. Its 2LO leakage, the balanced figure at the RF pads without mismatch, is -44.2 dBc at tt against -43.6 dBc for the worst of 30 seeds. Its noise figure is 7.7, 7.9 and 8.2 dB. The `noise` bench gives 7.72, 7.89 and 8.14 dB, since it freezes the upper quad fully; before that it read 8.36, 9.75 and 11.15 dB with the quad half-steered (`doc/failures.md`, section "Upper quad half-steered in the noise bench"). At tt the model's figure splits into noise-factor shares of 1.0 for the source, 2.44 for the transconductor, 0.27 for the switching quads, 0.99 for the sinks and bias and 1.22 for the IF side.
 
 The gain spreads 2.87 dB over the three corners. The narrowest margins are the gain at fast_hot with the LO at -8 dBm (6.16 dB against 6 dB), the LO pair sink `xbias.xq_ilo1` at fast_hot with the LO at -2 dBm (0.309 V against 0.3 V), the largest Vbe in power-down at slow_cold (0.288 V against 0.3 V) and the compression at slow_cold (0.91 dB against 1 dB).
 

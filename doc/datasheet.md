@@ -69,7 +69,7 @@ A latch in the power-down sequencer stretches every pd pulse, however short, so 
 
 The conditions are those of the test point: RF -30 dBm at 5.26 GHz from 100 ohm, LO -5 dBm at 2.62 GHz from 50 ohm, a 20 MHz IF into 2 kohm differential with 1 pF a side, and every supply and signal through a bondwire model with Q = 10. Min and max are taken over tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), and over 30 mismatch seeds at tt for the offset and leakage rows. Typ is the tt figure, or the worst tt figure where a row has several conditions. Every transistor figure simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Model rows come from the Python model fed by block benches at the same corner, and logic rows from the register's own benches and flow.
 
-The table is written by `make datasheet` from the sign-off run in `build/signoff/bhamix` that `make signoff` makes. The figures below come from the run of `.ci/run` on a clean clone of commit 30140c2, made before the model, the register and the mode walk had benches, so their rows read not measured here; `README.md` gives their figures from single-bench runs.
+The table is written by `make datasheet` from the sign-off run in `build/signoff/bhamix` that `make signoff` makes. The figures below come from the run of `.ci/run` on a clean clone of commit 87d8be6, which ended SIGNOFF PASS.
 
 <!-- characteristics: written by benches/measure/datasheet.py -->
 | Parameter | Min | Typ | Max | Unit | Limit | Source | Status |
@@ -82,15 +82,15 @@ The table is written by `make datasheet` from the sign-off run in `build/signoff
 | readout pin current held at 1.2 V against tail current / 50 | 0.454 | 0.467 | 0.511 | % | at most 5 | transistors | met |
 | analog supply current in normal mode with the LO running | 15.1 | 15.1 | 15.1 | mA | at most 20 | transistors | met |
 | largest collector-emitter voltage of any npn13G2 while it carries current | 1.26 | 1.3 | 1.35 | V | at most 1.5 | transistors | met |
-| input 1 dB compression point from the model, with parameters from block benches at the same corner | | | | dBm | at least -18 | model | not measured |
-| model conversion gain against the whole-circuit transistors at the same corner | | | | dB | at most 0.5 | model | not measured |
+| input 1 dB compression point from the model, with parameters from block benches at the same corner | -15.7 | -11.1 | -8.27 | dBm | at least -18 | model | met |
+| model conversion gain against the whole-circuit transistors at the same corner | 0.0112 | 0.0239 | 0.107 | dB | at most 0.5 | model | met |
 | 2LO at the RF port against the LO drive, worst seed | -45.1 | -43.6 | -43.6 | dBc | at most -35 | transistors | met (stretch) |
-| double-sideband noise figure, an estimate from .noise | 8.36 | 8.36 | 11.2 | dB | at most 14 | transistors | met (stretch) |
-| self-checking bench of the test-mode register against its model | | | |  | at most 0 | logic | not measured |
-| outputs left unknown after reset in Icarus | | | |  | at most 0 | logic | not measured |
-| worst setup or hold slack at the slow corner | | | | ns | at least 0 | logic | not measured |
-| worst setup or hold slack at the fast corner | | | | ns | at least 0 | logic | not measured |
-| routing violations and DRC markers after the stock flow | | | |  | at most 0 | logic | not measured |
+| double-sideband noise figure, an estimate from .noise | 7.72 | 7.72 | 8.14 | dB | at most 14 | transistors | met (stretch) |
+| self-checking bench of the test-mode register against its model | 0 | 0 | 0 |  | at most 0 | logic | met |
+| outputs left unknown after reset in Icarus | 0 | 0 | 0 |  | at most 0 | logic | met |
+| worst setup or hold slack at the slow corner | 0.903 | 0.903 | 0.903 | ns | at least 0 | logic | met |
+| worst setup or hold slack at the fast corner | 0.257 | 0.257 | 0.257 | ns | at least 0 | logic | met |
+| routing violations and DRC markers after the stock flow | 0 | 0 | 0 |  | at most 0 | logic | met |
 | largest Vce of any npn13G2 carrying more than 10 uA while the macro walks normal, LO-only, normal, power-down and normal, LO silent | 1.29 | 1.31 | 1.36 | V | at most 1.5 | transistors | met |
 | vcc plus vcclo current late in power-down within the same walk, LO silent | 1.28 | 1.48 | 1.76 | uA | at most 10 | transistors | met |
 | smallest Vce of any npn13G2 carrying more than 100 uA over the last IF period of downconvert, RF at -30 dBm, so that no device saturates | 0.334 | 0.446 | 0.447 | V | at least 0.3 | transistors | met |
@@ -110,22 +110,22 @@ The table is written by `make datasheet` from the sign-off run in `build/signoff
 | largest Vbe of any npn13G2 in power-down with the LO at -5 dBm, over whole LO periods | 0.161 | 0.177 | 0.288 | V | at most 0.3 | transistors | met |
 | what is left of a 20 ps, 1 mA current kick 2 ns later, worst of each IF follower base and output, every bondwire in place, LO silent | 0.209 | 0.219 | 0.7 | % | at most 1 | transistors | met |
 | what is left of a 20 ps current kick (1 mA, 0.2 mA at the bases) 2 ns later, worst of each LO follower base and output, every bondwire in place, LO silent | 0.119 | 0.153 | 0.18 | % | at most 1 | transistors | met |
-| self-checking bench of the test-mode register on the flow's final netlist with the kit's stdcell models | | | |  | at most 0 | logic | not measured |
-| outputs of the flow's final netlist left unknown after reset in Icarus | | | |  | at most 0 | logic | not measured |
-| time from each load edge of the walk normal, LO-only, readout, power-down, normal until the supply current stays within 1% of its normal-mode value, the IF common mode and the transconductor bias within 10 mV, and the readout current within 1% of its readout-mode value, each around its mean over the last 100 ns of the step; frames shifted at 50 MHz into the register on d_cosim, LO silent | | | | ns | at most 1000 | transistors | not measured |
-| steps of the same walk whose pd, lo_only and readout lines at the macro do not show the mode that the frame carried | | | |  | at most 0 | transistors | not measured |
-| readout current at the end of the readout step of the same walk against the summed tail sink current over 50, ibias_out held at 1.2 V | | | | % | at most 5 | transistors | not measured |
-| vcc plus vcclo current with vddl at 0 V, register in reset and buffers unpowered, against normal mode 1.2 us after vddl has come up | | | | % | at most 1 | transistors | not measured |
-| IF common mode with vddl at 0 V against normal mode after vddl has come up | | | | mV | at most 10 | transistors | not measured |
-| transconductor base bias with vddl at 0 V against normal mode after vddl has come up, which LO-only mode would pull to vss | | | | mV | at most 10 | transistors | not measured |
-| ibias_out current with vddl at 0 V against normal mode after vddl has come up, which readout mode would raise by tail / 50 | | | | uA | at most 1 | transistors | not measured |
+| self-checking bench of the test-mode register on the flow's final netlist with the kit's stdcell models | 0 | 0 | 0 |  | at most 0 | logic | met |
+| outputs of the flow's final netlist left unknown after reset in Icarus | 0 | 0 | 0 |  | at most 0 | logic | met |
+| time from each load edge of the walk normal, LO-only, readout, power-down, normal until the supply current stays within 1% of its normal-mode value, the IF common mode and the transconductor bias within 10 mV, and the readout current within 1% of its readout-mode value, each around its mean over the last 100 ns of the step; frames shifted at 50 MHz into the register on d_cosim, LO silent | 185 | 209 | 249 | ns | at most 1000 | transistors | met |
+| steps of the same walk whose pd, lo_only and readout lines at the macro do not show the mode that the frame carried | 0 | 0 | 0 |  | at most 0 | transistors | met |
+| readout current at the end of the readout step of the same walk against the summed tail sink current over 50, ibias_out held at 1.2 V | 0.454 | 0.467 | 0.511 | % | at most 5 | transistors | met |
+| vcc plus vcclo current with vddl at 0 V, register in reset and buffers unpowered, against normal mode 1.2 us after vddl has come up | 0.00848 | 0.00976 | 0.0115 | % | at most 1 | transistors | met |
+| IF common mode with vddl at 0 V against normal mode after vddl has come up | 2.56e-09 | 2.56e-09 | 6.49e-09 | mV | at most 10 | transistors | met |
+| transconductor base bias with vddl at 0 V against normal mode after vddl has come up, which LO-only mode would pull to vss | 2.14e-10 | 2.1e-09 | 3.73e-09 | mV | at most 10 | transistors | met |
+| ibias_out current with vddl at 0 V against normal mode after vddl has come up, which readout mode would raise by tail / 50 | 1.11e-12 | 3.23e-12 | 2.93e-10 | uA | at most 1 | transistors | met |
 <!-- end of characteristics -->
 
-The noise figure is an estimate from .noise with the LO frozen in one switching state and corrected for commutation, because ngspice has no periodic noise analysis. Rows marked pending have no bench yet and are listed in `signoff/pending` with their reason.
+The noise figure is an estimate from .noise with the LO frozen in one switching state and corrected for commutation, because ngspice has no periodic noise analysis. Open items of the design, which no row of the table gates, are listed in `signoff/pending` with their reason.
 
 ### Limits outside the sign-off corners
 
-At the crossings of the supply, temperature and process ranges (`make crossings`, `doc/crossings.md`) seven figures miss their limit, all at the largest allowed RF or LO input or in power-down. At ss, 3.6 V and -40 C the IF followers reach 1.58 V of Vce at -10 dBm RF and the LO cascode 1.55 V at -2 dBm LO. With ss transistors and fast passives the gain is 5.3 dB at -8 dBm LO. With ff transistors and slow passives the LO cascode falls to 0.26 V at -2 dBm LO, and at -10 dBm RF the upper quad falls to 0.265 V and the IF followers reach 1.50 V. Keep the RF below -10 dBm and the LO within 3 dB of -5 dBm where the process may sit at such a crossing.
+At the crossings of the supply, temperature and process ranges (`make crossings`, `doc/crossings.md`) seven figures miss their limit, all at the largest allowed RF or LO input or in power-down. At ss, 3.6 V and -40 C the IF followers reach 1.58 V of Vce at -10 dBm RF and the LO cascode 1.55 V at -2 dBm LO. With ss transistors and fast passives the gain is 5.3 dB at -8 dBm LO. With ff transistors and slow passives the LO cascode falls to 0.26 V at -2 dBm LO, and at -10 dBm RF the upper quad falls to 0.265 V and the IF followers reach 1.50 V. These cases are not repaired yet and stand as open items in `signoff/pending`. At the three sign-off corners every row is met up to -10 dBm RF and over -8 to -2 dBm LO.
 
 ## Curves
 

@@ -418,3 +418,5 @@ In the first load bench a freeze current pulled from one quad base to ground col
 ## Upper quad half-steered in the noise bench
 
 The model's block benches found that the `noise` bench froze the upper quad with 560 uA of bench current, about 0.4 V of differential drive, while the quad's 150 ohm emitter resistors drop some 0.34 V at DC. The quad was left half-steered, and the lower-quad-to-load transfer at 20 MHz was 0.43 where 840 uA (0.6 V) gives 0.958, so the noise estimate read high. The bench now freezes the upper quad with 840 uA. At tt the estimate fell from 8.36 to 7.72 dB and at slow_cold from 9.75 to 7.89 dB (`signoff sim signoff/bhamix.toml noise --corner tt,slow_cold --out build/sim/trial-noise840 -j 2`, on a copy with the change, before it landed), beside the model's 7.7 and 7.9 dB.
+
+CI on a clean clone of commit 87d8be6, which adds the model, the register with its flow and the mode walk, was green in 4639 s: 3092 s for the rows and 1502 s for the faults of `signoff/bhamix.toml`, both configurations at SIGNOFF PASS. The rows spent some 23 000 CPU-seconds, 10 300 of them in `pd_edges`, and the `model` bench 2200 over its three corners. The degeneration fault reruns the model at every corner, 8 to 13 minutes a run, and doubled the faults phase of the run of commit 30140c2. The 30-minute aim stays out of reach for the reasons above.
