@@ -24,9 +24,9 @@ class CrossingError(Exception):
     pass
 
 
-def configuration(path=CONFIGURATION):
-    """The crossings' own corners, and every row of the configurations that it includes."""
-    corners, rows, seen = None, [], set()
+def spec_rows(path):
+    """The top table of a configuration, and every row of it and the files it includes, in order."""
+    rows, seen = [], set()
 
     def read(file):
         if file in seen:
@@ -41,7 +41,13 @@ def configuration(path=CONFIGURATION):
         rows.extend(table.get("spec", []))
         return table
 
-    corners = read(Path(path)).get("corner")
+    return read(Path(path)), rows
+
+
+def configuration(path=CONFIGURATION):
+    """The crossings' own corners, and every row of the configurations that it includes."""
+    top, rows = spec_rows(path)
+    corners = top.get("corner")
     if not corners:
         raise CrossingError(f"{path} names no crossing")
     return corners, rows

@@ -6,15 +6,14 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import crossings  # noqa: E402
 import samples  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "slow_cold", "fast_hot")
-PRINTED = re.compile(r"^(\w+) = (\S+)$")
 BEGIN = "<!-- characteristics: written by benches/measure/datasheet.py -->"
 END = "<!-- end of characteristics -->"
 SWEEP_RUN = re.compile(r"^(\w+?)_flo_([0-9.e+]+)$")
@@ -40,14 +39,11 @@ def run_figures(folder):
     figures = {}
     for name in ("run.log", "post.log"):
         log = folder / name
-        if not log.is_file():
-            continue
-        for line in log.read_text(errors="replace").splitlines():
-            if match := PRINTED.match(line.strip()):
-                try:
-                    figures[match[1]] = float(match[2])
-                except ValueError:
-                    raise DatasheetError(f"{log}: {line.strip()!r} is not a number") from None
+        if log.is_file():
+            try:
+                figures.update(samples.printed_figures(log.read_text(errors="replace").splitlines(), None, log))
+            except samples.SampleError as error:
+                raise DatasheetError(str(error)) from None
     if not figures:
         raise DatasheetError(f"{folder} printed no figure")
     return figures
@@ -113,19 +109,7 @@ def model_curve(path, x_name, y_name):
 
 def rows(configuration):
     """Every [[spec]] row of a configuration and the files it includes, in order."""
-    found = []
-
-    def read(path):
-        try:
-            table = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise DatasheetError(f"cannot read {path}: {error}") from None
-        if "include" in table:
-            read(ROOT / table["include"])
-        found.extend(table.get("spec", []))
-
-    read(Path(configuration))
-    return found
+    return crossings.spec_rows(configuration)[1]
 
 
 def values(path):
@@ -272,7 +256,7 @@ def main(argv):
             replace_table(args.datasheet, table)
             print(f"datasheet: rewrote the characteristics table of {args.datasheet}")
         plots(args)
-    except (DatasheetError, samples.SampleError) as error:
+    except (DatasheetError, samples.SampleError, crossings.CrossingError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

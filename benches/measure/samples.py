@@ -29,12 +29,12 @@ def post_logs(runs):
 
 
 def printed_figures(lines, names, log):
-    """The figures among names that the lines print as 'name = value'."""
+    """The figures among names that the lines print as 'name = value', or every figure where names is None."""
     figures = {}
     for line in lines:
-        if (figure := PRINTED.match(line)) and figure[1] in names:
+        if (figure := PRINTED.match(line.strip())) and (names is None or figure[1] in names):
             try:
                 figures[figure[1]] = float(figure[2])
             except ValueError:
-                raise SampleError(f"{log}: {line!r} is not a number") from None
+                raise SampleError(f"{log}: {line.strip()!r} is not a number") from None
     return figures

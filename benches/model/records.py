@@ -3,18 +3,18 @@
 
 import argparse
 import csv
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+import samples  # noqa: E402
 from model import bhamix_model as model  # noqa: E402
 
 POWERS = np.arange(-40.0, -4.5, 0.5)
 FREQUENCIES = np.linspace(5.25e9, 5.775e9, 22)
-PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
 class RecordError(Exception):
@@ -33,13 +33,10 @@ def printed_figures(folder):
     log = folder / "command.log"
     if not log.is_file():
         raise RecordError(f"{log} is missing")
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        if match := PRINTED.match(line.strip()):
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise RecordError(f"{log}: {line.strip()!r} is not a number") from None
+    try:
+        figures = samples.printed_figures(log.read_text(errors="replace").splitlines(), None, log)
+    except samples.SampleError as error:
+        raise RecordError(str(error)) from None
     for name in ("gain_model_db", "gain_transistors_db", "gain_error_db", "p1db_dbm"):
         if name not in figures:
             raise RecordError(f"{log} printed no {name}")
