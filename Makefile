@@ -80,12 +80,14 @@ offset-corners: setup
 	done
 	$(BIN)/python benches/measure/offset_report.py slow_cold=build/offset-slow_cold fast_hot=build/offset-fast_hot > doc/offset_corners.md
 
-# Vce extremes of downconvert over 30 seeds at the outer corners
+# Vce extremes of downconvert over 30 seeds at the outer corners, LO at -8, -5 and -2 dBm
+VCE_CONFIG := benches/vce_mismatch.toml
+
 vce-mismatch: setup
 	for corner in slow_cold fast_hot; do \
-		signoff sim benches/vce_mismatch.toml downconvert --corner $$corner --samples 30 --out build/vce-$$corner -j $(JOBS) | tee build/vce-$$corner.log; \
+		signoff sim $(VCE_CONFIG) downconvert --corner $$corner --samples 30 --out build/vce-$$corner -j $(JOBS) | tee build/vce-$$corner.log; \
 	done
-	$(BIN)/python benches/measure/vce_report.py slow_cold=build/vce-slow_cold fast_hot=build/vce-fast_hot > doc/vce_mismatch.md
+	$(BIN)/python benches/measure/vce_report.py $(VCE_CONFIG) slow_cold=build/vce-slow_cold fast_hot=build/vce-fast_hot > doc/vce_mismatch.md
 
 # DC levels at the four typical-process crossings of supply and temperature, then at the three corners
 LEVEL_RUNS := tt_cold_lv tt_cold_hv tt_hot_lv tt_hot_hv tt slow_cold fast_hot

@@ -6,10 +6,14 @@ bhamix LO phase at the quad bases
 .param flo=2.62e9
 .csparam flo={flo}
 
+* LO level, -5 dBm available from 50 ohm is 0.3557 V peak EMF
+* Rows set -8 dBm (0.2518 V) and -2 dBm (0.5024 V) through lo_emf.
+.param lo_emf=0.3557
+
 * surroundings, RF terminated
 xsup vcc vcclo vddl vss supplies
 xrf rf_p rf_n rf_source emf=0
-xlo lo_in lo_source emf=0.3557 flo={flo}
+xlo lo_in lo_source emf={lo_emf} flo={flo}
 xload if_p if_n vss if_load
 xmode pd lo_only readout vddl vss mode_drivers
 vhold hold 0 1.2

@@ -175,3 +175,43 @@ Findings of the model and the mode walk
      - low, stretch row
      - The bench freezes the upper quad with 840 uA (0.6 V), and gives 7.72 dB at tt and 7.89 dB at slow_cold.
      - ``noise`` at every corner in CI, and the model's noise estimate beside it (``make model-records``, ``doc/model_records.md``).
+
+Review of the model, register and repairs
+=========================================
+
+The landed circuit with the repairs of D1 to D5, the model, the register and the mode walk were read by one reviewer with the records of a CI run. F1 is repaired by the limiting LO chain (``doc/lo_chain.md``). The rest stand as listed, each with its figures on the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The linear LO buffer spent its whole Vce window at -2 dBm: at fast_hot 24 mV under 1.5 V and 9 mV over 0.3 V, and one mismatch draw (seed 26) gave 1.532 V on the LO follower and 0.271 V on the cascode. The gain moved 3.9 dB between -8 and -2 dBm at fast_hot, and the crossings showed 1.549 V, 0.259 V and 5.27 dB.
+     - high
+     - The LO is split in quadrature at the pin by a passive RC-CR and each phase is limited by its own two-stage limiter of repeated units, with followers into the quads. The quad drive no longer follows the LO level, and every swing in the chain is small enough that its scaling with s fits the window.
+     - Project rows ``vce_min_lo``, ``vce_max_lo`` and ``gain_lo`` (LO at -8 and -2 dBm) and ``lo_skew`` (zero-crossing skew at both band edges and three LO levels) at every corner. ``make vce-mismatch`` at -8, -5 and -2 dBm (``doc/vce_mismatch.md``). ``lo_chain`` at the corners and crossings (``doc/lo_chain.md``).
+   * - F2
+     - In power-down the LO buffer's cascode-base diode stack and follower return diode had no resistive path at their bases, and ``powerdown_vbe`` read 0.288 V at slow_cold and 0.301 V at ss, 3.6 V, -40 C, depending on the length of the run.
+     - high
+     - Those devices are gone with the linear buffer. Every base of the new chain returns to a rail or to a level that the bias block pulls to vss (lr, vlq, vuq, or the switched LO supply through the limiter loads), and the first-pair tails are held at vss. ``powerdown_vbe`` now reads 0.104, 0.102 and 0.110 V at tt, slow_cold and fast_hot. The netlist check of every base path in power-down is not built yet.
+     - Project row ``powerdown_vbe`` at every corner. The base-path check is open.
+   * - F3
+     - ``gm_on_h`` takes the raw pd, not the latched one, so after a 2 or 10 ns pulse the transconductor is biased again while the macro is still latched down.
+     - medium
+     - Not repaired yet. With the limiting chain the 10 ns and 120 ns pulses give 1.271 and 1.270 V at tt, 1.248 and 1.248 V at slow_cold and 1.298 and 1.298 V at fast_hot, all on the LO second pairs.
+     - Project row ``pd_pulse_vce`` at every width and corner. The vgm row is open.
+   * - F4
+     - The mode walk times each step against its own end and reads only the mode pins, and ``pd_edges`` ends a record whose hold never lets go without failing, so a macro stuck in power-down passes.
+     - medium
+     - Not repaired yet.
+     - Open.
+   * - F5
+     - The model's conversion gain is a product of measured transfers in which the LO terms cancel, so it cannot follow the LO amplitude.
+     - medium, model
+     - Not repaired yet. The model still agrees with the transistors on the limiting chain (0.002 dB at tt), because it takes the switching transfer from a run with the chain in place.
+     - Project row ``model_gain_agreement``. A test in which the gain moves with the LO amplitude is open.

@@ -11,6 +11,7 @@ DATA_NAME = "lo_phase.dat"
 PERIODS = 10
 POINTS_PER_PERIOD = 64
 HARMONICS = 5
+MIN_CROSSINGS = 8
 
 
 class DataError(Exception):
@@ -71,6 +72,63 @@ def phase_error(phase_i, phase_q):
     return abs(abs(difference) - 90.0), difference
 
 
+def zero_crossings(time, values):
+    """Times of the sign changes by linear interpolation, and whether each one rises."""
+    positive = values > 0
+    index = np.nonzero(positive[1:] != positive[:-1])[0]
+    before, after = values[index], values[index + 1]
+    times = time[index] + (time[index + 1] - time[index]) * before / (before - after)
+    return times, positive[index + 1]
+
+
+def window_crossings(name, time, values, start, stop):
+    times, rising = zero_crossings(time, values)
+    if times.size == 0:
+        raise DataError(f"{name} never crosses zero")
+    inside = (times >= start) & (times <= stop)
+    count = int(np.count_nonzero(inside))
+    if count < MIN_CROSSINGS:
+        raise DataError(f"{name} crosses zero {count} times in the window, fewer than {MIN_CROSSINGS}")
+    return times[inside], rising[inside]
+
+
+def positive_pct(times, rising, start, stop):
+    edges = np.concatenate([[start], times, [stop]])
+    high = np.concatenate([[not rising[0]], rising]).astype(bool)
+    return 100.0 * float(np.sum(np.diff(edges)[high])) / (stop - start)
+
+
+def crossing_skew(i_times, i_rising, q_times, q_rising, flo):
+    """Largest distance from a quarter period, in degrees of the LO period, of the mean gap
+    between successive I and Q crossings, with the gaps grouped by the crossing that opens them
+    (I rising, Q rising, I falling or Q falling)."""
+    # Merge both channels in time order
+    times = np.concatenate([i_times, q_times])
+    is_q = np.concatenate([np.zeros(i_times.size, bool), np.ones(q_times.size, bool)])
+    rising = np.concatenate([i_rising, q_rising])
+    order = np.argsort(times, kind="stable")
+    times, is_q, rising = times[order], is_q[order], rising[order]
+
+    # Require I, Q, I, Q throughout
+    repeats = np.nonzero(is_q[1:] == is_q[:-1])[0]
+    if repeats.size:
+        channel = "Q" if is_q[repeats[0]] else "I"
+        raise DataError(f"two {channel} crossings in a row at {times[repeats[0]] * 1e9:.4f} ns, "
+                        "I and Q do not alternate")
+
+    # Average each kind of gap
+    gaps = np.diff(times)
+    kinds = 2 * is_q[:-1] + rising[:-1]
+    worst = 0.0
+    for kind in range(4):
+        chosen = kinds == kind
+        if not np.any(chosen):
+            raise DataError("the window lacks a kind of I/Q gap")
+        deviation = 360.0 * (float(np.mean(gaps[chosen])) * flo - 0.25)
+        worst = max(worst, abs(deviation))
+    return worst
+
+
 def measure(path, periods=PERIODS):
     time, vi, vq, flo = read_record(path)
     period = 1.0 / flo
@@ -82,12 +140,21 @@ def measure(path, periods=PERIODS):
     amp_i, phase_i = fit_fundamental(time, vi, flo, start, stop)
     amp_q, phase_q = fit_fundamental(time, vq, flo, start, stop)
     error, difference = phase_error(phase_i, phase_q)
+
+    # Find the zero crossings in the same window
+    i_times, i_rising = window_crossings("vi", time, vi, start, stop)
+    q_times, q_rising = window_crossings("vq", time, vq, start, stop)
+    print(f"lo_phase: {i_times.size} I and {q_times.size} Q zero crossings")
+    skew = crossing_skew(i_times, i_rising, q_times, q_rising, flo)
     return {
         "error_deg": error,
         "iq_phase_deg": difference,
         "i_amp_mv": amp_i * 1e3,
         "q_amp_mv": amp_q * 1e3,
         "flo_ghz": flo / 1e9,
+        "skew_deg": skew,
+        "i_duty_pct": positive_pct(i_times, i_rising, start, stop),
+        "q_duty_pct": positive_pct(q_times, q_rising, start, stop),
     }
 
 

@@ -1,12 +1,12 @@
 # bhamix
 
-bhamix is an x2 sub-harmonic downconversion mixer hard macro in IHP SG13G2. It is the I channel of a direct-conversion receiver for 5 GHz WLAN, covering 5.25 to 5.775 GHz RF with the LO at half the RF frequency. An RF transconductor with inductive emitter degeneration is AC-coupled into two stacked Gilbert switching quads, which are driven in quadrature at LO/2. The RF current is therefore commutated at 2LO, and no strong LO product lands on the RF frequency to mix itself down to DC. A resistor load and emitter followers deliver the baseband.
+bhamix is an x2 sub-harmonic downconversion mixer hard macro in IHP SG13G2. It is the I channel of a direct-conversion receiver for 5 GHz WLAN, covering 5.25 to 5.775 GHz RF with the LO at half the RF frequency. An RF transconductor with inductive emitter degeneration is AC-coupled into two stacked Gilbert switching quads, which are driven in quadrature at LO/2. The LO is split in quadrature at the pin and each phase is limited, so the quads get the same drive from -8 to -2 dBm of LO. The RF current is therefore commutated at 2LO, and no strong LO product lands on the RF frequency to mix itself down to DC. A resistor load and emitter followers deliver the baseband.
 
 ```
             vcc                                   vcclo
              |                                      |
- rf_p ---+-[gm pair]--CC--+                 lo_in --[LO buffer]--[RC-CR]--+-- I  (lower quad)
- rf_n ---+   |  LE (Q=10) |                          50 ohm, S-to-D, EF    +-- Q  (upper quad)
+ rf_p ---+-[gm pair]--CC--+                 lo_in --[RC-CR]--+--[limiter I]-- I  (lower quad)
+ rf_n ---+   |  LE (Q=10) |                                   +--[limiter Q]-- Q  (upper quad)
              |            v
            tail      [lower quad]--[upper quad]--RL--[IF followers]-- if_p, if_n
              |            |
@@ -77,10 +77,10 @@ Every record in `doc/` was remade on this design, each by its make target on 8 c
 |---|---|---|
 | Switching core (drawn) | `ip/core.spice` | every drawn device: the transconductor pair of 4 units a side, the lower quad of 4 units a device on LO I, the upper quad of 8 units a device on LO Q with a 1.2 kohm emitter resistor a unit and 0.5 pF bypass capacitors across each unit pair, the 300 ohm load resistors in two halves a side, and the IF followers of 4 units a side |
 | Transconductor | `ip/gm.spice` | schematic parts around the drawn pair: input coupling and termination, base bias resistors, collector resistors, coupling capacitors into the lower quad, dump devices for LO-only mode |
-| IF output | `ip/if_out.spice` | schematic parts around the drawn loads and followers: 1 pF feedthrough capacitors, bypassed follower collector resistors that drop about 0.6 V x s, switched emitter loads |
-| LO buffer | `ip/lo_buffer.spice` | 50 ohm termination, single-ended-to-differential pair with a cascode biased mostly from its collector common mode and a fifth from a three-Vbe stack, Nx=3 emitter followers that return part of their current over a switched diode, hold switches that tie each follower base to its collector while the supply moves |
-| RC-CR splitter | `ip/rc_cr.spice` | DC-blocked quadrature splitter biased at the two quad levels |
-| Bias | `ip/bias.spice`, `ip/level_shifter.spice` | reference, degenerated npn mirrors (4 mA tail, 2.25 mA in each lower-quad sink, 1.5 mA LO pair), level generators with vuq at vcc - 0.685 V x s, 1:50 readout mirror, hv mode switches behind level shifters |
+| IF output | `ip/if_out.spice` | schematic parts around the drawn loads and followers: 1 pF feedthrough capacitors, follower collectors one diode drop below the rail (16 units with 5 kohm across them), switched emitter loads |
+| RC-CR splitter | `ip/rc_cr.spice` | 61 ohm termination of the LO pin, 2 pF coupling, one RC low-pass (I) and one CR high-pass (Q) of equal parts returned to lr, and the limiters' reference inputs with the same DC resistance as their driven inputs |
+| LO limiters | `ip/lo_buffer.spice` | two identical limiter channels (`lo_limiter`): a first pair of 4 units a side on 0.5 mA, a second pair of 2 units a side on 0.8 mA with 440 ohm loads, followers of 2 units a side on their own supply drop with loads that switch with the tail sinks, hold switches that tie the follower bases to their collectors while the supply moves; 1 pF coupling into the quads, 1 kohm bias from vlq and vuq, and 11 unbiased units on each I base that even the quad loads |
+| Bias | `ip/bias.spice`, `ip/level_shifter.spice` | reference, degenerated npn mirrors (4 mA tail, 2.25 mA in each lower-quad sink, 0.5 and 0.8 mA limiter tails for each channel), level generators with vuq at vcc - 0.72 V x s, 1:50 readout mirror, hv mode switches behind level shifters |
 | Power-down sequencer | `ip/sequencer.spice` | a latch that stretches pd until the chain has finished, and three RC delay stages that order the sinks, vuq, the load supplies and the LO hold |
 | Switched supply | `ip/supply_switch.spice` | hv PMOS header and discharge NMOS that feed the loads of the core and of the LO buffer |
 | Degeneration inductor | `ip/ind_q10.spice` | lumped L with series R for Q = 10 at 5.26 GHz, outside the core |
@@ -136,7 +136,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, KLayout, Python 3 and th
 - `make downconvert` runs the main job, the whole circuit converting RF 5.26 GHz to a 20 MHz IF at typical, and prints the conversion gain. It draws and extracts the core first.
 - `make test` runs the tests of the measurement and rule scripts.
 
-`make layout` draws the core, and `make extracted-probes` extracts it and lists the device probes of the extracted core that the Vce scans read. Run both before `signoff`, because every whole-circuit row simulates the extracted core. `make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` rebuilds the device tables. Five recorded targets run outside CI. `make crossings` runs the benches at the crossings of the supply, temperature and process ranges (configuration `benches/crossings.toml`) and writes `doc/crossings.md`. `make offset-corners` runs the offset bench over 30 seeds at slow_cold and fast_hot and writes `doc/offset_corners.md`, and `make vce-mismatch` runs `downconvert` over 30 seeds at the same corners (configuration `benches/vce_mismatch.toml`) and writes the worst Vce of each corner with its device into `doc/vce_mismatch.md`. `make levels` runs the `levels` bench at the four typical-process crossings of 3.0 and 3.6 V with -40 and 85 C and at the three corners (configuration `benches/levels.toml`), and shows the DC node levels, supply currents and Vce extremes of each block against the headroom budget in `doc/levels.md`. `make self-mixing` runs the `self_mixing` bench over 30 seeds at tt (set `SELF_MIXING_CORNERS` for more corners, about 35 minutes each on 2 processes), and shows in `doc/self_mixing.md` how much of the IF offset comes from the LO mixing with itself, as the offset in normal mode less that in LO-only mode with the LO running. Each recorded target takes `JOBS` (default 4) for its parallel runs. `make model-records` runs the `model` bench at the three corners into `build/model-records` and sweeps the model for gain against RF power from -40 to -5 dBm and across 5.25 to 5.775 GHz (`doc/model_records.md`). `make lo-phase-sweep` runs `lo_phase` at six LO frequencies across the band at the three corners into `build/lo-phase-sweep`. `make datasheet` writes the characteristics table of `doc/datasheet.md` and its four plots from the sign-off run in `build/signoff/bhamix` (`make signoff`), that sweep and the model records. `make logic` and `make flow` run the register's testbench and its stock flow (about 1.5 minutes on one core), and `make modes` runs the mode walk at the three corners.
+`make layout` draws the core, and `make extracted-probes` extracts it and lists the device probes of the extracted core that the Vce scans read. Run both before `signoff`, because every whole-circuit row simulates the extracted core. `make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` rebuilds the device tables. Five recorded targets run outside CI. `make crossings` runs the benches at the crossings of the supply, temperature and process ranges (configuration `benches/crossings.toml`) and writes `doc/crossings.md`. `make offset-corners` runs the offset bench over 30 seeds at slow_cold and fast_hot and writes `doc/offset_corners.md`, and `make vce-mismatch` runs `downconvert` over 30 seeds at the same corners with the LO at -8, -5 and -2 dBm (configuration `benches/vce_mismatch.toml`) and writes the worst Vce of each corner and LO level with its device into `doc/vce_mismatch.md`. `make levels` runs the `levels` bench at the four typical-process crossings of 3.0 and 3.6 V with -40 and 85 C and at the three corners (configuration `benches/levels.toml`), and shows the DC node levels, supply currents and Vce extremes of each block against the headroom budget in `doc/levels.md`. `make self-mixing` runs the `self_mixing` bench over 30 seeds at tt (set `SELF_MIXING_CORNERS` for more corners, about 35 minutes each on 2 processes), and shows in `doc/self_mixing.md` how much of the IF offset comes from the LO mixing with itself, as the offset in normal mode less that in LO-only mode with the LO running. Each recorded target takes `JOBS` (default 4) for its parallel runs. `make model-records` runs the `model` bench at the three corners into `build/model-records` and sweeps the model for gain against RF power from -40 to -5 dBm and across 5.25 to 5.775 GHz (`doc/model_records.md`). `make lo-phase-sweep` runs `lo_phase` at six LO frequencies across the band at the three corners into `build/lo-phase-sweep`. `make datasheet` writes the characteristics table of `doc/datasheet.md` and its four plots from the sign-off run in `build/signoff/bhamix` (`make signoff`), that sweep and the model records. `make logic` and `make flow` run the register's testbench and its stock flow (about 1.5 minutes on one core), and `make modes` runs the mode walk at the three corners.
 
 CI (`.ci/run`) runs `make test`, rebuilds the tables, draws the core, checks it with the project's own rule script (`layout/rules.py`, LU.b and the wide-line spacing rules), and then runs `signoff run` on `signoff/bhamix.toml` and `signoff/core.toml` side by side. It prints each configuration's log with its time, and the time of the whole run. In each log the last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
@@ -166,7 +166,7 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The `noise` bench first measures the conversion gain with a transient. It then freezes both quads in one switching state with noiseless bench currents, shorts the load nodes differentially at 5.26 GHz, and takes the noise of the source, the transconductor and the frozen quads as the current into that short, referred to the RF input. A second `.noise` run at 20 MHz gives the noise of the load resistors, the followers and their loads at the output, and the estimate refers both through the measured conversion gain over two sidebands. Noise folded from the harmonics of 2LO and the extra noise of the quads while they switch are not counted.
 
-Block benches exercise part of the macro on its own. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`. No row uses `levels` or `self_mixing` either, and their make targets run them. `bias_modes` walks the bias block through the modes. The LO chain has no block bench of its own, because `lo_phase` measures it loaded by the drawn quads.
+Block benches exercise part of the macro on its own. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`. No row uses `levels` or `self_mixing` either, and their make targets run them. `bias_modes` walks the bias block through the modes. `make sim BENCH=lo_chain` runs the whole macro with the RF terminated and prints, for I and Q at every stage from the limiter inputs to the quad bases, the LO fundamental and its third harmonic, then the phase error and crossing skew at the quad bases, the third harmonic at the splitter input and the pin, the mean levels of the limiter supply drops and tails, the supply current, and the smallest and largest Vce of each LO chain group with its devices.
 
 `core_op` runs the switching core without its LO chain. The core, the transconductor, the IF output, the degeneration inductors, the bias block and the core's supply switch are placed as in the macro, on the surroundings above, and an ideal LO at 2.62 GHz is AC-coupled into the quad bases. The bases are biased from vlq and vuq through the splitter's DC paths, and the LO sources are set to the 352 mV (I) and 391 mV (Q) peak differential that `lo_phase` finds there at tt, of which the coupling delivers 351 and 389 mV. A bench source holds the LO pair sink at its level in the macro, so `idd_ma` is the vcc current of the core, the transconductor, the IF output and the bias block alone. The bench prints the figures of `downconvert` with the LO fundamental at the quad bases and the mean operating levels over the IF period (both sides averaged). The table below comes from `signoff sim signoff/bhamix.toml core_op --corner tt,slow_cold,fast_hot --out build/sim/core_op -j 2` on this design.
 

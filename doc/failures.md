@@ -420,3 +420,29 @@ In the first load bench a freeze current pulled from one quad base to ground col
 The model's block benches found that the `noise` bench froze the upper quad with 560 uA of bench current, about 0.4 V of differential drive, while the quad's 150 ohm emitter resistors drop some 0.34 V at DC. The quad was left half-steered, and the lower-quad-to-load transfer at 20 MHz was 0.43 where 840 uA (0.6 V) gives 0.958, so the noise estimate read high. The bench now freezes the upper quad with 840 uA. At tt the estimate fell from 8.36 to 7.72 dB and at slow_cold from 9.75 to 7.89 dB (`signoff sim signoff/bhamix.toml noise --corner tt,slow_cold --out build/sim/trial-noise840 -j 2`, on a copy with the change, before it landed), beside the model's 7.7 and 7.9 dB.
 
 CI on a clean clone of commit 87d8be6, which adds the model, the register with its flow and the mode walk, was green in 4639 s: 3092 s for the rows and 1502 s for the faults of `signoff/bhamix.toml`, both configurations at SIGNOFF PASS. The rows spent some 23 000 CPU-seconds, 10 300 of them in `pd_edges`, and the `model` bench 2200 over its three corners. The degeneration fault reruns the model at every corner, 8 to 13 minutes a run, and doubled the faults phase of the run of commit 30140c2. The 30-minute aim stays out of reach for the reasons above.
+
+## Q crossings late on the first limiting LO chain
+
+The first cut of the limiting chain gave the upper quad its LO 3.6 deg late at tt (zero-crossing gaps of 93.5 and 86.1 deg in place of 90, fundamental phase error 8.6 deg), while the limiter inputs were in quadrature within 0.1 deg and the second-pair outputs within 0.4 deg. The delay came in at the followers. The upper quad loads each Q base with some 50 fF more than the lower quad loads an I base, and a follower at 0.6 mA slews into that load. Twice the follower current (1.1 mA, 1.2 mA more supply current) left 2.7 deg. A 50 fF MIM on each I base brought the skew to 0.12 deg and the fundamental error to 1.1 deg at tt with the 0.6 mA followers, and that is the design. These were trial runs of a copy of the chain with a scratch deck, not kept. `signoff sim signoff/bhamix.toml lo_chain --corner tt --out build/sim/lo_chain-tt -j 1` gives the figures of the present design.
+
+## First limiter pairs at 1.51 V on power-down entry
+
+With the limiting chain in, `pd_edges` at tt gave 1.514 V on the Q first pair `xlo.xchan_q.xq1p_*` at 10 uA, 13 ns after pd rose, and 1.468 V on the 120 ns pulse (`signoff sim signoff/bhamix.toml pd_edges --corner tt,slow_cold,fast_hot --at pd_width=10e-9,120e-9 --out build/sim/pd_edges -j 3`, on the design before the fix). The follower loads opened with en_h at the start of entry, while the tail sinks still ran for some 80 ns. The 1.2 mA of the two followers no longer passed through the 470 ohm supply drop of the channel, so h2 and h1 rose by about 0.5 V before the switched rail fell, and the first pair's collector with them. The follower loads now switch on sinks_on_h, the inverse of sinks_off_h, so they stay on exactly as long as the tails run.
+
+## IF followers and upper quad at a -10 dBm blocker with the limiting LO chain
+
+The limiting chain raised the conversion gain at fast_hot from 8.44 to 11.5 dB, and with it the IF swing at a -10 dBm blocker. At fast_hot the IF followers reached 1.562 V and the upper quad fell to 0.296 V, and at typical process, 3.6 V and 85 C the followers reached 1.525 V (`signoff sim signoff/bhamix.toml downconvert --corner tt,slow_cold,fast_hot --at rf_emf=0.2829 --at lo_emf=0.3557 --out build/sim/dc-m10 -j 3`, on the design before the fix). The followers' collector drop is now the third attempt of the section on the IF followers above, a diode of 16 units with 5 kohm across it. The square LO also holds the upper quad's emitters at their high level for most of the period, so the second pairs now swing 0.3 V in place of 0.35 V, which takes the quad drive at fast_hot from 440 to about 380 mV.
+
+## Zero-crossing skew over the corners: attempts at the 1 degree target
+
+The skew that `lo_phase` prints is the largest distance from a quarter period of the mean gap between successive I and Q crossings, so it counts both a delay between the phases and a duty-cycle error of either. The chain meets the project row of 3 degrees but not the design target of 1 degree. Four attempts were trial runs of `lo_phase` or `lo_chain` on a copy of the chain with the parts under test set by deck parameters (ideal capacitors in place of the MIMs), not kept. The worst case of each is over slow_cold and fast_hot at -8 and -2 dBm at the band edge where it was worst.
+
+| Attempt | Change | Worst skew | What it showed |
+|---|---|---|---|
+| 1 | load-balancing MIM on the I bases, 50 then 58 fF | 2.98 deg (50 fF), 3.24 deg (58 fF), slow_cold, 2.8875 GHz | a MIM is larger at slow_cold and smaller at fast_hot than the quads it balances, so the fundamental error swings from +1.8 to -1.1 deg over the corners |
+| 2 | capacitor from the driven base to the first tail, 10 to 40 fF | 2.7 deg | the tail ride stretches the duty cycle in proportion to the drive, so a capacitor that centres it at -2 dBm overshoots at -8 dBm (40 fF took slow_cold from 50.5 to 49.2 %) |
+| 3 | first pair degenerated by 600 ohm a side with 1.2 kohm loads | 3.2 deg | the pair no longer rides, but the second pair no longer limits at -8 dBm, the quad drive moved by 25 % over the drive range and the tail sinks fell to 0.35 V at fast_hot |
+| 4 | unbiased npn units in place of the MIM, 8, 11 and 13 a base | 2.5 deg (11 units), fast_hot -2 dBm | the units follow the transistor corner, but the Q delay still moves by some 3 deg of fundamental from slow_cold to fast_hot, so no count centres both |
+
+The design keeps 11 units a base and an 8 fF tail capacitor. What moves the Q delay with the corner beyond the load capacitance was not traced. The followers' output impedance and the second pairs' edges both change with the corner and with the load, and doubling the follower current cut the skew by only a third in the first cut.
+
