@@ -15,7 +15,7 @@ xbuf_lo lo_only lo_src vddl 0 sg13g2_buf_1
 xbuf_rd readout rd_src vddl 0 sg13g2_buf_1
 xbuf_pd pd pd_src vddl 0 sg13g2_buf_1
 
-xdut vcc 0 vddl pd lo_only readout ibias_out tail lq_p lq_n i_li1 i_li2 i_lq1 i_lq2 vlq vlo_bias vuq vgm vdump en_h sinks_on_h hdr_off_h hold_h hold_l bias
+xdut vcc 0 vddl pd lo_only readout ibias_out tail lq_p lq_n i_li1 i_li2 i_lq1 i_lq2 vlq vlo_bias vuq vgm vdump en_h mirror hdr_off_h hold_h hold_l bias
 
 * tester on ibias_out
 vib ib_src 0 1.2

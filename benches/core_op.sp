@@ -36,7 +36,7 @@ xle_p le_p tail ind_q10 l=1n
 xle_n le_n tail ind_q10 l=1n
 
 * bias and modes
-xbias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_li1 i_li2 i_lq1 i_lq2 vlq vlo_bias vuq vgm vdump en_h sinks_on_h hdr_off_h hold_h hold_l bias
+xbias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_li1 i_li2 i_lq1 i_lq2 vlq vlo_bias vuq vgm vdump en_h mirror hdr_off_h hold_h hold_l bias
 xsw_core vcc vss hdr_off_h vcc_core supply_switch w=1200u fingers=60
 
 * hold the LO limiter sinks
@@ -55,10 +55,10 @@ clo_qp drive_qp lo_qp 30p
 clo_qn drive_qn lo_qn 30p
 
 * bias the quad bases as the LO buffer does
-xrb_ip vlq lo_ip vss rppd w=1u l=3.6u
-xrb_im vlq lo_im vss rppd w=1u l=3.6u
-xrb_qp vuq lo_qp vss rppd w=1u l=3.6u
-xrb_qn vuq lo_qn vss rppd w=1u l=3.6u
+xrb_ip vlq lo_ip vss rppd w=1u l=7.45u
+xrb_im vlq lo_im vss rppd w=1u l=7.45u
+xrb_qp vuq lo_qp vss rppd w=1u l=7.45u
+xrb_qn vuq lo_qn vss rppd w=1u l=7.45u
 
 * supply decoupling and damping, as on the macro
 xdec_vcc1 vcc vss cap_cmim w=50u l=50u

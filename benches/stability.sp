@@ -14,21 +14,16 @@ rhold hold ibias_out 100
 
 xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out bhamix
 
-* Damp the IF and LO follower outputs with 10 ohm and 30 pF to ground during the operating-point
-* search, and let them go 1 ns into the run, 4 ns before the first kick. An undamped 5 nH
-* follower-base fault copy spends the operating-point transient resolving every cycle of its
-* oscillation, as measured with the 200 ns transient that the deck used before: the IF copy 343 s at tt, damped 44 s a corner, still missing the row by 33 and
-* 34 % (50 ohm and 10 pF did not stop it at tt); the LO copy 1459 s at tt in CI, damped 238 to
-* 282 s a corner on one thread, still missing the row by 99 % (trial runs on patched copies, not
-* kept). The series capacitors leave every DC level as it is. The ring-down of the design moved
-* by 0.005 % with the IF damping, and by at most 0.011 % more with the LO damping.
+* Damp the IF follower outputs with 10 ohm and 30 pF to ground during the operating-point
+* search, and let them go 1 ns into the run, 4 ns before the first kick. An undamped 5 nH IF
+* follower-base fault copy spent 343 s at tt resolving every cycle of its oscillation in the
+* 200 ns search that the deck once used (trial run on a patched copy, not kept). The series
+* capacitors leave every DC level as it is. The LO outputs are not damped. Dampers on the
+* mirror-fed LO followers lost the operating point to a NaN at fast_hot, and the LO fault copy
+* takes 230 to 275 s a corner without them.
 vdamp damp_on 0 pwl(0 1 1n 1 1.5n 0)
 xdamp_p if_p damp_on vss output_damper
 xdamp_n if_n damp_on vss output_damper
-xdamp_ip xdut.xlo.oip damp_on vss output_damper
-xdamp_im xdut.xlo.oin damp_on vss output_damper
-xdamp_qp xdut.xlo.oqp damp_on vss output_damper
-xdamp_qn xdut.xlo.oqn damp_on vss output_damper
 
 .subckt output_damper node on vss
 s1 node mid on 0 damp_switch
@@ -61,18 +56,20 @@ ikick12 vss xdut.xlo.oqn pulse(0 {kick_lo} 40n 1p 1p 19p 1)
 .save v(xdut.xlo.xchan_i.c2p) v(xdut.xlo.oip) v(xdut.xlo.xchan_i.c2n) v(xdut.xlo.oin)
 .save v(xdut.xlo.xchan_q.c2p) v(xdut.xlo.oqp) v(xdut.xlo.xchan_q.c2n) v(xdut.xlo.oqn)
 
-* Find the operating point by the 2 us transient that the other benches use, with the outputs
+* The operating point comes from the 2 us transient of the configuration, with the outputs
 * damped. Newton lost it at fast_hot. The 200 ns transient that the deck used before left the
 * limiting LO chain drifting by some 0.15 mV/ns at slow_cold, which read as part of the ring-down.
-* Start the kick transient on a 4 ps step. With 5 ps the LO group at tt stopped with 'timestep
-* too small' on its first step, and trapezoidal integration lost the operating point at fast_hot.
+* Tie every node to ground through 1 Gohm, 3 nA at the supply, and start the kick transient on a
+* 4 ps step. With the configuration's 1 Tohm one corner or group of nearly every netlist of the
+* limiting chain stopped with 'timestep too small' on its first step, each time another one, and
+* trapezoidal integration lost the operating point.
 * Each run ends 1.5 ns after its last watch window, because an oscillating copy stopped with
 * 'timestep too small' on the final point of a run that ended with the window.
 .control
 set num_threads=1
 set filetype=binary
 
-optran 0 0 0 1n 2u 0
+option rshunt=1e9
 if followers = 0
   tran 4p 26n 3n 5p
 else

@@ -215,3 +215,40 @@ The landed circuit with the repairs of D1 to D5, the model, the register and the
      - medium, model
      - Not repaired yet. The model still agrees with the transistors on the limiting chain (0.002 dB at tt), because it takes the switching transfer from a run with the chain in place.
      - Project row ``model_gain_agreement``. A test in which the gain moves with the LO amplitude is open.
+
+Review of the LO chain plan
+===========================
+
+The plan of the limiting LO chain (``doc/lo_chain.md``) and its netlists were given to one reviewer who had no part in them, with the requirements on the chain. The reviewer worked by reading and hand calculation and ran no simulation, on netlists one to three steps older than the present one (quad-base bias of 2 kohm, followers on h2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The splitter keeps the phase of its outputs exact but not their amplitude, whose ratio is omega R C, 0.78 to 1.28 over the passives corners and the band, and a limiter turns that into phase: after the second pairs about +1.3 deg at slow passives and -1.5 deg at fast passives at -5 dBm. With the quad-load residual on top, the fundamental error reached 2.67 deg at fast_hot and 3.03 deg at ss transistors with fast passives on the reviewed netlists.
+     - high
+     - Partly repaired. The followers now have their own drop and sinks, and on the present netlist the fundamental error is at most 1.82 deg and the skew 2.33 deg over the corners, the crossings and the three LO levels at 2.62 GHz (1.31 deg at ss transistors with fast passives). The proposed second splitter section to equalise the amplitudes was not built.
+     - ``lo_chain`` at the corners and crossings (``doc/lo_chain.md``), project row ``lo_skew`` and the specification's ``lo_phase_error``. The 1 deg target stands in ``signoff/pending`` as ``lo_skew_target``.
+   * - L2
+     - The first pair's offset sets the duty cycle of its phase, about 0.9 deg per mV at -8 dBm, and four units a side leave about 1.8 mV of sigma, so the skew over 30 seeds is expected near 3.5 deg at tt by hand.
+     - medium
+     - Not repaired. AC coupling between the pairs or an offset loop would remove it.
+     - Open: ``lo_phase`` over 30 seeds is not yet a record. ``lo_offset_shift`` over 30 seeds in CI shows the duty error through self-mixing.
+   * - L3
+     - The LO nets outside the drawn core carry no wire estimates, and 10 fF of difference between the I and Q routes is worth about 0.7 deg.
+     - medium
+     - Not repaired. The estimates belong with a floorplan of the LO chain, which is not drawn yet.
+     - Open, in ``signoff/pending``.
+   * - L4
+     - The plan contradicted the netlist in its bias resistors, the slope of crossing shift against offset, the currents in the supply drops, the movement of h2 and the degree of limiting at -8 dBm.
+     - low
+     - The plan was rewritten from the runs of the present design.
+     - Reading ``doc/lo_chain.md``.
+
+Checked and found sound by the reviewer: the DC levels by hand against the records, the Vce window without mismatch, the current-source rule, the limiting of the quad drive over the LO range, the third harmonic at the splitter input, the exact quadrature for equal loads, the equal DC resistance of the driven and reference inputs, the supply current, the power-down base paths of every new npn including the dummies, and the wiring and polarity of the blocks. Not checked: the present netlist's figures, the offset rows, ``pd_edges`` at the crossings and at -2 dBm, power-up with vcc before vcclo, and layout, noise and model agreement.

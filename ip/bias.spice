@@ -3,7 +3,7 @@
 .include level_shifter.spice
 .include sequencer.spice
 
-.subckt bias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_li1 i_li2 i_lq1 i_lq2 vlq vlo_bias vuq vgm vdump en_h sinks_on_h hdr_off_h hold_h hold_l
+.subckt bias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_li1 i_li2 i_lq1 i_lq2 vlq vlo_bias vuq vgm vdump en_h mirror hdr_off_h hold_h hold_l
 
 * mode lines to vcc level
 xls_pd vcc vss vddl pd pd_h level_shifter
@@ -17,9 +17,6 @@ xmp_nor_lo nor_mid lo_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u
 xmp_nor_pd gm_on_h pd_h nor_mid vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_gmoff gm_off_h gm_on_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_gmoff gm_off_h gm_on_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-* LO follower loads, on while the sinks run
-xmn_sinks_on sinks_on_h sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmp_sinks_on sinks_on_h sinks_off_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_rdl rd_l rd_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_rdl rd_l rd_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 

@@ -3,20 +3,17 @@
 * one limiter channel
 * Two limiting pairs and a pair of followers. The tails come from the bias mirror, so the output
 * swing scales with s. The swing is small enough that s from 0.73 to 1.26 fits the Vce window.
-.subckt lo_limiter vcclo vss inp inn outp outn tail1 tail2 load_on_h hold_h hold_l
+.subckt lo_limiter vcclo vss inp inn outp outn tail1 tail2 mirror hold_h hold_l
 
 * supply drops
-* h2 feeds the second pair, and h1 sits a fixed share of the first tail below it. Both drops
-* carry only tail currents, which follow s, so h1 and h2 move little with the supply.
-* The followers have their own drop to f. On h2 their current steps moved the second pair's
-* loads after every kick at a follower output, and 1.6 % of the kick was left after 2 ns.
-xra vcclo h2 vss rppd w=4u l=13.9u $ 920 ohm, 1.3 mA at tt
-xch2 h2 vss cap_cmim w=82u l=82u $ 10 pF, a kick through a load shifts h2 by under 0.5 mV
+* h2 feeds the second pair, and h1 sits a fixed share of the first tail below it. The followers
+* have their own drop to f. Every drop carries only mirrored currents, which follow s, so h2 and
+* f stay near 2.1 V over the supply and corners. With the followers on h2, their current steps
+* moved the second pair's loads after every kick at a follower output.
+xra vcclo h2 vss rppd w=4u l=12.4u $ 820 ohm, 1.3 mA at tt
+xch2 h2 vss cap_cmim w=82u l=82u $ 10 pF
 xrf vcclo f vss rppd w=2u l=7.45u $ 1.0 kohm, 1.2 mA at tt, f near h2
 xcf f vss cap_cmim w=37u l=37u $ 2.0 pF
-xrb h2 h1 vss rppd w=2u l=3.6u $ 500 ohm, h1 0.25 V x s below h2
-xch1 h1 vss cap_cmim w=26u l=26u $ 1.0 pF
-
 * first pair, four units a side
 * The input is some 80 mV at -8 dBm, so the pair offset sets the duty cycle. Four units a side
 * halve the Vbe spread of one instance.
@@ -58,29 +55,26 @@ xqfn_b f c2n outn vss npn13G2 Nx=1
 xrbfp c2p outp vss rppd w=1u l=77.5u $ 20 kohm, holds the follower Vbe at zero in power-down
 xrbfn c2n outn vss rppd w=1u l=77.5u $ 20 kohm
 
-* switched follower loads
-* The loads stay on while the tail sinks run. Opened at the start of power-down entry with the
-* follower collectors on h2, they took 1.2 mA out of the drop while the pairs still ran, h2 rose
-* by 0.5 V, and the first pairs reached 1.51 V before the rail fell.
-xrlp outp sp vss rppd w=2u l=13.3u $ 1.8 kohm, 0.6 mA at tt
-xrln outn sn vss rppd w=2u l=13.3u $ as xrlp
-xmsp sp load_on_h vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6 $ 140 ohm on
-xmsn sn load_on_h vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
+* follower sinks
+xqsp outp mirror sep vss npn13G2 Nx=8 $ 0.6 mA, 80 uA per Nx
+xrsp sep vss vss rppd w=15u l=19u b=0 $ 333 ohm, 200 mV
+xqsn outn mirror sen vss npn13G2 Nx=8
+xrsn sen vss vss rppd w=15u l=19u b=0
 
 cw_tail1 tail1 vss 20f $ wire estimate to the bias sink
 cw_tail2 tail2 vss 20f $ wire estimate to the bias sink
 .ends lo_limiter
 
 .subckt lo_buffer vcclo vss lo_i lo_ir lo_q lo_qr lr vlo_bias vlq vuq lo_ip lo_im lo_qp lo_qn
-+ i_li1 i_li2 i_lq1 i_lq2 load_on_h hold_h hold_l
++ i_li1 i_li2 i_lq1 i_lq2 mirror hold_h hold_l
 
 * splitter return level
 xrlr vlo_bias lr vss rppd w=1u l=3.6u $ 1.0 kohm
 xclr lr vss cap_cmim w=37u l=37u $ 2.0 pF
 
 * identical limiters for I and Q
-xchan_i vcclo vss lo_i lo_ir oip oin i_li1 i_li2 load_on_h hold_h hold_l lo_limiter
-xchan_q vcclo vss lo_q lo_qr oqp oqn i_lq1 i_lq2 load_on_h hold_h hold_l lo_limiter
+xchan_i vcclo vss lo_i lo_ir oip oin i_li1 i_li2 mirror hold_h hold_l lo_limiter
+xchan_q vcclo vss lo_q lo_qr oqp oqn i_lq1 i_lq2 mirror hold_h hold_l lo_limiter
 
 * couple into the quads
 * The quad bases are biased from their own levels through 1 kohm, which also holds them in power-down.

@@ -54,7 +54,7 @@ SUPPLIES = (("i_vcc_ma", "i(v.xsup.vboard_vcc)", 1e3), ("i_vcclo_ma", "i(v.xsup.
 
 # Core devices are grouped by their collector net, because extraction renumbers the merged units.
 CORE_GROUPS = (("gm_col_", "gm_pair"), ("mid_", "lower_quad"), ("out_", "upper_quad"), ("ef_col_", "if_followers"))
-LO_GROUPS = (("xqf", "lo_followers"), ("xq2", "lo_second_pairs"), ("xq1", "lo_first_pairs"))
+LO_GROUPS = (("xqf", "lo_followers"), ("xq2", "lo_second_pairs"), ("xq1", "lo_first_pairs"), ("xqd", "lo_dummies"))
 SINKS = ("xq_tail", "xq_lqp", "xq_lqn", "xq_li1", "xq_li2", "xq_lq1", "xq_lq2")
 
 

@@ -66,6 +66,7 @@ GROUPS = (
     ("lo_first_pairs", "LO limiter first pairs", None),
     ("lo_second_pairs", "LO limiter second pairs", None),
     ("lo_followers", "LO followers", None),
+    ("lo_dummies", "LO quad-load dummies (no current)", None),
     ("bias", "reference and level generators", None),
     ("dump", "dump devices", None),
 )

@@ -446,3 +446,21 @@ The skew that `lo_phase` prints is the largest distance from a quarter period of
 
 The design keeps 11 units a base and an 8 fF tail capacitor. What moves the Q delay with the corner beyond the load capacitance was not traced. The followers' output impedance and the second pairs' edges both change with the corner and with the load, and doubling the follower current cut the skew by only a third in the first cut.
 
+## LO follower ring-down with the limiting chain
+
+The first `stability` runs of the limiting chain left 1.56 % of a kick at the I follower output after 2 ns at slow_cold and 1.09 % at fast_hot, against 1 %, and the IF group 1.0005 % at slow_cold (`signoff sim signoff/bhamix.toml stability --corner tt,slow_cold,fast_hot --out build/sim/stability -j 2`, on the design before the fixes below). The waveforms showed no ringing but slow tails. Trial runs of the LO group with deck parameters on a copy, not kept, traced three of them:
+
+| Cause | Trial | Result |
+|---|---|---|
+| the 200 ns operating-point transient left the I limiter's output drifting by some 0.15 mV/ns at slow_cold, which the limiter amplifies from its inputs | a 1 us transient | the kicks at the second-pair outputs fell from about 1 % to 0.3 %, the follower output stayed at 1.9 % |
+| a kick at a follower output stopped the follower for some 30 ps, and the step in its current moved h2, which the second pair's loads share | followers on their own drop f, h2 held by 10 pF | 0.62 % at slow_cold with the faster splitter bias below |
+| the splitter input x lagged a step on lr by 4 ns (2 kohm on 2 pF), while the reference inputs followed in 1.3 ns, and the I limiter amplified the difference | 500 ohm on x, 1.1 kohm on the I reference | 1.9 % fell to 1.0 % with the old drops |
+
+Lower quad-base bias resistors made it worse (1 kohm gave 1.86 %, 600 ohm 2.03 %), and a decoupled copy of vlq for the I bases gained 0.3 %, so neither was kept. The design has all three changes. The follower currents then came from their own mirror sinks, because with resistor loads f followed the supply while h2 did not, and the followers reached 1.77 V at fast_hot.
+
+The deck's own numerics failed several times on these netlists, each time on one corner or group only. The 200 ns and 2 us operating-point transients both lost the operating point to a NaN from the transistors' self-heating at fast_hot on some netlists, trapezoidal integration of the kicks lost it at fast_hot, and the LO group at tt stopped with 'timestep too small' on its first step with the deck's 5 ps step. The deck now takes the operating point from the configuration's 2 us transient with the IF outputs damped through 10 ohm and the LO outputs through 100 ohm (10 ohm on the mirror-fed LO followers lost the operating point to the NaN at fast_hot), ties every node to ground through 1 Gohm in place of 1 Tohm, and starts the kicks on a 4 ps step. That ran every corner and group of the present design (trial runs of the deck variants on a copy, not kept). The LO follower fault copy took 240 s at tt and 211 s at slow_cold with 100 ohm dampers and left 59 and 29 %, and at fast_hot it stopped with 'timestep too small', so there the row is not measured rather than missed.
+
+## vlq drained at the power-down exit
+
+With the quad bases biased through 1 kohm, `pd_edges` put 1.488 V on the upper quad `xcore.xupper_ap4` at slow_cold after a 10 ns pulse and 1.392 V at tt (`signoff sim signoff/bhamix.toml pd_edges --corner tt,slow_cold,fast_hot --at pd_width=10e-9,120e-9 --out build/sim/pd4 -j 3`, on the design before the fix). While the core rail was down, the lower quad sat saturated with its bases on vlq, and its base current through the two 1 kohm resistors held vlq at 1.03 V until the rail rose. The rail then lifted the quad's collectors with its emitters still low. The linear chain had fed the lower-quad bases through 5.6 kohm. With 3 kohm slow_cold gave 1.510 V on `xcore.xupper_an7` with vlq still at 1.08 V (`--out build/sim/pd6`, on the design before the second fix). The larger drain was the limiters. Their tail sinks start with the other mirrors while the LO rail is still down, the first pairs then sit saturated and take their 0.5 mA tails from their bases through lr, and the faster splitter bias that the ring-down needed (500 ohm and 1.1 kohm in place of 2 and 2.6 kohm) let more of it through. A copy of the mirror line for the chain, switched on only with the LO rail, was tried (`--out build/sim/pd8`, not kept): the follower sinks then started with their collectors already at the risen rail and reached 3.21 V at fast_hot, and the vuq sink 2.19 V at slow_cold. lr fed through 3 kohm in place of 1 kohm gained little: slow_cold still gave 1.523 V with vlq at 1.12 V (`--out build/sim/pd9`, not kept), because the lower quad, saturated while its rail is down, takes its 4.5 mA of sink current from its bases, and vlq comes through 4.48 kohm. The quad bases now return through 6 kohm, as the linear chain's splitter fed them through 5.6 kohm, and lr through 3 kohm.
+
