@@ -15,7 +15,7 @@ xbuf_lo lo_only lo_src vddl 0 sg13g2_buf_1
 xbuf_rd readout rd_src vddl 0 sg13g2_buf_1
 xbuf_pd pd pd_src vddl 0 sg13g2_buf_1
 
-xdut vcc 0 vddl pd lo_only readout ibias_out tail lq_p lq_n i_li1 i_li2 i_lq1 i_lq2 vlq vlo_bias vuq vgm vdump en_h mirror hdr_off_h hold_h hold_l bias
+xdut vcc 0 vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vlo_bias vuq vgm vdump en_h hdr_off_h hold_h hold_l bias
 
 * tester on ibias_out
 vib ib_src 0 1.2
@@ -25,10 +25,7 @@ rib ib_src ibias_out 10
 vi_tail tail_l tail 0
 vi_lqp lqp_l lq_p 0
 vi_lqn lqn_l lq_n 0
-vi_li1 li1_l i_li1 0
-vi_lq1 lq1_l i_lq1 0
-vi_li2 li2_l i_li2 0
-vi_lq2 lq2_l i_lq2 0
+vi_ilo ilo_l i_lo 0
 
 * transconductor and dump pairs on the tail
 rgm_bp vgm gm_bp 2k
@@ -40,15 +37,10 @@ xq_dmn gm_cn vdump tail_l 0 npn13G2 Nx=2
 rgm_cp vccl gm_cp 750
 rgm_cn vccl gm_cn 750
 
-* lower-quad and LO limiter devices on their sinks
-* The second limiter pairs sit on the first pairs' collectors, some 1.7 V, held here by a source.
+* lower-quad and LO pair devices on their sinks
 xq_lqp lq_cp vlq lqp_l 0 npn13G2 Nx=4
 xq_lqn lq_cn vlq lqn_l 0 npn13G2 Nx=4
-xq_li1 lo_c vlo_bias li1_l 0 npn13G2 Nx=4
-xq_lq1 lo_c vlo_bias lq1_l 0 npn13G2 Nx=4
-vstage2 stage2_b 0 1.7
-xq_li2 lo_c stage2_b li2_l 0 npn13G2 Nx=2
-xq_lq2 lo_c stage2_b lq2_l 0 npn13G2 Nx=2
+xq_lop lo_c vlq ilo_l 0 npn13G2 Nx=2
 rlq_cp vccl lq_cp 1k
 rlq_cn vccl lq_cn 1k
 rlo_c vccl lo_c 1k
@@ -59,12 +51,12 @@ cen_load en_h 0 100f
 
 .control
 set num_threads=1
-save v(vcc) v(vlq) v(vuq) v(vgm) v(vdump) v(en_h) v(tail) v(lq_p) v(lq_n) v(i_li1) v(i_lq1) v(i_li2) v(i_lq2)
-save i(vi_tail) i(vi_lqp) i(vi_lqn) i(vi_li1) i(vi_lq1) i(vi_li2) i(vi_lq2) i(vib) i(vvcc)
-save v(tail_l) v(lqp_l) v(lqn_l) v(li1_l) v(lq1_l) v(li2_l) v(lq2_l) v(gm_bp) v(gm_bn)
+save v(vcc) v(vlq) v(vuq) v(vgm) v(vdump) v(en_h) v(tail) v(lq_p) v(lq_n) v(i_lo)
+save i(vi_tail) i(vi_lqp) i(vi_lqn) i(vi_ilo) i(vib) i(vvcc)
+save v(tail_l) v(lqp_l) v(lqn_l) v(ilo_l) v(gm_bp) v(gm_bn)
 save v(xdut.mirror) v(xdut.ref_x) v(xdut.ref_e)
 save v(xdut.tail_e1) v(xdut.tail_e2) v(xdut.tail_e3) v(xdut.tail_e4) v(xdut.tail_e5)
-save v(xdut.lqp_e1) v(xdut.lqp_e2) v(xdut.lqn_e1) v(xdut.lqn_e2) v(xdut.li1_e) v(xdut.lq1_e) v(xdut.li2_e) v(xdut.lq2_e)
+save v(xdut.lqp_e1) v(xdut.lqp_e2) v(xdut.lqn_e1) v(xdut.lqn_e2) v(xdut.ilo_e1) v(xdut.ilo_e2)
 save v(xdut.copy_c) v(xdut.copy_b) v(xdut.copy_e) v(xdut.uq_c) v(xdut.uq_e) v(xdut.lq_mid)
 
 * check the operating point before the walk
@@ -90,8 +82,7 @@ foreach mode normal lo_only readout pd normal_again
   meas tran {$mode}_itail avg i(vi_tail) from=$&from to=$&to
   meas tran {$mode}_ilqp avg i(vi_lqp) from=$&from to=$&to
   meas tran {$mode}_ilqn avg i(vi_lqn) from=$&from to=$&to
-  meas tran {$mode}_ili1 avg i(vi_li1) from=$&from to=$&to
-  meas tran {$mode}_ili2 avg i(vi_li2) from=$&from to=$&to
+  meas tran {$mode}_iilo avg i(vi_ilo) from=$&from to=$&to
   meas tran {$mode}_vlq avg v(vlq) from=$&from to=$&to
   meas tran {$mode}_vuq avg v(vuq) from=$&from to=$&to
   meas tran {$mode}_vgm avg v(vgm) from=$&from to=$&to
@@ -102,15 +93,13 @@ foreach mode normal lo_only readout pd normal_again
   let itail = {$mode}_itail * 1e3
   let ilqp = {$mode}_ilqp * 1e3
   let ilqn = {$mode}_ilqn * 1e3
-  let ili1 = {$mode}_ili1 * 1e3
-  let ili2 = {$mode}_ili2 * 1e3
+  let iilo = {$mode}_iilo * 1e3
   let iib = -{$mode}_iib * 1e6
   let ivcc = -{$mode}_ivcc * 1e3
   echo "{$mode}_i_tail_ma = $&itail"
   echo "{$mode}_i_lq_p_ma = $&ilqp"
   echo "{$mode}_i_lq_n_ma = $&ilqn"
-  echo "{$mode}_i_li1_ma = $&ili1"
-  echo "{$mode}_i_li2_ma = $&ili2"
+  echo "{$mode}_i_lo_ma = $&iilo"
   let value = {$mode}_vlq
   echo "{$mode}_vlq_v = $&value"
   let value = {$mode}_vuq
@@ -145,7 +134,7 @@ let vbe_diode_low = v(xdut.lq_mid)
 let vbe_gm = v(gm_bp) - v(tail_l)
 let vbe_dump = v(vdump) - v(tail_l)
 let vbe_lower_quad = v(vlq) - v(lqp_l)
-let vbe_lo_pair = v(vlo_bias) - v(li1_l)
+let vbe_lo_pair = v(vlq) - v(ilo_l)
 let pd_vbe_max = -1
 foreach device ref refd tail lq copy uq diode_top diode_low gm dump lower_quad lo_pair
   meas tran {$device}_pd_vbe max vbe_{$device} from=3.5u to=3.99u
@@ -168,10 +157,8 @@ let vce_lqp1 = (v(lq_p) - v(xdut.lqp_e1)) * (v(xdut.lqp_e1) gt 2.7m)
 let vce_lqp2 = (v(lq_p) - v(xdut.lqp_e2)) * (v(xdut.lqp_e2) gt 2.7m)
 let vce_lqn1 = (v(lq_n) - v(xdut.lqn_e1)) * (v(xdut.lqn_e1) gt 2.7m)
 let vce_lqn2 = (v(lq_n) - v(xdut.lqn_e2)) * (v(xdut.lqn_e2) gt 2.7m)
-let vce_li1 = (v(i_li1) - v(xdut.li1_e)) * (v(xdut.li1_e) gt 4m)
-let vce_lq1 = (v(i_lq1) - v(xdut.lq1_e)) * (v(xdut.lq1_e) gt 4m)
-let vce_li2 = (v(i_li2) - v(xdut.li2_e)) * (v(xdut.li2_e) gt 2.5m)
-let vce_lq2 = (v(i_lq2) - v(xdut.lq2_e)) * (v(xdut.lq2_e) gt 2.5m)
+let vce_ilo1 = (v(i_lo) - v(xdut.ilo_e1)) * (v(xdut.ilo_e1) gt 2.7m)
+let vce_ilo2 = (v(i_lo) - v(xdut.ilo_e2)) * (v(xdut.ilo_e2) gt 2.7m)
 let vce_copy = (v(xdut.copy_c) - v(xdut.copy_e)) * (v(xdut.copy_e) gt 25m)
 let vce_uq = (v(xdut.uq_c) - v(xdut.uq_e)) * (v(xdut.uq_e) gt 8.3m)
 let vce_diode_top = vbe_diode_top * (vbe_diode_top gt 0.6)
@@ -180,7 +167,7 @@ let vce_diode_low = vbe_diode_low * (vbe_diode_low gt 0.6)
 * power-down transitions, apart from it.
 let vce_max = 0
 let vce_turn_on_peak = 0
-foreach device ref refd tail1 tail2 tail3 tail4 tail5 lqp1 lqp2 lqn1 lqn2 li1 lq1 li2 lq2 copy uq diode_top diode_low
+foreach device ref refd tail1 tail2 tail3 tail4 tail5 lqp1 lqp2 lqn1 lqn2 ilo1 ilo2 copy uq diode_top diode_low
   let index = 0
   while index < 5
     let from = start + index * 1u

@@ -17,8 +17,8 @@ bhamix switching core on an ideal LO
 * The amplitudes are the fundamentals that the LO chain delivers to the extracted core at tt
 * (signoff sim signoff/bhamix.toml lo_phase --corner tt --at flo=2.62e9).
 .param flo=2.62e9
-.param lo_i_amp=356m
-.param lo_q_amp=346m
+.param lo_i_amp=352m
+.param lo_q_amp=391m
 .csparam flo={flo}
 
 * macro without its LO chain
@@ -36,29 +36,28 @@ xle_p le_p tail ind_q10 l=1n
 xle_n le_n tail ind_q10 l=1n
 
 * bias and modes
-xbias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_li1 i_li2 i_lq1 i_lq2 vlq vlo_bias vuq vgm vdump en_h mirror hdr_off_h hold_h hold_l bias
+xbias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vlo_bias vuq vgm vdump en_h hdr_off_h hold_h hold_l bias
 xsw_core vcc vss hdr_off_h vcc_core supply_switch w=1200u fingers=60
 
-* hold the LO limiter sinks
-* With no limiter on them the sinks would saturate and pull the mirror line. The sources hold them
-* where the limiters hold them in the macro's operating point at tt, and keep their current out of idd.
-vi_li1 i_li1 vss 0.91
-vi_lq1 i_lq1 vss 0.91
-vi_li2 i_li2 vss 0.97
-vi_lq2 i_lq2 vss 0.97
+* hold the LO pair sink
+* With no LO pair on it the sink would saturate and pull the mirror line. The source holds it
+* where the LO pair holds it in the macro's operating point at tt, and keeps its current out of idd.
+vi_lo i_lo vss 0.71
 
 * couple the LO into the quad bases
-* At 30 pF the coupling loses well under 1 % of the LO to the base load and the 2 kohm bias.
+* At 30 pF the coupling loses 0.3 to 0.4 % of the LO to the base load and the 359 ohm Q bias.
 clo_ip drive_ip lo_ip 30p
 clo_im drive_im lo_im 30p
 clo_qp drive_qp lo_qp 30p
 clo_qn drive_qn lo_qn 30p
 
-* bias the quad bases as the LO buffer does
-xrb_ip vlq lo_ip vss rppd w=1u l=7.45u
-xrb_im vlq lo_im vss rppd w=1u l=7.45u
-xrb_qp vuq lo_qp vss rppd w=1u l=7.45u
-xrb_qn vuq lo_qn vss rppd w=1u l=7.45u
+* bias the quad bases through the splitter's DC paths
+xrx_ip vlq x_ip vss rppd w=1u l=19.2u
+xri_ip x_ip lo_ip vss rppd w=2u l=4.40u
+xrx_im vlq x_im vss rppd w=1u l=19.2u
+xri_im x_im lo_im vss rppd w=2u l=4.40u
+xrq_qp lo_qp vuq vss rppd w=2u l=2.5u
+xrq_qn lo_qn vuq vss rppd w=2u l=2.5u
 
 * supply decoupling and damping, as on the macro
 xdec_vcc1 vcc vss cap_cmim w=50u l=50u

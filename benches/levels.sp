@@ -20,9 +20,8 @@ xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out b
 .save v(vcc) v(vcclo) v(xdut.vcc_core) v(xdut.vcclo_sw) v(xdut.xbias.mirror) v(xdut.vlq) v(xdut.vlo_bias)
 .save v(xdut.vuq) v(xdut.vgm) v(xdut.vdump) v(xdut.xbias.uq_c) v(xdut.base_p) v(xdut.tail) v(xdut.gm_col_p)
 .save v(xdut.lq_p) v(xdut.lo_ip) v(xdut.xcore.mid_a) v(xdut.lo_qp) v(xdut.out_p) v(xdut.ef_col_p) v(if_p)
-.save v(xdut.lr) v(xdut.xsplit.x) v(xdut.xlo.xchan_i.h2) v(xdut.xlo.xchan_i.h1) v(xdut.i_li1) v(xdut.xlo.xchan_i.c1p)
-.save v(xdut.i_li2) v(xdut.xlo.xchan_i.c2p) v(xdut.xlo.oip) v(xdut.xlo.xchan_q.h2) v(xdut.xlo.xchan_q.h1)
-.save v(xdut.i_lq1) v(xdut.i_lq2) v(xdut.xlo.oqp)
+.save v(xdut.xlo.bp) v(xdut.i_lo) v(xdut.xlo.kp) v(xdut.xlo.g) v(xdut.xlo.tp) v(xdut.xlo.h) v(xdut.xlo.f)
+.save v(xdut.lo_p) v(xdut.xsplit.xp)
 .save i(v.xsup.vboard_vcc) i(v.xsup.vboard_vcclo) i(v.xsup.vboard_vddl)
 
 .control

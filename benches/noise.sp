@@ -47,8 +47,8 @@ save all
 
 * freeze the LO and silence its source
 alter @v.xlo.vlo[sin] = [ 0 0 2.62e9 100p 0 0 ]
-alter ifreeze_i dc = 100u
-alter ifreeze_q dc = 150u
+alter ifreeze_i dc = 36u
+alter ifreeze_q dc = 840u
 op
 let drive_i = v(xdut.lo_ip) - v(xdut.lo_im)
 let drive_q = v(xdut.lo_qp) - v(xdut.lo_qn)

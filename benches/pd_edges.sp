@@ -24,7 +24,7 @@ xmode pd lo_only readout pd_in lo_only_in readout_in vddl vss mode_buffers
 
 xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out bhamix
 
-.save v(xdut.vcclo_sw) v(xdut.hold_h) v(xdut.hdr_off_h) v(xdut.xbias.xseq.pd_latch_h) v(xdut.lr) v(xdut.xlo.xchan_i.h2) v(xdut.xlo.xchan_q.h2) v(xdut.vlo_bias)
+.save v(xdut.vcclo_sw) v(xdut.hold_h) v(xdut.hdr_off_h) v(xdut.xbias.xseq.pd_latch_h) v(xdut.xlo.bp) v(xdut.xlo.bn) v(xdut.xlo.g) v(xdut.vlo_bias)
 
 * End the record 60 ns after the hold lets go, the last step of the exit, in place of one fixed
 * length for every corner. In the 490 ns records of every corner and width (CI run of commit

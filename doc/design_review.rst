@@ -179,7 +179,7 @@ Findings of the model and the mode walk
 Review of the model, register and repairs
 =========================================
 
-The landed circuit with the repairs of D1 to D5, the model, the register and the mode walk were read by one reviewer with the records of a CI run. F1 is repaired by the limiting LO chain (``doc/lo_chain.md``). The rest stand as listed, each with its figures on the present design.
+The landed circuit with the repairs of D1 to D5, the model, the register and the mode walk were read by one reviewer with the records of a CI run. None of F1 to F5 is repaired in the macro yet. F1 has a limiting LO chain (``doc/lo_chain.md``, commit d587c71) that is not in the macro, because ``pd_edges`` still misses with it, and the figures marked as such below come from states of that chain.
 
 .. list-table::
    :header-rows: 1
@@ -193,17 +193,17 @@ The landed circuit with the repairs of D1 to D5, the model, the register and the
    * - F1
      - The linear LO buffer spent its whole Vce window at -2 dBm: at fast_hot 24 mV under 1.5 V and 9 mV over 0.3 V, and one mismatch draw (seed 26) gave 1.532 V on the LO follower and 0.271 V on the cascode. The gain moved 3.9 dB between -8 and -2 dBm at fast_hot, and the crossings showed 1.549 V, 0.259 V and 5.27 dB.
      - high
-     - The LO is split in quadrature at the pin by a passive RC-CR and each phase is limited by its own two-stage limiter of repeated units, with followers into the quads. The quad drive no longer follows the LO level, and every swing in the chain is small enough that its scaling with s fits the window.
-     - Project rows ``vce_min_lo``, ``vce_max_lo`` and ``gain_lo`` (LO at -8 and -2 dBm) and ``lo_skew`` (zero-crossing skew at both band edges and three LO levels) at every corner. ``make vce-mismatch`` at -8, -5 and -2 dBm (``doc/vce_mismatch.md``). ``lo_chain`` at the corners and crossings (``doc/lo_chain.md``).
+     - Not repaired in the macro yet. In the limiting chain the LO is split in quadrature at the pin by a passive RC-CR and each phase is limited by its own two-stage limiter of repeated units, with followers into the quads. On commit d587c71 the quad drive moves by under 1 % from -8 to -2 dBm and every LO chain npn stays within 0.42 to 1.31 V at the corners and crossings, but ``pd_edges`` reaches 1.49 V at slow_cold.
+     - Project rows ``vce_min_lo``, ``vce_max_lo`` and ``gain_lo`` (LO at -8 and -2 dBm) and ``lo_skew`` (zero-crossing skew at both band edges and three LO levels, in ``signoff/pending`` until the chain is in) at every corner. ``make vce-mismatch`` now runs -8, -5 and -2 dBm. The ``lo_chain`` bench of commit d587c71 at the corners and crossings (``doc/lo_chain.md``).
    * - F2
      - In power-down the LO buffer's cascode-base diode stack and follower return diode had no resistive path at their bases, and ``powerdown_vbe`` read 0.288 V at slow_cold and 0.301 V at ss, 3.6 V, -40 C, depending on the length of the run.
      - high
-     - Those devices are gone with the linear buffer. Every base of the new chain returns to a rail or to a level that the bias block pulls to vss (lr, vlq, vuq, or the switched LO supply through the limiter loads), and the first-pair tails are held at vss. ``powerdown_vbe`` now reads 0.104, 0.102 and 0.110 V at tt, slow_cold and fast_hot. The netlist check of every base path in power-down is not built yet.
+     - Not repaired in the macro yet. The limiting chain has no such devices: every base returns to a rail or to a level that the bias block pulls to vss, and the first-pair tails are held at vss, and on an early state of it (commit 0d8dad3's netlist) ``powerdown_vbe`` read 0.104, 0.102 and 0.110 V at tt, slow_cold and fast_hot. The netlist check of every base path in power-down is not built yet.
      - Project row ``powerdown_vbe`` at every corner. The base-path check is open.
    * - F3
      - ``gm_on_h`` takes the raw pd, not the latched one, so after a 2 or 10 ns pulse the transconductor is biased again while the macro is still latched down.
      - medium
-     - Not repaired yet. With the limiting chain the 10 ns and 120 ns pulses give 1.271 and 1.270 V at tt, 1.248 and 1.248 V at slow_cold and 1.298 and 1.298 V at fast_hot, all on the LO second pairs.
+     - Not repaired yet.
      - Project row ``pd_pulse_vce`` at every width and corner. The vgm row is open.
    * - F4
      - The mode walk times each step against its own end and reads only the mode pins, and ``pd_edges`` ends a record whose hold never lets go without failing, so a macro stuck in power-down passes.
@@ -213,13 +213,13 @@ The landed circuit with the repairs of D1 to D5, the model, the register and the
    * - F5
      - The model's conversion gain is a product of measured transfers in which the LO terms cancel, so it cannot follow the LO amplitude.
      - medium, model
-     - Not repaired yet. The model still agrees with the transistors on the limiting chain (0.002 dB at tt), because it takes the switching transfer from a run with the chain in place.
+     - Not repaired yet. On an early state of the limiting chain the model still agreed with the transistors within 0.002 dB at tt, because it takes the switching transfer from a run with the chain in place.
      - Project row ``model_gain_agreement``. A test in which the gain moves with the LO amplitude is open.
 
 Review of the LO chain plan
 ===========================
 
-The plan of the limiting LO chain (``doc/lo_chain.md``) and its netlists were given to one reviewer who had no part in them, with the requirements on the chain. The reviewer worked by reading and hand calculation and ran no simulation, on netlists one to three steps older than the present one (quad-base bias of 2 kohm, followers on h2).
+The plan of the limiting LO chain (``doc/lo_chain.md``) and its netlists were given to one reviewer who had no part in them, with the requirements on the chain. The reviewer worked by reading and hand calculation and ran no simulation, on netlists one to three steps older than commit d587c71 (quad-base bias of 2 kohm, followers on h2). The chain is not in the macro yet.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +233,7 @@ The plan of the limiting LO chain (``doc/lo_chain.md``) and its netlists were gi
    * - L1
      - The splitter keeps the phase of its outputs exact but not their amplitude, whose ratio is omega R C, 0.78 to 1.28 over the passives corners and the band, and a limiter turns that into phase: after the second pairs about +1.3 deg at slow passives and -1.5 deg at fast passives at -5 dBm. With the quad-load residual on top, the fundamental error reached 2.67 deg at fast_hot and 3.03 deg at ss transistors with fast passives on the reviewed netlists.
      - high
-     - Partly repaired. The followers now have their own drop and sinks, and on the present netlist the fundamental error is at most 1.82 deg and the skew 2.33 deg over the corners, the crossings and the three LO levels at 2.62 GHz (1.31 deg at ss transistors with fast passives). The proposed second splitter section to equalise the amplitudes was not built.
+     - Partly repaired in the chain. On commit d587c71, with the followers on their own drop and sinks, the fundamental error is at most 1.82 deg and the skew 2.33 deg over the corners, the crossings and the three LO levels at 2.62 GHz (1.31 deg at ss transistors with fast passives). The proposed second splitter section to equalise the amplitudes was not built.
      - ``lo_chain`` at the corners and crossings (``doc/lo_chain.md``), project row ``lo_skew`` and the specification's ``lo_phase_error``. The 1 deg target stands in ``signoff/pending`` as ``lo_skew_target``.
    * - L2
      - The first pair's offset sets the duty cycle of its phase, about 0.9 deg per mV at -8 dBm, and four units a side leave about 1.8 mV of sigma, so the skew over 30 seeds is expected near 3.5 deg at tt by hand.
@@ -248,7 +248,7 @@ The plan of the limiting LO chain (``doc/lo_chain.md``) and its netlists were gi
    * - L4
      - The plan contradicted the netlist in its bias resistors, the slope of crossing shift against offset, the currents in the supply drops, the movement of h2 and the degree of limiting at -8 dBm.
      - low
-     - The plan was rewritten from the runs of the present design.
+     - The plan was rewritten from the runs of commit d587c71.
      - Reading ``doc/lo_chain.md``.
 
 Checked and found sound by the reviewer: the DC levels by hand against the records, the Vce window without mismatch, the current-source rule, the limiting of the quad drive over the LO range, the third harmonic at the splitter input, the exact quadrature for equal loads, the equal DC resistance of the driven and reference inputs, the supply current, the power-down base paths of every new npn including the dummies, and the wiring and polarity of the blocks. Not checked: the present netlist's figures, the offset rows, ``pd_edges`` at the crossings and at -2 dBm, power-up with vcc before vcclo, and layout, noise and model agreement.

@@ -21,12 +21,11 @@ xle_p le_p tail ind_q10 l=1n
 xle_n le_n tail ind_q10 l=1n
 
 * LO chain
-xsplit vss lo_in lr lo_i lo_ir lo_q lo_qr rc_cr
-xlo vcclo_sw vss lo_i lo_ir lo_q lo_qr lr vlo_bias vlq vuq lo_ip lo_im lo_qp lo_qn
-+ i_li1 i_li2 i_lq1 i_lq2 mirror hold_h hold_l lo_buffer
+xlo vcclo_sw vss lo_in lo_p lo_n vlo_bias i_lo en_h hold_h hold_l lo_buffer
+xsplit vss lo_p lo_n lo_ip lo_im lo_qp lo_qn vlq vuq rc_cr
 
 * bias and modes
-xbias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_li1 i_li2 i_lq1 i_lq2 vlq vlo_bias vuq vgm vdump en_h mirror hdr_off_h hold_h hold_l bias
+xbias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vlo_bias vuq vgm vdump en_h hdr_off_h hold_h hold_l bias
 
 * load supplies, off in power-down
 xsw_core vcc vss hdr_off_h vcc_core supply_switch w=1200u fingers=60

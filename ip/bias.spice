@@ -3,7 +3,7 @@
 .include level_shifter.spice
 .include sequencer.spice
 
-.subckt bias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_li1 i_li2 i_lq1 i_lq2 vlq vlo_bias vuq vgm vdump en_h mirror hdr_off_h hold_h hold_l
+.subckt bias vcc vss vddl pd lo_only readout ibias_out tail lq_p lq_n i_lo vlq vlo_bias vuq vgm vdump en_h hdr_off_h hold_h hold_l
 
 * mode lines to vcc level
 xls_pd vcc vss vddl pd pd_h level_shifter
@@ -69,26 +69,19 @@ xq_lqn2 lq_n mirror lqn_e2 vss npn13G2 Nx=10
 xr_lqn1 lqn_e1 vss vss rppd w=29.4u l=19u b=0
 xr_lqn2 lqn_e2 vss vss rppd w=29.4u l=19u b=0
 
-* LO limiter tails, 0.5 mA for each first pair and 0.8 mA for each second pair
-xq_li1 i_li1 mirror li1_e vss npn13G2 Nx=6 $ 0.5 mA
-xr_li1 li1_e vss vss rppd w=12.5u l=19u b=0 $ 400 ohm, 200 mV
-xq_lq1 i_lq1 mirror lq1_e vss npn13G2 Nx=6
-xr_lq1 lq1_e vss vss rppd w=12.5u l=19u b=0
-xq_li2 i_li2 mirror li2_e vss npn13G2 Nx=10 $ 0.8 mA
-xr_li2 li2_e vss vss rppd w=20u l=19u b=0 $ 250 ohm, 200 mV
-xq_lq2 i_lq2 mirror lq2_e vss npn13G2 Nx=10
-xr_lq2 lq2_e vss vss rppd w=20u l=19u b=0
+* LO pair sink, 1.5 mA
+xq_ilo1 i_lo mirror ilo_e1 vss npn13G2 Nx=10 $ 0.75 mA
+xq_ilo2 i_lo mirror ilo_e2 vss npn13G2 Nx=10
+xr_ilo1 ilo_e1 vss vss rppd w=18.75u l=19u b=0 $ 265 ohm, 200 mV
+xr_ilo2 ilo_e2 vss vss rppd w=18.75u l=19u b=0
 
-* upper-quad level, vcc - 0.72 V x s
+* upper-quad level, vcc - 0.685 V x s
 * The drop splits the supply so that the upper quad keeps 0.3 V of Vce under the IF swing at
-* 3.6 V and 85 C, and the lower quad under the LO and RF swing at 3.0 V and -40 C. The limited
-* LO holds the upper-quad emitters at their high level for most of each period and follows s,
-* so the drop grew from 0.685 V x s, which left the upper quad 0.296 V at a -10 dBm blocker at fast_hot.
+* 3.6 V and 85 C, and the lower quad under the LO and RF swing at 3.0 V and -40 C.
 xmp_uq uq_top pd_d1 vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8 as=12p ad=12p ps=50u pd=50u $ 30 mV, taken out of R_UQ
-xr_uq uq_top vuq vss rppd w=1u l=10.81u b=0 $ 2.875 k, 0.72 V at 240 uA with the switch
-xr_uqx vuq uq_c vss rppd w=1u l=23.98u b=0 $ 6.3 k, drops the sink node to about 1.1 V
+xr_uq uq_top vuq vss rppd w=1u l=10.25u b=0 $ 2.73 k, 0.685 V at 240 uA with the switch
+xr_uqx vuq uq_c vss rppd w=1u l=24.95u b=0 $ 6.5 k, drops the sink node to about 1.1 V
 * 6.9 k left xq_uq 0.33 V at fast_hot with the LO running, and 4 of 30 mismatch samples under 0.3 V.
-* 6.3 k keeps the sink node where it was before vuq came down.
 xq_uq uq_c mirror uq_e vss npn13G2 Nx=3 $ 240 uA, Vce about 0.45 V at fast_hot and 1.15 V at slow_cold
 xr_euq uq_e vss vss rppd w=6u l=19u b=0 $ 830 ohm, 200 mV
 xc_vuq vuq vss cap_cmim w=30u l=30u $ 1.35 pF
@@ -120,13 +113,10 @@ xmn_pd_refx ref_x sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=
 xmn_pd_vlq vlq sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmn_pd_mid lq_mid sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmn_pd_vdump vdump sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-* hold the gm and LO limiter tails at vss
+* hold the gm and LO pair tails at vss
 * Left floating, they drift to some -0.3 V, and a running LO then lifts the LO pair to 0.47 V of Vbe.
 xmn_pd_tail tail sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmn_pd_li1 i_li1 sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmn_pd_lq1 i_lq1 sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmn_pd_li2 i_li2 sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmn_pd_lq2 i_lq2 sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+xmn_pd_ilo i_lo sinks_off_h vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 * Pull vuq to vss, not vcc. Upper-quad bases at vcc would leave their floating emitters
 * at a leakage-set Vbe close to 0.3 V.
 xmn_pd_vuq vuq pd_d1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
@@ -136,10 +126,7 @@ xc_en_h en_h vss cap_cmim w=10u l=10u $ 0.15 pF
 cw_tail tail vss 50f $ wire estimate
 cw_lq_p lq_p vss 30f $ wire estimate
 cw_lq_n lq_n vss 30f $ wire estimate
-cw_i_li1 i_li1 vss 30f $ wire estimate
-cw_i_lq1 i_lq1 vss 30f $ wire estimate
-cw_i_li2 i_li2 vss 30f $ wire estimate
-cw_i_lq2 i_lq2 vss 30f $ wire estimate
+cw_i_lo i_lo vss 50f $ wire estimate
 cw_vlq vlq vss 50f $ wire estimate
 cw_vuq vuq vss 50f $ wire estimate
 cw_en_h en_h vss 50f $ wire estimate

@@ -6,14 +6,10 @@ xcl_p vcc out_p cap_cmim w=25.8u l=25.8u  $ 1 pF, pole at 530 MHz with RL
 xcl_n vcc out_n cap_cmim w=25.8u l=25.8u
 
 * follower collector drop
-* 2 pF does not hold the collector at the IF, so a resistor drop let it rise as the IF node fell,
-* and at a -10 dBm blocker the follower's Vce spanned the whole 0.3 to 1.5 V window. A diode holds
-* the collector one Vbe below the rail whatever the IF, and 5 kohm across it keeps the diode on
-* its low-current knee.
-xqd_p vcc vcc col_p vss npn13G2 Nx=16 $ about 0.7 V drop at 0.5 mA
-xqd_n vcc vcc col_n vss npn13G2 Nx=16
-xrc_p vcc col_p vss rppd w=1u l=19u  $ 5 kohm
-xrc_n vcc col_n vss rppd w=1u l=19u
+* 2 pF does not hold the collector at the IF, so it rises as the IF node falls. The drop
+* therefore leaves the collector only 0.075 V x s above the IF node.
+xrc_p vcc col_p vss rppd w=2u l=9u  $ 1.2 kohm, collector at vcc - 0.6 V x s
+xrc_n vcc col_n vss rppd w=2u l=9u
 xcc_p col_p vss cap_cmim w=36.5u l=36.5u  $ 2 pF, AC ground at RF and LO
 xcc_n col_n vss cap_cmim w=36.5u l=36.5u
 

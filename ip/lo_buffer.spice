@@ -1,117 +1,91 @@
-* LO limiters
+* LO buffer
 
-* one limiter channel
-* Two limiting pairs and a pair of followers. The tails come from the bias mirror, so the output
-* swing scales with s. The swing is small enough that s from 0.73 to 1.26 fits the Vce window.
-.subckt lo_limiter vcclo vss inp inn outp outn tail1 tail2 mirror hold_h hold_l
+.subckt lo_buffer vcclo vss lo_in lo_p lo_n vlq i_lo en_h hold_h hold_l
 
-* supply drops
-* h2 feeds the second pair, and h1 sits a fixed share of the first tail below it. The followers
-* have their own drop to f. Every drop carries only mirrored currents, which follow s, so h2 and
-* f stay near 2.1 V over the supply and corners. With the followers on h2, their current steps
-* moved the second pair's loads after every kick at a follower output.
-xra vcclo h2 vss rppd w=4u l=12.4u $ 820 ohm, 1.3 mA at tt
-xch2 h2 vss cap_cmim w=82u l=82u $ 10 pF
-xrf vcclo f vss rppd w=2u l=7.45u $ 1.0 kohm, 1.2 mA at tt, f near h2
-xcf f vss cap_cmim w=37u l=37u $ 2.0 pF
-* first pair, four units a side
-* The input is some 80 mV at -8 dBm, so the pair offset sets the duty cycle. Four units a side
-* halve the Vbe spread of one instance.
-xq1p_a c1n inp tail1 vss npn13G2 Nx=1 $ 62 uA a unit at rest
-xq1p_b c1n inp tail1 vss npn13G2 Nx=1
-xq1p_c c1n inp tail1 vss npn13G2 Nx=1
-xq1p_d c1n inp tail1 vss npn13G2 Nx=1
-xq1n_a c1p inn tail1 vss npn13G2 Nx=1
-xq1n_b c1p inn tail1 vss npn13G2 Nx=1
-xq1n_c c1p inn tail1 vss npn13G2 Nx=1
-xq1n_d c1p inn tail1 vss npn13G2 Nx=1
-* balance the tail ride
-* The driven base alone lifts the common emitters, so the tail capacitance is charged on one
-* half-cycle and left on the other, which stretched the duty cycle to 50.5 % at -2 dBm at
-* slow_cold. A small capacitor from the driven base supplies that charge.
-xcbal inp tail1 cap_cmim w=2.2u l=2.2u $ 8 fF
-xrl1p h1 c1p vss rppd w=2u l=4.37u $ 600 ohm, 0.3 V swing on the 0.5 mA tail
-xrl1n h1 c1n vss rppd w=2u l=4.37u $ as xrl1p
+* terminate and couple the LO pin
+* Terminate at 55 ohm because the balance branch (about 800 ohm) and the base feed sit in parallel at the pin.
+xrterm lo_in vss vss rppd w=10u l=1.87u $ 55 ohm, 50 ohm match with the balance branch and the 1.5 kohm base feed
+xcin lo_in bp cap_cmim w=26u l=26u $ 1.0 pF, 60 ohm at 2.6 GHz against a 4 kohm base
 
-* second pair, two units a side
-xq2p_a c2n c1p tail2 vss npn13G2 Nx=1 $ 0.4 mA a unit when switched
-xq2p_b c2n c1p tail2 vss npn13G2 Nx=1
-xq2n_a c2p c1n tail2 vss npn13G2 Nx=1
-xq2n_b c2p c1n tail2 vss npn13G2 Nx=1
-xrl2p h2 c2p vss rppd w=2u l=3.14u $ 440 ohm, 0.35 V swing on the 0.8 mA tail
-xrl2n h2 c2n vss rppd w=2u l=3.14u $ as xrl2p
+* bias the pair bases from vlq
+* The pair bases sit clamped on their collectors while the rail is down, and must be back at vlq
+* before the rail has lifted the collectors. With 5 kohm they lagged 40 ns, and the pair reached
+* 1.58 V of Vce at slow_cold during the exit.
+xrbp vlq bp vss rppd w=1u l=5.76u $ 1.5 kohm, 3 ns with xcbn, 50 ohm at the pin with the termination
+xrbn vlq bn vss rppd w=1u l=5.76u $ 1.5 kohm, equal to the driven side
+xcbn bn vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the undriven base
+
+* single-ended to differential pair
+xqp kp bp dp vss npn13G2 Nx=1 $ 0.75 mA, 0.86 V, fT near 250 GHz at Nx=1
+xqn kn bn dn vss npn13G2 Nx=1 $ same as xqp
+xrdp dp i_lo vss rppd w=4u l=1.6u $ 120 ohm, re + 120 ohm keeps 180 mV pk input linear
+xrdn dn i_lo vss rppd w=4u l=1.6u $ 120 ohm
+
+* balance the tail
+* The tail RF resistor and the balance branch from the driven base are identical, so the
+* tail node sits at half the input and the pair sees a purely differential drive.
+xrtail i_lo ta vss rppd w=2u l=2.84u $ 400 ohm, REE of the balanced pair
+xctail ta vss cap_cmim w=26u l=26u $ 1.0 pF, DC block
+xrbal bp tb vss rppd w=2u l=2.84u $ 400 ohm, R1 = REE
+xcbal tb i_lo cap_cmim w=26u l=26u $ 1.0 pF, same as xctail
+cw_i_lo i_lo vss 20f $ wire estimate to the bias sink
+
+* cascode the pair
+* The cascode takes the collector swing, because the pair alone would see 0.45 V of Vce swing
+* on top of a DC window that moves 0.3 V over the supply and temperature corners.
+xqcp tp g kp vss npn13G2 Nx=1 $ 0.56 mA at tt, the pair current less the bleed
+xqcn tn g kn vss npn13G2 Nx=1 $ as xqcp
+xrkp f kp vss rppd w=1u l=17.8u $ 4.7 kohm, 170 to 230 uA of the pair current, lifts tp and holds kp in power-down
+xrkn f kn vss rppd w=1u l=17.8u $ 4.7 kohm
+
+* bias the cascode bases from the collector common mode and a three-Vbe level
+* The common mode alone follows s, while the pair emitters follow Vbe, so it left the pair short of
+* Vce at slow_cold and the cascode short at fast_hot. A fifth of g comes from a diode stack instead,
+* whose level falls with temperature, which moves kp up in the cold and down in the heat.
+xrsp tp g vss rppd w=1u l=61.8u $ 16 kohm, 7.7 kohm base path to vss in power-down
+xrsn tn g vss rppd w=1u l=61.8u $ 16 kohm
+xrgz z3 g vss rppd w=1u l=114.9u $ 30 kohm, z3 sets a fifth of g
+xrz vcclo z3 vss rppd w=1u l=153.3u $ 40 kohm, 11 uA at slow_cold to 54 uA at fast_hot
+xqz3 z3 z3 z2 vss npn13G2 Nx=1 $ z3 at 2.44 V at slow_cold and 2.11 V at fast_hot
+xqz2 z2 z2 z1 vss npn13G2 Nx=1
+xqz1 z1 z1 vss vss npn13G2 Nx=1
+xcg g vss cap_cmim w=8u l=8u $ 97 fF, 0.6 ns, so g keeps up with a 10 ns supply ramp
+
+* load and headroom resistors
+xrtop vcclo h vss rppd w=16u l=0.5u $ 12 ohm, small so the pair collectors stay high at slow_cold
+xch h vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the load top
+xrcp h tp vss rppd w=2u l=9.49u $ 1.26 kohm, 0.46 V pk per side with the sense resistor and hold switches
+xrcn h tn vss rppd w=2u l=9.49u $ 1.26 kohm
+
+* follower collector drop
+xrfc vcclo f vss rppd w=4u l=2.78u $ 197 ohm, 0.73 V drop at 3.7 mA at tt
+xcf f vss cap_cmim w=37u l=37u $ 2.0 pF, AC ground of the follower collectors
 
 * hold the follower bases on their collectors while the supply moves
-xmh_np c2p hold_h f vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmh_pp c2p hold_l f vcclo sg13_hv_pmos w=6u l=0.45u ng=1 as=3p ad=3p ps=13u pd=13u
-xmh_nn c2n hold_h f vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmh_pn c2n hold_l f vcclo sg13_hv_pmos w=6u l=0.45u ng=1 as=3p ad=3p ps=13u pd=13u
+* Follower and cascode Vce then both sit near one Vbe. Left alone, the follower current collapses
+* with the rail, its collector stays high, and the follower reaches 1.6 V under the LO swing.
+xmh_np tp hold_h f vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u $ conducts near the bottom of the ramp
+xmh_pp tp hold_l f vcclo sg13_hv_pmos w=6u l=0.45u ng=1 as=3p ad=3p ps=13u pd=13u $ conducts near the top
+xmh_nn tn hold_h f vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmh_pn tn hold_l f vcclo sg13_hv_pmos w=6u l=0.45u ng=1 as=3p ad=3p ps=13u pd=13u
 
-* followers, two units a side
-xqfp_a f c2p outp vss npn13G2 Nx=1 $ 0.3 mA a unit
-xqfp_b f c2p outp vss npn13G2 Nx=1
-xqfn_a f c2n outn vss npn13G2 Nx=1
-xqfn_b f c2n outn vss npn13G2 Nx=1
-xrbfp c2p outp vss rppd w=1u l=77.5u $ 20 kohm, holds the follower Vbe at zero in power-down
-xrbfn c2n outn vss rppd w=1u l=77.5u $ 20 kohm
+* emitter followers
+xqfp f tp lo_p vss npn13G2 Nx=3 $ 1.65 mA at tt, Nx=3 passes more of the swing into the splitter
+xqfn f tn lo_n vss npn13G2 Nx=3 $ as xqfp
+xrbfp tp lo_p vss rppd w=1u l=77.5u $ 20 kohm, holds the follower Vbe at zero in power-down
+xrbfn tn lo_n vss rppd w=1u l=77.5u $ 20 kohm
 
-* follower sinks
-xqsp outp mirror sep vss npn13G2 Nx=8 $ 0.6 mA, 80 uA per Nx
-xrsp sep vss vss rppd w=15u l=19u b=0 $ 333 ohm, 200 mV
-xqsn outn mirror sen vss npn13G2 Nx=8
-xrsn sen vss vss rppd w=15u l=19u b=0
+* switched follower loads
+* Part of each follower current returns over a diode, so it grows with s like the load drop does.
+* The follower collector drop then tracks tp, and the follower Vce stays near 0.9 V over the corners
+* instead of rising by 0.13 V from slow_cold to fast_hot, which the LO swing at -2 dBm cannot spare.
+xrlp lo_p sp vss rppd w=2u l=11.27u $ 1.5 kohm, 1.05 mA at tt
+xrln lo_n sn vss rppd w=2u l=11.27u $ 1.5 kohm
+xmsp sp en_h vss vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6 $ 70 ohm on
+xmsn sn en_h vss vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6 $ 70 ohm on
+xrlqp lo_p q vss rppd w=2u l=8.2u $ 1.1 kohm, 0.65 mA at tt over the diode
+xrlqn lo_n q vss rppd w=2u l=8.2u $ 1.1 kohm
+xmsq q en_h ld vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8e-12 ad=6.8e-12 ps=40.7e-6 pd=40.7e-6 $ above the diode, so ld rests at vss in power-down
+xqld ld ld vss vss npn13G2 Nx=2 $ 1.3 mA at tt
 
-cw_tail1 tail1 vss 20f $ wire estimate to the bias sink
-cw_tail2 tail2 vss 20f $ wire estimate to the bias sink
-.ends lo_limiter
-
-.subckt lo_buffer vcclo vss lo_i lo_ir lo_q lo_qr lr vlo_bias vlq vuq lo_ip lo_im lo_qp lo_qn
-+ i_li1 i_li2 i_lq1 i_lq2 mirror hold_h hold_l
-
-* splitter return level
-xrlr vlo_bias lr vss rppd w=1u l=3.6u $ 1.0 kohm
-xclr lr vss cap_cmim w=37u l=37u $ 2.0 pF
-
-* identical limiters for I and Q
-xchan_i vcclo vss lo_i lo_ir oip oin i_li1 i_li2 mirror hold_h hold_l lo_limiter
-xchan_q vcclo vss lo_q lo_qr oqp oqn i_lq1 i_lq2 mirror hold_h hold_l lo_limiter
-
-* couple into the quads
-* The quad bases are biased from their own levels through 1 kohm, which also holds them in power-down.
-xccip oip lo_ip cap_cmim w=26u l=26u $ 1.0 pF
-xccim oin lo_im cap_cmim w=26u l=26u $ 1.0 pF
-xrbip vlq lo_ip vss rppd w=1u l=3.6u $ 1.0 kohm
-xrbim vlq lo_im vss rppd w=1u l=3.6u $ 1.0 kohm
-xccqp oqp lo_qp cap_cmim w=26u l=26u $ 1.0 pF
-xccqn oqn lo_qn cap_cmim w=26u l=26u $ 1.0 pF
-xrbqp vuq lo_qp vss rppd w=1u l=3.6u $ 1.0 kohm
-xrbqn vuq lo_qn vss rppd w=1u l=3.6u $ 1.0 kohm
-
-* balance the quad loads
-* The upper quad loads each Q base with some 50 fF more than the lower quad loads an I base,
-* which delayed the Q crossings by 3.6 deg at tt. Eleven unbiased units on each I base even
-* the followers' loads. A MIM of the same size was larger at slow_cold and smaller at fast_hot,
-* against the quads, and left 3.2 deg of skew at slow_cold.
-xqdp1 vlq lo_ip vlq vss npn13G2 Nx=1 $ collector and emitter on vlq, no current
-xqdp2 vlq lo_ip vlq vss npn13G2 Nx=1
-xqdp3 vlq lo_ip vlq vss npn13G2 Nx=1
-xqdp4 vlq lo_ip vlq vss npn13G2 Nx=1
-xqdp5 vlq lo_ip vlq vss npn13G2 Nx=1
-xqdp6 vlq lo_ip vlq vss npn13G2 Nx=1
-xqdp7 vlq lo_ip vlq vss npn13G2 Nx=1
-xqdp8 vlq lo_ip vlq vss npn13G2 Nx=1
-xqdp9 vlq lo_ip vlq vss npn13G2 Nx=1
-xqdp10 vlq lo_ip vlq vss npn13G2 Nx=1
-xqdp11 vlq lo_ip vlq vss npn13G2 Nx=1
-xqdm1 vlq lo_im vlq vss npn13G2 Nx=1
-xqdm2 vlq lo_im vlq vss npn13G2 Nx=1
-xqdm3 vlq lo_im vlq vss npn13G2 Nx=1
-xqdm4 vlq lo_im vlq vss npn13G2 Nx=1
-xqdm5 vlq lo_im vlq vss npn13G2 Nx=1
-xqdm6 vlq lo_im vlq vss npn13G2 Nx=1
-xqdm7 vlq lo_im vlq vss npn13G2 Nx=1
-xqdm8 vlq lo_im vlq vss npn13G2 Nx=1
-xqdm9 vlq lo_im vlq vss npn13G2 Nx=1
-xqdm10 vlq lo_im vlq vss npn13G2 Nx=1
-xqdm11 vlq lo_im vlq vss npn13G2 Nx=1
 .ends lo_buffer

@@ -1,31 +1,26 @@
 * RC-CR phase splitter
 
-.subckt rc_cr vss lo_in lr lo_i lo_ir lo_q lo_qr
+.subckt rc_cr vss lo_p lo_n lo_ip lo_in lo_qp lo_qn vlq vuq
 
-* terminate and couple the LO pin
-* The splitter and its bias present about 140 - j300 ohm at the pin, so the termination is
-* 61 ohm for a 50 ohm real part.
-xrterm lo_in vss vss rppd w=10u l=2.1u $ 61 ohm
-xcin lo_in x cap_cmim w=37u l=37u $ 2.0 pF, 29 ohm at 2.75 GHz
-* The input bias settles in 1 ns, close to the reference inputs. With 2 kohm on the 2 pF
-* coupling it lagged a step on lr by 4 ns, and the I limiter amplified the difference.
-xrx x lr vss rppd w=1u l=1.68u $ 500 ohm, bias of the splitter input
+* couple and bias the splitter inputs
+xcbp lo_p xp cap_cmim w=37u l=37u $ 2.0 pF, 29 ohm at 2.75 GHz
+xcbn lo_n xn cap_cmim w=37u l=37u $ 2.0 pF
+xrxp vlq xp vss rppd w=1u l=19.2u $ 5 kohm, 5.6 kohm DC path with the I resistor
+xrxn vlq xn vss rppd w=1u l=19.2u $ 5 kohm
 
-* low-pass (I) and high-pass (Q), both returned to lr
-* The limiters take their inputs against lr, so each sees a low-pass or a high-pass of the
-* same voltage x - lr, which stays in quadrature whatever ripple the returns leave on lr.
-* Both limiters load their branch alike, so R and C are equal in the two branches.
-xri x lo_i vss rppd w=2u l=4.37u $ 600 ohm
-xci lo_i lr cap_cmim w=8u l=8u $ 97 fF, corner 2.75 GHz with 600 ohm
-xcq x lo_q cap_cmim w=8u l=8u $ as xci
-xrq lo_q lr vss rppd w=2u l=4.37u $ as xri
+* low-pass to the lower quad (I)
+xrip xp lo_ip vss rppd w=2u l=4.40u $ 600 ohm, splitter input near 310 ohm for the followers
+xrin xn lo_in vss rppd w=2u l=4.40u $ 600 ohm
+xcip lo_ip vss cap_cmim w=8.85u l=8.85u $ 119 fF, trimmed so the I time constant equals the Q branch with the drawn LO-Q lines
+xcin lo_in vss cap_cmim w=8.85u l=8.85u $ as xcip
 
-* reference inputs of the limiters
-* Each reference input sees the same DC resistance to lr as its driven input, so the base
-* currents leave no offset, and a capacitor ties it to lr at the LO.
-xrir lr lo_ir vss rppd w=1u l=3.98u $ 1.1 kohm, xri plus xrx
-xcir lo_ir lr cap_cmim w=18u l=18u $ 0.5 pF
-xrqr lr lo_qr vss rppd w=2u l=4.37u $ 600 ohm, as xrq
-xcqr lo_qr lr cap_cmim w=18u l=18u $ 0.5 pF
+* high-pass to the upper quad (Q)
+* The bypassed upper quad loads lo_qp and lo_qn with some 25 fF more than the lower quad loads
+* the I side. The Q resistor is therefore lower and its capacitor larger, so the quad's share
+* of the Q time constant is small enough to track the I side over the corners.
+xcqp xp lo_qp cap_cmim w=11.1u l=11.1u $ 187 fF, 1.16 times the I swing at 2.75 GHz
+xcqn xn lo_qn cap_cmim w=11.1u l=11.1u $ as xcqp
+xrqp lo_qp vuq vss rppd w=2u l=2.5u $ 359 ohm
+xrqn lo_qn vuq vss rppd w=2u l=2.5u $ as xrqp
 
 .ends rc_cr

@@ -43,14 +43,9 @@ def test_groups_follow_block_name_and_collector():
     assert levels.group_of(("xdut.xcore.x82", "xdut.gm_col_n", "xdut.base_n", "xdut.le_n")) == "gm_pair"
     assert levels.group_of(("xdut.xcore.x89", "xdut.xcore.mid_a", "xdut.lo_im", "xdut.lq_n")) == "lower_quad"
     assert levels.group_of(("xdut.xcore.xupper_ap2", "xdut.out_p", "xdut.lo_qp", "xdut.xcore.e_ap2")) == "upper_quad"
-    assert levels.group_of(("xdut.xlo.xchan_q.xqfn_b", "xdut.xlo.xchan_q.h2", "xdut.xlo.xchan_q.c2n",
-                            "xdut.xlo.oqn")) == "lo_followers"
-    assert levels.group_of(("xdut.xlo.xchan_i.xq2p_a", "xdut.xlo.xchan_i.c2n", "xdut.xlo.xchan_i.c1p",
-                            "xdut.i_li2")) == "lo_second_pairs"
-    assert levels.group_of(("xdut.xlo.xchan_i.xq1n_d", "xdut.xlo.xchan_i.c1p", "xdut.lo_ir",
-                            "xdut.i_li1")) == "lo_first_pairs"
-    assert levels.group_of(("xdut.xbias.xq_lq2", "xdut.i_lq2", "xdut.xbias.mirror", "e")) == "sinks"
-    assert levels.group_of(("xdut.xbias.xq_lqd1", "xdut.vlq", "xdut.vlq", "m")) == "bias"
+    assert levels.group_of(("xdut.xlo.xqfn", "xdut.xlo.f", "xdut.xlo.tn", "xdut.lo_n")) == "lo_followers"
+    assert levels.group_of(("xdut.xlo.xqcp", "xdut.xlo.tp", "xdut.xlo.g", "xdut.xlo.kp")) == "lo_cascodes"
+    assert levels.group_of(("xdut.xlo.xqp", "xdut.xlo.kp", "xdut.xlo.bp", "xdut.xlo.dp")) == "lo_pair"
     assert levels.group_of(("xdut.xbias.xq_tail3", "xdut.tail", "xdut.xbias.mirror", "e")) == "sinks"
     assert levels.group_of(("xdut.xbias.xq_ref", "m", "m", "e")) == "bias"
     assert levels.group_of(("xdut.xgm.xdump_p1", "xdut.gm_col_p", "xdut.vdump", "xdut.tail")) == "dump"
@@ -131,7 +126,7 @@ def test_self_mixing_script_fails_on_missing_input(tmp_path):
 def levels_post(vcc):
     """A post.log of the levels script with every node at vcc - 1 V and one group at each extreme."""
     lines = ["levels: largest gm_pair Vce 0.9000 V Ic 0.5000 mA at xdut.xcore.x82 (gm_col_n base_n le_n)",
-             "levels: smallest sinks Vce 0.5000 V Ic 0.7600 mA at xdut.xbias.xq_li1 (i_li1 mirror li1_e)"]
+             "levels: smallest sinks Vce 0.5000 V Ic 0.7600 mA at xdut.xbias.xq_ilo1 (i_lo mirror ilo_e1)"]
     lines += [f"{name}_v = {vcc - 1}" for name, *_rest in levels_report.NODES]
     lines += ["i_vcc_ma = 9", "i_vcclo_ma = 4", "i_vddl_ua = 0.001", "vce_max_v = 0.9", "vbe_ref_v = 0.8"]
     return "\n".join(lines) + "\n"

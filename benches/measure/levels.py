@@ -33,20 +33,15 @@ NODES = (
     ("if_node", "IF output", "xdut.out_p"),
     ("ef_col", "IF output", "xdut.ef_col_p"),
     ("if_out", "IF output", "if_p"),
-    ("lo_ref", "splitter", "xdut.lr"),
-    ("split_in", "splitter", "xdut.xsplit.x"),
-    ("lo_i_h2", "LO limiter I", "xdut.xlo.xchan_i.h2"),
-    ("lo_i_h1", "LO limiter I", "xdut.xlo.xchan_i.h1"),
-    ("lo_i_tail1", "LO limiter I", "xdut.i_li1"),
-    ("lo_i_col1", "LO limiter I", "xdut.xlo.xchan_i.c1p"),
-    ("lo_i_tail2", "LO limiter I", "xdut.i_li2"),
-    ("lo_i_col2", "LO limiter I", "xdut.xlo.xchan_i.c2p"),
-    ("lo_i_out", "LO limiter I", "xdut.xlo.oip"),
-    ("lo_q_h2", "LO limiter Q", "xdut.xlo.xchan_q.h2"),
-    ("lo_q_h1", "LO limiter Q", "xdut.xlo.xchan_q.h1"),
-    ("lo_q_tail1", "LO limiter Q", "xdut.i_lq1"),
-    ("lo_q_tail2", "LO limiter Q", "xdut.i_lq2"),
-    ("lo_q_out", "LO limiter Q", "xdut.xlo.oqp"),
+    ("lo_base", "LO buffer", "xdut.xlo.bp"),
+    ("lo_tail", "LO buffer", "xdut.i_lo"),
+    ("lo_pair_col", "LO buffer", "xdut.xlo.kp"),
+    ("lo_cascode_base", "LO buffer", "xdut.xlo.g"),
+    ("lo_cascode_col", "LO buffer", "xdut.xlo.tp"),
+    ("lo_load_top", "LO buffer", "xdut.xlo.h"),
+    ("lo_ef_col", "LO buffer", "xdut.xlo.f"),
+    ("lo_out", "LO buffer", "xdut.lo_p"),
+    ("split_in", "splitter", "xdut.xsplit.xp"),
 )
 
 SUPPLIES = (("i_vcc_ma", "i(v.xsup.vboard_vcc)", 1e3), ("i_vcclo_ma", "i(v.xsup.vboard_vcclo)", 1e3),
@@ -54,8 +49,8 @@ SUPPLIES = (("i_vcc_ma", "i(v.xsup.vboard_vcc)", 1e3), ("i_vcclo_ma", "i(v.xsup.
 
 # Core devices are grouped by their collector net, because extraction renumbers the merged units.
 CORE_GROUPS = (("gm_col_", "gm_pair"), ("mid_", "lower_quad"), ("out_", "upper_quad"), ("ef_col_", "if_followers"))
-LO_GROUPS = (("xqf", "lo_followers"), ("xq2", "lo_second_pairs"), ("xq1", "lo_first_pairs"), ("xqd", "lo_dummies"))
-SINKS = ("xq_tail", "xq_lqp", "xq_lqn", "xq_li1", "xq_li2", "xq_lq1", "xq_lq2")
+LO_GROUPS = (("xqf", "lo_followers"), ("xqc", "lo_cascodes"), ("xq", "lo_pair"))
+SINKS = ("xq_tail", "xq_lqp", "xq_lqn", "xq_ilo")
 
 
 def group_of(device):

@@ -29,7 +29,7 @@ vac_n ac_n 0 dc 0 ac 0 180
 * freeze both quads in one switching state for the AC run
 * The currents are off in the transient and float, so the bias levels carry none of them. They
 * set 0.4 V across the lower-quad bases and 0.6 V across the upper-quad bases through the
-* quads' 2 kohm bias resistors. The upper quad needs the larger step, because at DC its 150 ohm
+* splitter's bias resistors. The upper quad needs the larger step, because at DC its 150 ohm
 * emitter resistors drop 0.34 V at full current.
 ifreeze_i xdut.lo_im xdut.lo_ip dc 0
 ifreeze_q xdut.lo_qn xdut.lo_qp dc 0
@@ -50,8 +50,8 @@ tran 5p $&blocks_stop 0 5p
 write blocks_tran.raw
 
 * freeze the quads
-alter ifreeze_i dc = 100u
-alter ifreeze_q dc = 150u
+alter ifreeze_i dc = 36u
+alter ifreeze_q dc = 840u
 save all
 
 * load and follower gain at the IF

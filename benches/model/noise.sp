@@ -23,8 +23,8 @@ rhold hold ibias_out 100
 xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out bhamix
 
 * freeze both quads in one switching state, as in the blocks run
-ifreeze_i xdut.lo_im xdut.lo_ip dc 100u
-ifreeze_q xdut.lo_qn xdut.lo_qp dc 150u
+ifreeze_i xdut.lo_im xdut.lo_ip dc 36u
+ifreeze_q xdut.lo_qn xdut.lo_qp dc 840u
 
 * sense the differential RF current into the loads
 * A large capacitor in series with a 0 V source shorts the load nodes at RF for the RF run

@@ -1,12 +1,12 @@
 # bhamix
 
-bhamix is an x2 sub-harmonic downconversion mixer hard macro in IHP SG13G2. It is the I channel of a direct-conversion receiver for 5 GHz WLAN, covering 5.25 to 5.775 GHz RF with the LO at half the RF frequency. An RF transconductor with inductive emitter degeneration is AC-coupled into two stacked Gilbert switching quads, which are driven in quadrature at LO/2. The LO is split in quadrature at the pin and each phase is limited, so the quads get the same drive from -8 to -2 dBm of LO. The RF current is therefore commutated at 2LO, and no strong LO product lands on the RF frequency to mix itself down to DC. A resistor load and emitter followers deliver the baseband.
+bhamix is an x2 sub-harmonic downconversion mixer hard macro in IHP SG13G2. It is the I channel of a direct-conversion receiver for 5 GHz WLAN, covering 5.25 to 5.775 GHz RF with the LO at half the RF frequency. An RF transconductor with inductive emitter degeneration is AC-coupled into two stacked Gilbert switching quads, which are driven in quadrature at LO/2. The RF current is therefore commutated at 2LO, and no strong LO product lands on the RF frequency to mix itself down to DC. A resistor load and emitter followers deliver the baseband.
 
 ```
             vcc                                   vcclo
              |                                      |
- rf_p ---+-[gm pair]--CC--+                 lo_in --[RC-CR]--+--[limiter I]-- I  (lower quad)
- rf_n ---+   |  LE (Q=10) |                                   +--[limiter Q]-- Q  (upper quad)
+ rf_p ---+-[gm pair]--CC--+                 lo_in --[LO buffer]--[RC-CR]--+-- I  (lower quad)
+ rf_n ---+   |  LE (Q=10) |                          50 ohm, S-to-D, EF    +-- Q  (upper quad)
              |            v
            tail      [lower quad]--[upper quad]--RL--[IF followers]-- if_p, if_n
              |            |
@@ -19,7 +19,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, rppd, cap_cmim and sg13_
 
 ## Results
 
-The table below was made on commit 87d8be6, before the limiting LO chain, the IF follower collector diode and the lower vuq, and has not been remade on the present design; the figures of the present design's CI run follow the table. They come from one `.ci/run` on a clean clone of commit 87d8be6 on 2026-12-25, which ran `signoff run` on both configurations side by side (log in `build/ci/` of the clone). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
+The figures below come from one `.ci/run` on a clean clone of commit 87d8be6 on 2026-12-25, which ran `signoff run` on both configurations side by side (log in `build/ci/` of the clone). Every whole-circuit row simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Sign-off labels such a run "on the schematic" because those blocks are not drawn. Each row is held at tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C) unless the row says otherwise, and offset rows use 30 fixed-seed mismatch samples at tt. Margin is the distance from the worst figure to the limit.
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,14 +77,16 @@ Every record in `doc/` was remade on this design, each by its make target on 8 c
 |---|---|---|
 | Switching core (drawn) | `ip/core.spice` | every drawn device: the transconductor pair of 4 units a side, the lower quad of 4 units a device on LO I, the upper quad of 8 units a device on LO Q with a 1.2 kohm emitter resistor a unit and 0.5 pF bypass capacitors across each unit pair, the 300 ohm load resistors in two halves a side, and the IF followers of 4 units a side |
 | Transconductor | `ip/gm.spice` | schematic parts around the drawn pair: input coupling and termination, base bias resistors, collector resistors, coupling capacitors into the lower quad, dump devices for LO-only mode |
-| IF output | `ip/if_out.spice` | schematic parts around the drawn loads and followers: 1 pF feedthrough capacitors, follower collectors one diode drop below the rail (16 units with 5 kohm across them), switched emitter loads |
-| RC-CR splitter | `ip/rc_cr.spice` | 61 ohm termination of the LO pin, 2 pF coupling, one RC low-pass (I) and one CR high-pass (Q) of equal parts returned to lr, and the limiters' reference inputs with the same DC resistance as their driven inputs |
-| LO limiters | `ip/lo_buffer.spice` | two identical limiter channels (`lo_limiter`): a first pair of 4 units a side on 0.5 mA, a second pair of 2 units a side on 0.8 mA with 440 ohm loads, followers of 2 units a side on mirror sinks and their own supply drop, hold switches that tie the follower bases to their collectors while the supply moves; 1 pF coupling into the quads, 2 kohm bias from vlq and vuq, and 11 unbiased units on each I base that even the quad loads |
-| Bias | `ip/bias.spice`, `ip/level_shifter.spice` | reference, degenerated npn mirrors (4 mA tail, 2.25 mA in each lower-quad sink, 0.5 and 0.8 mA limiter tails for each channel), level generators with vuq at vcc - 0.72 V x s, 1:50 readout mirror, hv mode switches behind level shifters |
+| IF output | `ip/if_out.spice` | schematic parts around the drawn loads and followers: 1 pF feedthrough capacitors, bypassed follower collector resistors that drop about 0.6 V x s, switched emitter loads |
+| LO buffer | `ip/lo_buffer.spice` | 50 ohm termination, single-ended-to-differential pair with a cascode biased mostly from its collector common mode and a fifth from a three-Vbe stack, Nx=3 emitter followers that return part of their current over a switched diode, hold switches that tie each follower base to its collector while the supply moves |
+| RC-CR splitter | `ip/rc_cr.spice` | DC-blocked quadrature splitter biased at the two quad levels |
+| Bias | `ip/bias.spice`, `ip/level_shifter.spice` | reference, degenerated npn mirrors (4 mA tail, 2.25 mA in each lower-quad sink, 1.5 mA LO pair), level generators with vuq at vcc - 0.685 V x s, 1:50 readout mirror, hv mode switches behind level shifters |
 | Power-down sequencer | `ip/sequencer.spice` | a latch that stretches pd until the chain has finished, and three RC delay stages that order the sinks, vuq, the load supplies and the LO hold |
 | Switched supply | `ip/supply_switch.spice` | hv PMOS header and discharge NMOS that feed the loads of the core and of the LO buffer |
 | Degeneration inductor | `ip/ind_q10.spice` | lumped L with series R for Q = 10 at 5.26 GHz, outside the core |
 | Top level | `ip/bhamix.spice` | the macro with its decoupling |
+
+The LO buffer and splitter above are the linear chain. A limiting LO chain that splits the LO at the pin and limits each phase is planned and drawn up in `doc/lo_chain.md`, and its last state is commit d587c71. It holds the LO window and drive over every corner and LO level but is not in the macro yet, because the power-down exit still takes the upper quad to 1.49 V at slow_cold with it.
 
 `ip/core.spice` is typed out by `ip/core.py` (`make netlists`), because its units follow one pattern. It is one flat subcircuit, so the extracted layout keeps its device and net names, and `ip/bhamix.spice` places it beside `gm` and `if_out`.
 
@@ -111,7 +113,7 @@ Terminals reach Metal3 tracks along each row, and nets shared between arrays run
 | vss | ground | common ground and substrate |
 | vddl | supply | 1.08 to 1.32 V, logic side of the level shifters |
 | rf_p, rf_n | in | RF from a 100 ohm differential source, AC-coupled on chip, at most -10 dBm available (the largest input that keeps every npn at or below 1.5 V of Vce at the sign-off corners and at typical process, 3.6 V and 85 C; at ss, 3.6 V and -40 C the IF followers reach 1.58 V at -10 dBm, and with ff transistors and slow passives the upper quad falls to 0.265 V, see below) |
-| lo_in | in | LO, single-ended, -5 dBm from 50 ohm, -8 to -2 dBm allowed, AC-coupled and terminated on chip; the limiters give the quads the same drive over that range |
+| lo_in | in | LO, single-ended, -5 dBm from 50 ohm (-8 to -2 dBm allowed at the sign-off corners; at ss, 3.6 V and -40 C the LO cascode reaches 1.55 V at -2 dBm, with ff transistors and slow passives it falls to 0.26 V at -2 dBm, and with ss transistors and fast passives the gain is 5.3 dB at -8 dBm, see below), AC-coupled and terminated on chip |
 | if_p, if_n | out | baseband from DC-coupled emitter followers |
 | pd, lo_only, readout | in | one-hot mode lines at vddl, all low in normal mode |
 | ibias_out | out | readout current sink, held at 1.2 V by the tester |
@@ -153,7 +155,7 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 | `offset` | `vos_mv`, `shift_mv`, `lo2_dbc` | one transient a sample, LO source off and then on at -5 dBm, RF terminated |
 | `readout` | `error_pct` | readout mode with ibias_out at 1.2 V, against the tail current over 50 |
 | `noise` | `nf_dsb_db` | an estimate from `.noise`, described below |
-| `stability` | `ringdown_pct` | a 20 ps current kick at each follower base and output of one group in turn, the IF followers (`group` 0) or the eight LO followers of both limiter channels (`group` 1), 1 mA and 0.2 mA at the LO follower bases, LO silent, and what is left of the first swing 2 ns later. The operating point comes from a 2 us transient with the follower outputs damped. |
+| `stability` | `ringdown_pct` | a 20 ps current kick at each follower base and output of one group in turn, the IF followers (`group` 0) or the LO followers (`group` 1), 1 mA and 0.2 mA at the small LO follower bases, LO silent, and what is left of the first swing 2 ns later. |
 | `transitions` | `vce_max_v`, `pd_supply_ua` | normal, LO-only, normal, power-down and normal with the LO silent, the Vce scan over the whole record, and the supply current late in power-down |
 | `pd_edges` | `vce_max_v` | one pd pulse of `pd_width` (200 ns unless a row sets it) from normal mode with the LO at -5 dBm, the Vce scan over the whole record, which ends 60 ns after the hold lets go, the last step of the exit |
 | `powerdown` | `pd_supply_ua`, `vbe_max_v` | power-down with the LO at -5 dBm, the supply current and the largest Vbe of any npn over the last 26 LO periods |
@@ -166,9 +168,9 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The `noise` bench first measures the conversion gain with a transient. It then freezes both quads in one switching state with noiseless bench currents, shorts the load nodes differentially at 5.26 GHz, and takes the noise of the source, the transconductor and the frozen quads as the current into that short, referred to the RF input. A second `.noise` run at 20 MHz gives the noise of the load resistors, the followers and their loads at the output, and the estimate refers both through the measured conversion gain over two sidebands. Noise folded from the harmonics of 2LO and the extra noise of the quads while they switch are not counted.
 
-Block benches exercise part of the macro on its own. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`. No row uses `levels` or `self_mixing` either, and their make targets run them. `bias_modes` walks the bias block through the modes. `make sim BENCH=lo_chain` runs the whole macro with the RF terminated and prints, for I and Q at every stage from the limiter inputs to the quad bases, the LO fundamental and its third harmonic, then the phase error and crossing skew at the quad bases, the third harmonic at the splitter input and the pin, the mean levels of the limiter supply drops and tails, the supply current, and the smallest and largest Vce of each LO chain group with its devices.
+Block benches exercise part of the macro on its own. No row uses them, so sign-off does not run them, and you run them with `make sim BENCH=NAME`. No row uses `levels` or `self_mixing` either, and their make targets run them. `bias_modes` walks the bias block through the modes. The LO chain has no block bench of its own, because `lo_phase` measures it loaded by the drawn quads.
 
-`core_op` runs the switching core without its LO chain. The core, the transconductor, the IF output, the degeneration inductors, the bias block and the core's supply switch are placed as in the macro, on the surroundings above, and an ideal LO at 2.62 GHz is AC-coupled into the quad bases, which are biased from vlq and vuq through 2 kohm as in the LO buffer. The LO sources are set to the 356 mV (I) and 346 mV (Q) peak differential that `lo_phase` finds at the quad bases at tt. Bench sources hold the four limiter tail sinks at their levels in the macro, so `idd_ma` is the vcc current of the core, the transconductor, the IF output and the bias block alone. The bench prints the figures of `downconvert` with the LO fundamental at the quad bases and the mean operating levels over the IF period (both sides averaged). The table below comes from `signoff sim signoff/bhamix.toml core_op --corner tt,slow_cold,fast_hot --out build/sim/core_op -j 2` on commit 33504a8, with the linear LO buffer's bias paths and its amplitudes of 352 and 391 mV, and has not been remade.
+`core_op` runs the switching core without its LO chain. The core, the transconductor, the IF output, the degeneration inductors, the bias block and the core's supply switch are placed as in the macro, on the surroundings above, and an ideal LO at 2.62 GHz is AC-coupled into the quad bases. The bases are biased from vlq and vuq through the splitter's DC paths, and the LO sources are set to the 352 mV (I) and 391 mV (Q) peak differential that `lo_phase` finds there at tt, of which the coupling delivers 351 and 389 mV. A bench source holds the LO pair sink at its level in the macro, so `idd_ma` is the vcc current of the core, the transconductor, the IF output and the bias block alone. The bench prints the figures of `downconvert` with the LO fundamental at the quad bases and the mean operating levels over the IF period (both sides averaged). The table below comes from `signoff sim signoff/bhamix.toml core_op --corner tt,slow_cold,fast_hot --out build/sim/core_op -j 2` on this design.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

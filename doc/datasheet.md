@@ -1,7 +1,5 @@
 # bhamix datasheet
 
-This record was made on commit 33504a8, before the limiting LO chain, the IF follower collector diode and the lower vuq of commit 0d8dad3, and has not been remade on the present design.
-
 bhamix is an x2 sub-harmonic downconversion mixer hard macro in IHP SG13G2 for the I channel of a 5 GHz WLAN direct-conversion receiver. It converts 5.25 to 5.775 GHz RF to baseband with the LO at half the RF frequency. Two stacked Gilbert quads are driven in quadrature at LO/2, so the RF current is commutated at 2LO and the LO itself sits an octave away from the RF port. The DC offset that a direct-conversion receiver suffers from LO self-mixing is therefore small, and most of the remaining offset is device mismatch.
 
 ## Block diagram

@@ -421,17 +421,21 @@ The model's block benches found that the `noise` bench froze the upper quad with
 
 CI on a clean clone of commit 87d8be6, which adds the model, the register with its flow and the mode walk, was green in 4639 s: 3092 s for the rows and 1502 s for the faults of `signoff/bhamix.toml`, both configurations at SIGNOFF PASS. The rows spent some 23 000 CPU-seconds, 10 300 of them in `pd_edges`, and the `model` bench 2200 over its three corners. The degeneration fault reruns the model at every corner, 8 to 13 minutes a run, and doubled the faults phase of the run of commit 30140c2. The 30-minute aim stays out of reach for the reasons above.
 
+## Limiting LO chain, not yet in the macro
+
+The notes from here to the end concern the limiting LO chain of `doc/lo_chain.md`. Its first cut is commit 0d8dad3 and its last state commit d587c71. The macro went back to the linear buffer of commit 33504a8 because `pd_edges` still missed at slow_cold (last section), so every design named below is a state of that chain in the history, and every run folder was made on the working tree of that state and not kept. "The chain" and "the design" below mean the chain as it then stood.
+
 ## Q crossings late on the first limiting LO chain
 
-The first cut of the limiting chain gave the upper quad its LO 3.6 deg late at tt (zero-crossing gaps of 93.5 and 86.1 deg in place of 90, fundamental phase error 8.6 deg), while the limiter inputs were in quadrature within 0.1 deg and the second-pair outputs within 0.4 deg. The delay came in at the followers. The upper quad loads each Q base with some 50 fF more than the lower quad loads an I base, and a follower at 0.6 mA slews into that load. Twice the follower current (1.1 mA, 1.2 mA more supply current) left 2.7 deg. A 50 fF MIM on each I base brought the skew to 0.12 deg and the fundamental error to 1.1 deg at tt with the 0.6 mA followers, and that is the design. These were trial runs of a copy of the chain with a scratch deck, not kept. `signoff sim signoff/bhamix.toml lo_chain --corner tt --out build/sim/lo_chain-tt -j 1` gives the figures of the present design.
+The first cut of the limiting chain gave the upper quad its LO 3.6 deg late at tt (zero-crossing gaps of 93.5 and 86.1 deg in place of 90, fundamental phase error 8.6 deg), while the limiter inputs were in quadrature within 0.1 deg and the second-pair outputs within 0.4 deg. The delay came in at the followers. The upper quad loads each Q base with some 50 fF more than the lower quad loads an I base, and a follower at 0.6 mA slews into that load. Twice the follower current (1.1 mA, 1.2 mA more supply current) left 2.7 deg. A 50 fF MIM on each I base brought the skew to 0.12 deg and the fundamental error to 1.1 deg at tt with the 0.6 mA followers, and the chain kept it until the units below replaced it. These were trial runs of a copy of the chain with a scratch deck, not kept. `signoff sim signoff/bhamix.toml lo_chain --corner tt --out build/sim/lo_chain-tt -j 1` gives the figures of the present design.
 
 ## First limiter pairs at 1.51 V on power-down entry
 
-With the limiting chain in, `pd_edges` at tt gave 1.514 V on the Q first pair `xlo.xchan_q.xq1p_*` at 10 uA, 13 ns after pd rose, and 1.468 V on the 120 ns pulse (`signoff sim signoff/bhamix.toml pd_edges --corner tt,slow_cold,fast_hot --at pd_width=10e-9,120e-9 --out build/sim/pd_edges -j 3`, on the design before the fix). The follower loads opened with en_h at the start of entry, while the tail sinks still ran for some 80 ns. The 1.2 mA of the two followers no longer passed through the 470 ohm supply drop of the channel, so h2 and h1 rose by about 0.5 V before the switched rail fell, and the first pair's collector with them. The follower loads now switch on sinks_on_h, the inverse of sinks_off_h, so they stay on exactly as long as the tails run.
+With the limiting chain in, `pd_edges` at tt gave 1.514 V on the Q first pair `xlo.xchan_q.xq1p_*` at 10 uA, 13 ns after pd rose, and 1.468 V on the 120 ns pulse (`signoff sim signoff/bhamix.toml pd_edges --corner tt,slow_cold,fast_hot --at pd_width=10e-9,120e-9 --out build/sim/pd_edges -j 3`, on the design before the fix). The follower loads opened with en_h at the start of entry, while the tail sinks still ran for some 80 ns. The 1.2 mA of the two followers no longer passed through the 470 ohm supply drop of the channel, so h2 and h1 rose by about 0.5 V before the switched rail fell, and the first pair's collector with them. The follower loads were then switched on sinks_on_h, the inverse of sinks_off_h, so that they stayed on exactly as long as the tails ran, which gave 1.25 to 1.30 V at the three corners.
 
 ## IF followers and upper quad at a -10 dBm blocker with the limiting LO chain
 
-The limiting chain raised the conversion gain at fast_hot from 8.44 to 11.5 dB, and with it the IF swing at a -10 dBm blocker. At fast_hot the IF followers reached 1.562 V and the upper quad fell to 0.296 V, and at typical process, 3.6 V and 85 C the followers reached 1.525 V (`signoff sim signoff/bhamix.toml downconvert --corner tt,slow_cold,fast_hot --at rf_emf=0.2829 --at lo_emf=0.3557 --out build/sim/dc-m10 -j 3`, on the design before the fix). The followers' collector drop is now the third attempt of the section on the IF followers above, a diode of 16 units with 5 kohm across it. The square LO also holds the upper quad's emitters at their high level for most of the period, so the second pairs now swing 0.3 V in place of 0.35 V, which takes the quad drive at fast_hot from 440 to about 380 mV.
+The limiting chain raised the conversion gain at fast_hot from 8.44 to 11.5 dB, and with it the IF swing at a -10 dBm blocker. At fast_hot the IF followers reached 1.562 V and the upper quad fell to 0.296 V, and at typical process, 3.6 V and 85 C the followers reached 1.525 V (`signoff sim signoff/bhamix.toml downconvert --corner tt,slow_cold,fast_hot --at rf_emf=0.2829 --at lo_emf=0.3557 --out build/sim/dc-m10 -j 3`, on the design before the fix). The followers' collector drop became the third attempt of the section on the IF followers above, a diode of 16 units with 5 kohm across it. The square LO also holds the upper quad's emitters at their high level for most of the period, so vuq came down to vcc - 0.72 V x s, which with 0.35 V of second-pair swing gave the upper quad 0.34 V at fast_hot and kept the compression at slow_cold at 0.94 dB (`--out build/sim/dc-m10b` and `build/sim/comp2`, not kept).
 
 ## Zero-crossing skew over the corners: attempts at the 1 degree target
 
@@ -444,7 +448,7 @@ The skew that `lo_phase` prints is the largest distance from a quarter period of
 | 3 | first pair degenerated by 600 ohm a side with 1.2 kohm loads | 3.2 deg | the pair no longer rides, but the second pair no longer limits at -8 dBm, the quad drive moved by 25 % over the drive range and the tail sinks fell to 0.35 V at fast_hot |
 | 4 | unbiased npn units in place of the MIM, 8, 11 and 13 a base | 2.5 deg (11 units), fast_hot -2 dBm | the units follow the transistor corner, but the Q delay still moves by some 3 deg of fundamental from slow_cold to fast_hot, so no count centres both |
 
-The design keeps 11 units a base and an 8 fF tail capacitor. What moves the Q delay with the corner beyond the load capacitance was not traced. The followers' output impedance and the second pairs' edges both change with the corner and with the load, and doubling the follower current cut the skew by only a third in the first cut.
+The chain keeps 11 units a base and an 8 fF tail capacitor. What moves the Q delay with the corner beyond the load capacitance was not traced. The followers' output impedance and the second pairs' edges both change with the corner and with the load, and doubling the follower current cut the skew by only a third in the first cut.
 
 ## LO follower ring-down with the limiting chain
 
@@ -456,11 +460,11 @@ The first `stability` runs of the limiting chain left 1.56 % of a kick at the I 
 | a kick at a follower output stopped the follower for some 30 ps, and the step in its current moved h2, which the second pair's loads share | followers on their own drop f, h2 held by 10 pF | 0.62 % at slow_cold with the faster splitter bias below |
 | the splitter input x lagged a step on lr by 4 ns (2 kohm on 2 pF), while the reference inputs followed in 1.3 ns, and the I limiter amplified the difference | 500 ohm on x, 1.1 kohm on the I reference | 1.9 % fell to 1.0 % with the old drops |
 
-Lower quad-base bias resistors made it worse (1 kohm gave 1.86 %, 600 ohm 2.03 %), and a decoupled copy of vlq for the I bases gained 0.3 %, so neither was kept. The design has all three changes. The follower currents then came from their own mirror sinks, because with resistor loads f followed the supply while h2 did not, and the followers reached 1.77 V at fast_hot.
+Lower quad-base bias resistors made it worse (1 kohm gave 1.86 %, 600 ohm 2.03 %), and a decoupled copy of vlq for the I bases gained 0.3 %, so neither was kept. Commit d587c71 has all three changes. The follower currents then came from their own mirror sinks, because with resistor loads f followed the supply while h2 did not, and the followers reached 1.77 V at fast_hot.
 
 The deck's own numerics failed several times on these netlists, each time on one corner or group only. The 200 ns and 2 us operating-point transients both lost the operating point to a NaN from the transistors' self-heating at fast_hot on some netlists, trapezoidal integration of the kicks lost it at fast_hot, and the LO group at tt stopped with 'timestep too small' on its first step with the deck's 5 ps step. The deck now takes the operating point from the configuration's 2 us transient with the IF outputs damped through 10 ohm and the LO outputs through 100 ohm (10 ohm on the mirror-fed LO followers lost the operating point to the NaN at fast_hot), ties every node to ground through 1 Gohm in place of 1 Tohm, and starts the kicks on a 4 ps step. That ran every corner and group of the present design (trial runs of the deck variants on a copy, not kept). The LO follower fault copy took 240 s at tt and 211 s at slow_cold with 100 ohm dampers and left 59 and 29 %, and at fast_hot it stopped with 'timestep too small', so there the row is not measured rather than missed.
 
 ## vlq drained at the power-down exit
 
-With the quad bases biased through 1 kohm, `pd_edges` put 1.488 V on the upper quad `xcore.xupper_ap4` at slow_cold after a 10 ns pulse and 1.392 V at tt (`signoff sim signoff/bhamix.toml pd_edges --corner tt,slow_cold,fast_hot --at pd_width=10e-9,120e-9 --out build/sim/pd4 -j 3`, on the design before the fix). While the core rail was down, the lower quad sat saturated with its bases on vlq, and its base current through the two 1 kohm resistors held vlq at 1.03 V until the rail rose. The rail then lifted the quad's collectors with its emitters still low. The linear chain had fed the lower-quad bases through 5.6 kohm. With 3 kohm slow_cold gave 1.510 V on `xcore.xupper_an7` with vlq still at 1.08 V (`--out build/sim/pd6`, on the design before the second fix). The larger drain was the limiters. Their tail sinks start with the other mirrors while the LO rail is still down, the first pairs then sit saturated and take their 0.5 mA tails from their bases through lr, and the faster splitter bias that the ring-down needed (500 ohm and 1.1 kohm in place of 2 and 2.6 kohm) let more of it through. A copy of the mirror line for the chain, switched on only with the LO rail, was tried (`--out build/sim/pd8`, not kept): the follower sinks then started with their collectors already at the risen rail and reached 3.21 V at fast_hot, and the vuq sink 2.19 V at slow_cold. lr fed through 3 kohm in place of 1 kohm gained little: slow_cold still gave 1.523 V with vlq at 1.12 V (`--out build/sim/pd9`, not kept), because the lower quad, saturated while its rail is down, takes its 4.5 mA of sink current from its bases, and vlq comes through 4.48 kohm. The quad bases now return through 6 kohm, as the linear chain's splitter fed them through 5.6 kohm, and lr through 3 kohm.
+With the quad bases biased through 1 kohm, `pd_edges` put 1.488 V on the upper quad `xcore.xupper_ap4` at slow_cold after a 10 ns pulse and 1.392 V at tt (`signoff sim signoff/bhamix.toml pd_edges --corner tt,slow_cold,fast_hot --at pd_width=10e-9,120e-9 --out build/sim/pd4 -j 3`, on the design before the fix). While the core rail was down, the lower quad sat saturated with its bases on vlq, and its base current through the two 1 kohm resistors held vlq at 1.03 V until the rail rose. The rail then lifted the quad's collectors with its emitters still low. The linear chain had fed the lower-quad bases through 5.6 kohm. With 3 kohm slow_cold gave 1.510 V on `xcore.xupper_an7` with vlq still at 1.08 V (`--out build/sim/pd6`, on the design before the second fix). The larger drain was the limiters. Their tail sinks start with the other mirrors while the LO rail is still down, the first pairs then sit saturated and take their 0.5 mA tails from their bases through lr, and the faster splitter bias that the ring-down needed (500 ohm and 1.1 kohm in place of 2 and 2.6 kohm) let more of it through. A copy of the mirror line for the chain, switched on only with the LO rail, was tried (`--out build/sim/pd8`, not kept): the follower sinks then started with their collectors already at the risen rail and reached 3.21 V at fast_hot, and the vuq sink 2.19 V at slow_cold. lr fed through 3 kohm in place of 1 kohm gained little: slow_cold still gave 1.523 V with vlq at 1.12 V (`--out build/sim/pd9`, not kept), because the lower quad, saturated while its rail is down, takes its 4.5 mA of sink current from its bases, and vlq comes through 4.48 kohm. Quad bases through 6 kohm, as the linear chain's splitter fed them through 5.6 kohm, with lr through 3 kohm, gave 1.580 V at slow_cold and 1.476 V at tt with vlq still at 1.16 V (`--out build/sim/pd10`, not kept), so the quad-base drain is not what holds vlq down, and what does was not found. A return to the followers on h2 with loads switched by sinks_on_h, with the other changes kept, left 9 to 14 % of the IF kicks after 2 ns at every corner (`--out build/sim/stab11`, not kept), also not traced. Commit d587c71 keeps the state with 1 kohm on the quad bases and lr, the best of these for `pd_edges`, and the three attempts on `pd_edges` are the 3 kohm bases, the switched mirror copy and the 6 kohm bases with 3 kohm on lr.
 

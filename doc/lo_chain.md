@@ -1,13 +1,15 @@
 # LO chain
 
-The LO chain splits the LO into quadrature first and limits afterwards. The pin is terminated in 61 ohm and AC-coupled into a passive RC-CR splitter. Its low-pass output drives the I limiter and its high-pass output the Q limiter, and each limiter drives its quad through a pair of followers and 1 pF coupling capacitors. The quad bases are biased from vlq (lower quad) and vuq (upper quad) through 6 kohm.
+This is the plan of the limiting LO chain that replaces the linear LO buffer, with the figures of the chain as it stood in commit d587c71. It is not in the macro yet. On that netlist the LO chain held its Vce window and its drive over every corner, crossing and LO level (tables below), and `stability` met its rows at tt and slow_cold. `pd_edges` put 1.49 V on the upper quad at slow_cold after a 10 ns pulse, against 1.5 V, and its fast_hot runs, `downconvert`, `offset` and the whole sign-off were not run on it. The changes tried after it are in `doc/failures.md`. The macro therefore still has the linear buffer of commit 33504a8, and every sign-off row and record describes that design.
+
+The LO chain splits the LO into quadrature first and limits afterwards. The pin is terminated in 61 ohm and AC-coupled into a passive RC-CR splitter. Its low-pass output drives the I limiter and its high-pass output the Q limiter, and each limiter drives its quad through a pair of followers and 1 pF coupling capacitors. The quad bases are biased from vlq (lower quad) and vuq (upper quad) through 1 kohm.
 
 ```
  lo_in --61--+--2 pF--x--600--lo_i--[limiter I]--followers--1 pF--lo_ip, lo_im (lower quad, vlq)
              |        |   97f |
             vss       +--97f--lo_q--[limiter Q]--followers--1 pF--lo_qp, lo_qn (upper quad, vuq)
                           600 |
-                              lr (splitter return, vlo_bias through 3 kohm)
+                              lr (splitter return, vlo_bias through 1 kohm)
 ```
 
 Each limiter is the same subcircuit (`lo_limiter` in `ip/lo_buffer.spice`): a first pair of four units a side on a 0.5 mA tail with 600 ohm loads, a second pair of two units a side on a 0.8 mA tail with 440 ohm loads, and followers of two units a side on 0.6 mA sinks. Every current of the chain is a sink on the bias mirror line. The second pair hangs from h2, 820 ohm below the switched LO supply, the first pair from h1, 500 ohm further down, and the followers from f, 1 kohm below the supply. The chain draws 5.0 mA at tt, about what the linear buffer drew, and the macro 15.05 mA.
@@ -98,13 +100,13 @@ Duty cycle under mismatch. The first pair's offset shifts the zero crossings of 
 
 Ring-down. A kick at a follower output reached the second pair's loads through the follower current while the followers shared h2 with them, and 1.6 % of it was left after 2 ns. The followers now have their own drop (f) and 10 pF hold h2.
 
-Power-down. The splitter and the first pairs' bases return through lr to vlo_bias and vlq, which the bias block pulls to vss in power-down. The first pairs' tails are held at vss as the old pair tail was, so the LO still arriving at the pin cannot forward-bias them. Every sink of the chain stops with the mirror line, and the follower bases are held on their collectors while the rail moves. At the exit the sinks start before the rail rises, so the first pairs sit saturated and draw their tails from their bases. The saturated quads do the same through their bias resistors. lr is fed through 3 kohm and the quad bases through 6 kohm, so that these drains do not hold vlq down, which they did with 1 kohm. The followers' own sinks replace switched resistor loads. Opened at the start of entry while the tails still ran, those loads lifted h2 and h1 by 0.5 V, and the first pairs reached 1.51 V.
+Power-down. The splitter and the first pairs' bases return through lr to vlo_bias and vlq, which the bias block pulls to vss in power-down. The first pairs' tails are held at vss as the old pair tail was, so the LO still arriving at the pin cannot forward-bias them. Every sink of the chain stops with the mirror line, and the follower bases are held on their collectors while the rail moves. At the exit the sinks start before the rail rises, so the first pairs and the quads sit saturated and draw their currents from their bases, and vlq stays near 1.1 V at slow_cold until the rail rises. The upper quad then reaches 1.49 V, and this is the open item of the chain. The followers' own sinks replace switched resistor loads. Opened at the start of entry while the tails still ran, those loads lifted h2 and h1 by 0.5 V, and the first pairs reached 1.51 V.
 
 The quads themselves. The limited LO holds each quad's emitters at the LO's high level for most of the period, where a sine passed through that level. With the IF swing of a -10 dBm blocker on top, the upper quad fell to 0.296 V at fast_hot, so vuq now sits at vcc - 0.72 V x s in place of 0.685 V x s.
 
 ## Figures
 
-The tables come from these runs on the present design:
+The tables come from these runs on a checkout of commit d587c71, which holds the chain and its block bench `lo_chain`:
 
 - `signoff sim signoff/bhamix.toml lo_chain --corner tt,slow_cold,fast_hot --at lo_emf=0.2518,0.3557,0.5024 --out build/sim/lo_chain-corners -j 4`
 - `signoff sim benches/crossings.toml lo_chain --corner ss_cold_hv,ff_hot_lv,tt_hot_hv,ss_passives_fast,ff_passives_slow --at lo_emf=0.2518,0.3557,0.5024 --out build/sim/lo_chain-crossings -j 4`

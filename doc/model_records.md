@@ -1,7 +1,5 @@
 # Model records
 
-This record was made on commit 33504a8, before the limiting LO chain, the IF follower collector diode and the lower vuq of commit 0d8dad3, and has not been remade on the present design.
-
 The Python model in `model/bhamix_model.py` builds the conversion gain from the effective transconductance at the RF frequency, 2/pi, each quad's commutation efficiency at its LO amplitude, the switching core's transfer into the load, the load and the follower. Compression comes from a tanh fit of the transconductor's large-signal current, the lower-quad emitters cutting off against their sink current with the LO-driven 2LO current on top, and a tanh fit of the switching core's large-signal transfer. The `model` bench takes every parameter from its own block simulations at the corner it runs at, with the drawn core extracted, and compares the model's gain with one whole-circuit transient at -30 dBm.
 
 | Block bench | Parameters |
