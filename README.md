@@ -59,6 +59,8 @@ The figures below come from one `.ci/run` on a clean clone of commit 87d8be6 on 
 | if_follower_ringdown, lo_follower_ringdown (project) | stability | at most 1 % | 0.22 %, 0.15 % | 0.70 %, 0.12 % | 0.21 %, 0.18 % | 0.30 % | met |
 | core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 10.92 dB | 12.17 dB | 9.21 dB | 3.21 dB | met, SIGNOFF PASS |
 
+A clean-clone `.ci/run` of commit 1ed535e on 2026-12-26 took 2750 s (1606 s of rows and 1094 s of faults for `signoff/bhamix.toml`, 122 s for `signoff/core.toml` beside it) and gave every figure of the table again. `signoff/bhamix.toml` ended SIGNOFF OPEN there, because its new row `lo_skew` (zero-crossing skew at most 3 deg at both band edges and at -8, -5 and -2 dBm of LO) misses on the linear LO buffer at -2 dBm: 3.78 deg at slow_cold and 3.03 deg at tt at 2.625 GHz, and at most 2.76 deg at fast_hot. The row stands in `signoff/pending` until the limiting chain is in. `signoff/core.toml` ended SIGNOFF PASS, and all five faults of `signoff/bhamix.toml` were caught.
+
 The offset interval is the two-sided 90 % chi-square confidence interval of a sigma from 30 samples, 0.83 to 1.28 times the sample sigma (`benches/measure/confidence.py`).
 
 The stability deck finds its operating point by a 200 ns transient with both IF outputs and both LO follower outputs damped until its first nanosecond, and the IF figure is given before the LO figure in each cell. `signoff/bhamix.toml` ended SIGNOFF PASS with all 43 rows met, and all five of its planted faults were caught: the readout copy fault at 556 to 564 %, the IF follower base fault at 32.6 to 36.9 %, the LO follower base fault at 98.7 to 99.9 %, the degeneration inductors typed a decade low at -18.5 to -22.3 dBm of model P1dB, and the register key compared on five bits at 1180 logic failures. `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 215 s. The open items left in `signoff/pending` are findings that no row gates.
