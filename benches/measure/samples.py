@@ -12,6 +12,14 @@ class SampleError(Exception):
     pass
 
 
+def log_lines(log):
+    """The stripped lines of a post.log, or None where the log is missing."""
+    log = Path(log)
+    if not log.is_file():
+        return None
+    return [line.strip() for line in log.read_text(errors="replace").splitlines()]
+
+
 def post_logs(runs):
     """(sample number, lines of its post.log, the log) for every sample folder, with no lines where the log is missing."""
     runs = Path(runs)
@@ -21,8 +29,7 @@ def post_logs(runs):
     for run in sorted(runs.iterdir()):
         if match := SAMPLE.match(run.name):
             log = run / "post.log"
-            lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
-            found.append((int(match[2]), [line.strip() for line in lines], log))
+            found.append((int(match[2]), log_lines(log) or [], log))
     if not found:
         raise SampleError(f"{runs} holds no sample")
     return found

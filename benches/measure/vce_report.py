@@ -56,9 +56,9 @@ def level_of(name, levels):
 def sample_figures(run):
     """Figures with the worst and the lowest device of one sample folder, or the reason it gave none."""
     log = run / "post.log"
-    if not log.is_file():
+    lines = samples_module.log_lines(log)
+    if lines is None:
         return None, "no post log"
-    lines = [line.strip() for line in log.read_text(errors="replace").splitlines()]
     try:
         printed = samples_module.printed_figures(lines, FIGURES, log)
     except ReportError:
