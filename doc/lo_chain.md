@@ -111,4 +111,4 @@ The tables come from these runs on a checkout of commit d587c71, which holds the
 - `signoff sim signoff/bhamix.toml lo_chain --corner tt,slow_cold,fast_hot --at lo_emf=0.2518,0.3557,0.5024 --out build/sim/lo_chain-corners -j 4`
 - `signoff sim benches/crossings.toml lo_chain --corner ss_cold_hv,ff_hot_lv,tt_hot_hv,ss_passives_fast,ff_passives_slow --at lo_emf=0.2518,0.3557,0.5024 --out build/sim/lo_chain-crossings -j 4`
 
-`lo_chain` fits the last 10 LO periods of a 12 ns transient at 2.62 GHz with the RF terminated. The band edges are in the `lo_phase` rows, and the LO-drive rows of `downconvert` hold the conversion gain. The chain's plan was read by a reviewer who had no part in it, and the findings are in `doc/design_review.rst` as L1 to L4.
+`lo_chain` fits the last 10 LO periods of a 12 ns transient at 2.62 GHz with the RF terminated, and simulates the extracted core with the LO chain and bias as schematics. The band edges are in the `lo_phase` rows, and the LO-drive rows of `downconvert` hold the conversion gain. The chain's plan was read by a reviewer who had no part in it, and the findings are in `doc/design_review.rst` as L1 to L4.
