@@ -127,7 +127,7 @@ Terminals reach Metal3 tracks along each row, and nets shared between arrays run
 | Normal | none | everything biased |
 | LO-only | lo_only | the tail current is steered into the dump devices, so the transconductor is off while its collectors keep their level |
 | Bias readout | readout | as normal, and a 1:50 copy of the transconductor tail sinks into ibias_out |
-| Power-down | pd | every mirror and the reference off, the load supplies switched off and discharged, follower loads opened, every npn base tied to a rail |
+| Power-down | pd | every mirror and the reference off, the load supplies switched off and discharged, follower loads opened, every npn base tied to a rail except the LO cascode-base stack and the diode `xlo.xqld`, which rest on their own junctions |
 
 The mode lines come from the test-mode register `rtl/bhamix_tm.sv`, synthesisable SystemVerilog on sg13g2_stdcell. It takes an 8-bit frame, the key 101101 and then mode[1:0] (00 normal, 01 LO-only, 10 readout, 11 power-down), MSB first on rising tm_clk while tm_load is low. A rising tm_clk with tm_load high copies the mode when the key matches and leaves it unchanged otherwise. rst_n is asynchronous and selects normal mode, tm_sdo returns each bit eight clocks after it went in, and tm_clk runs at up to 50 MHz. The mode is decoded ahead of the output flops, so the one-hot lines never glitch through a third mode. With vddl absent every level shifter output is low and the macro sits in normal mode. `doc/datasheet.md` is the user guide, with the frames, the power-down timing, the electrical characteristics and the main curves.
 

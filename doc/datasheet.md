@@ -28,16 +28,12 @@ The transconductor pair has 1 nH emitter degeneration and is AC-coupled into the
 | vcc | supply | 3.0 to 3.6 V | core and bias |
 | vcclo | supply | 3.0 to 3.6 V | LO buffer, with its own bondwire, joined to vcc off chip |
 | vss | ground | 0 V | common ground and substrate |
-| vddl | supply | 1.08 to 1.32 V | test-mode register and the logic side of the level shifters |
-| rf_p, rf_n | in | at most -10 dBm | RF from a 100 ohm differential source, AC-coupled and terminated on chip |
+| vddl | supply | 1.08 to 1.32 V | logic side of the level shifters |
+| rf_p, rf_n | in | at most -10 dBm | RF from a 100 ohm differential source, AC-coupled on chip with 300 ohm across the transconductor bases. The input is not matched to 100 ohm, and the pins sit at about 1.5 times the available voltage of the source. The conversion gain is referred to that available voltage, half the source EMF. |
 | lo_in | in | -5 dBm (-8 to -2 dBm) | LO from a 50 ohm source, AC-coupled and terminated on chip |
-| if_p, if_n | out | about 2.0 V common mode | baseband from emitter followers, for a 2 kohm differential load with 1 pF a side |
+| if_p, if_n | out | 1.6 to 2.0 V common mode (1.79 V at tt) | baseband from emitter followers, for a 2 kohm differential load with 1 pF a side |
+| pd, lo_only, readout | in | vddl | one-hot mode lines at vddl, all low in normal mode |
 | ibias_out | out | 1.2 V | readout current sink, held at 1.2 V by the tester, off except in readout mode |
-| tm_clk | in | vddl | register clock, up to 50 MHz |
-| tm_sdi | in | vddl | register serial data |
-| tm_load | in | vddl | copies the shifted mode on the next rising tm_clk |
-| rst_n | in | vddl | asynchronous reset to normal mode, low active |
-| tm_sdo | out | vddl | serial data out, the frame shifted back |
 
 ## Modes
 
@@ -46,11 +42,21 @@ The transconductor pair has 1 nH emitter degeneration and is AC-coupled into the
 | Normal | 00 | none | everything biased |
 | LO-only | 01 | lo_only | the transconductor tail is steered into dump devices, so RF is not converted while the quads, the LO chain and the followers stay biased |
 | Bias readout | 10 | readout | as normal, and a 1:50 copy of the transconductor tail sinks into ibias_out |
-| Power-down | 11 | pd | every mirror and the reference off, the load supplies switched off, the follower loads opened and every npn base tied to a rail |
+| Power-down | 11 | pd | every mirror and the reference off, the load supplies switched off, the follower loads opened, and every npn base tied to a rail except the LO cascode-base stack and the diode `xlo.xqld`, which rest on their own junctions |
 
 With vddl absent (0 V) every level shifter output is low, so the macro sits in normal mode.
 
 ### Test-mode register
+
+The mode lines come from the test-mode register `rtl/bhamix_tm.sv`, a separate logic block on vddl whose outputs drive pd, lo_only and readout. Its pins are these:
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| tm_clk | in | vddl | register clock, up to 50 MHz |
+| tm_sdi | in | vddl | register serial data |
+| tm_load | in | vddl | copies the shifted mode on the next rising tm_clk |
+| rst_n | in | vddl | asynchronous reset to normal mode, low active |
+| tm_sdo | out | vddl | serial data out, the frame shifted back |
 
 The register takes an 8-bit frame, the key 101101 followed by mode[1:0], MSB first. Each bit is shifted on a rising tm_clk while tm_load is low. A rising tm_clk with tm_load high copies mode[1:0] to the mode lines when the six bits ahead of it match the key, and leaves the mode unchanged otherwise. tm_sdo is the last stage of the shift register, so it gives each bit back to the tester eight clocks after it went in. rst_n is asynchronous and returns the register to normal mode.
 
