@@ -61,7 +61,7 @@ signoff: setup
 
 # recorded runs outside CI
 CROSSINGS := ss_cold_hv ff_hot_lv tt_hot_hv ss_passives_fast ff_passives_slow
-CROSSING_BENCHES := downconvert lo_phase readout stability transitions pd_edges powerdown core_op bias_modes
+CROSSING_BENCHES := downconvert lo_phase readout stability transitions pd_edges powerdown core_op bias_modes power_on powerup
 # one pd pulse at the crossings, because every width runs the same latched sequence
 CROSSING_PULSE := --at pd_width=30e-9
 JOBS ?= 4

@@ -88,7 +88,9 @@ xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out b
 + @q.xdut.xbias.xq_tail1.qnpn13g2[ic] @q.xdut.xbias.xq_tail2.qnpn13g2[ic] @q.xdut.xbias.xq_tail3.qnpn13g2[ic]
 + @q.xdut.xbias.xq_tail4.qnpn13g2[ic] @q.xdut.xbias.xq_tail5.qnpn13g2[ic]
 
-.tran 100p {stop} 0 1n
+* Hold the step to 0.5 ns. With 1 ns the power-down entry at fast_hot stopped with timestep too
+* small, once the power-on detector drove the latch.
+.tran 100p {stop} 0 0.5n
 
 .control
 set num_threads=1

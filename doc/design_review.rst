@@ -252,3 +252,23 @@ The plan of the limiting LO chain (``doc/lo_chain.md``) and its netlists were gi
      - Reading ``doc/lo_chain.md``.
 
 Checked and found sound by the reviewer: the DC levels by hand against the records, the Vce window without mismatch, the current-source rule, the limiting of the quad drive over the LO range, the third harmonic at the splitter input, the exact quadrature for equal loads, the equal DC resistance of the driven and reference inputs, the supply current, the power-down base paths of every new npn including the dummies, and the wiring and polarity of the blocks. Not checked: the present netlist's figures, the offset rows, ``pd_edges`` at the crossings and at -2 dBm, power-up with vcc before vcclo, and layout, noise and model agreement.
+
+Power-up with the supplies ramping
+==================================
+
+A run outside the project's benches ramped the three board supplies from 0 V and scanned the Vce of every npn over the record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Power-up went straight to normal mode, 1.60 V on the vuq sink and 1.67 V on the dump devices at slow_cold.
+     - high
+     - Come up latched in power-down until a detector sees vcc above 2.4 V.
+     - ``powerup`` and ``power_on`` rows

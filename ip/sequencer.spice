@@ -1,5 +1,7 @@
 * Power-down sequencer
 
+.include power_on.spice
+
 .subckt sequencer vcc vss pd_h pd_d1 sinks_off_h en_h hdr_off_h hold_h hold_l
 
 * Leaving power-down, the sinks start first, vuq follows about 40 ns later, the switched
@@ -10,7 +12,7 @@
 
 * stretch pd
 * A pulse of any width must run the whole entry and then the whole exit, so pd_h sets a latch
-* that is cleared only once every delay stage is high and pd_h is low.
+* that is cleared only once every delay stage is high, pd_h is low and vcc is up.
 
 * flag a finished delay chain
 xmn_done_a done_mid1 pd_d1 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
@@ -20,37 +22,33 @@ xmp_done_a chain_done_l pd_d1 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=
 xmp_done_b chain_done_l pd_d2 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_done_c chain_done_l pd_d3 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 
+* hold the latch set until vcc is up
+xpor vcc vss por_h power_on
+
 * hold pd until the chain has finished
-xmn_latch_set pd_latch_l pd_h arm_mid vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmn_latch_arm arm_mid armed vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_latch_set pd_latch_l pd_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+xmn_latch_por pd_latch_l por_h vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_latch_keep pd_latch_l pd_latch_h keep_mid vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmn_latch_busy keep_mid chain_done_l vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmp_latch_set latch_mid pd_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+xmp_latch_por por_mid por_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+xmp_latch_set latch_mid pd_h por_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 xmp_latch_keep pd_latch_l pd_latch_h latch_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 xmp_latch_busy pd_latch_l chain_done_l latch_mid vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 xmn_latch_o pd_latch_h pd_latch_l vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmp_latch_o pd_latch_h pd_latch_l vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 
-* Tie pd_latch_l to vcc and pd_latch_h to vss by small capacitors, so the latch comes up cleared.
-* It is bistable at rest, and the operating point comes from a transient that starts with every
-* node at zero.
-xc_latch_l pd_latch_l vcc cap_cmim w=5u l=5u $ about 40 fF
-xc_latch_h pd_latch_h vss cap_cmim w=5u l=5u
+* come up latched in power-down
+* Tie pd_latch_l to vss and pd_latch_h to vcc by small capacitors, so the latch starts set
+* before the power-on detector has a defined output.
+xc_latch_l pd_latch_l vss cap_cmim w=5u l=5u $ about 40 fF
+xc_latch_h pd_latch_h vcc cap_cmim w=5u l=5u
 
-* arm the latch some 20 ns after power-up
-* The mode lines can be high for a moment while the supplies come up. A latch set then ran the
-* whole power-down sequence inside every operating-point search and made each run several
-* times slower.
-xr_arm vcc arm_rc vss rppd w=0.5u l=380u b=0 $ 200 kohm, with 0.1 pF about 20 ns
-xc_arm arm_rc vss cap_cmim w=8u l=8u
-xmn_arm_a arm_b arm_rc vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmp_arm_a arm_b arm_rc vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-xmn_arm_b armed arm_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xmp_arm_b armed arm_b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+* Return the delay capacitors to vcc, so that every stage comes up high with the supply and
+* power-up starts at the end of the entry.
 
 * delay stage 1
 xr_dly1 pd_latch_h pd_rc1 vss rppd w=0.5u l=380u b=0 $ 200 kohm, with 0.3 pF about 40 ns
-xc_dly1 pd_rc1 vss cap_cmim w=14u l=14u
+xc_dly1 pd_rc1 vcc cap_cmim w=14u l=14u
 xmn_dly1a pd_d1b pd_rc1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_dly1a pd_d1b pd_rc1 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_dly1b pd_d1 pd_d1b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
@@ -58,7 +56,7 @@ xmp_dly1b pd_d1 pd_d1b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u 
 
 * delay stage 2
 xr_dly2 pd_d1 pd_rc2 vss rppd w=0.5u l=380u b=0
-xc_dly2 pd_rc2 vss cap_cmim w=14u l=14u
+xc_dly2 pd_rc2 vcc cap_cmim w=14u l=14u
 xmn_dly2a pd_d2b pd_rc2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_dly2a pd_d2b pd_rc2 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_dly2b pd_d2 pd_d2b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
@@ -67,7 +65,7 @@ xmp_dly2b pd_d2 pd_d2b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u 
 * delay stage 3
 * Give the hold twice the delay, because the LO pair bases settle some 40 ns after the rail.
 xr_dly3 pd_d2 pd_rc3 vss rppd w=0.5u l=380u b=0
-xc_dly3 pd_rc3 vss cap_cmim w=20u l=20u $ 0.6 pF, about 80 ns
+xc_dly3 pd_rc3 vcc cap_cmim w=20u l=20u $ 0.6 pF, about 80 ns
 xmn_dly3a pd_d3b pd_rc3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmp_dly3a pd_d3b pd_rc3 vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 xmn_dly3b pd_d3 pd_d3b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u

@@ -61,3 +61,15 @@ vlo_only_in lo_only_in 0 {lo_only_level*vddl}
 vreadout_in readout_in 0 {readout_level*vddl}
 xbuffers pd lo_only readout pd_in lo_only_in readout_in vddl vss mode_buffers
 .ends mode_drivers
+
+* board supplies ramped from 0 V, vddl after a delay
+* vcc and vcclo rise together over ramp, and vddl over the same time from vddl_delay.
+.subckt ramped_supplies vcc vcclo vddl vss ramp=10n vddl_delay=0
+vboard_vcc board_vcc 0 pwl(0 0 {ramp} {vdd})
+vboard_vcclo board_vcclo 0 pwl(0 0 {ramp} {vdd})
+vboard_vddl board_vddl 0 pwl(0 0 {vddl_delay+1p} 0 {vddl_delay+ramp} {vddl})
+xbw_vcc board_vcc vcc bondwire
+xbw_vcclo board_vcclo vcclo bondwire
+xbw_vddl board_vddl vddl bondwire
+xbw_vss 0 vss bondwire
+.ends ramped_supplies

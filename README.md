@@ -71,7 +71,7 @@ The model (`model/bhamix_model.py`, `doc/model_records.md`) prints its own estim
 
 The gain spreads 2.87 dB over the three corners. The narrowest margins are the gain at fast_hot with the LO at -8 dBm (6.16 dB against 6 dB), the LO pair sink `xbias.xq_ilo1` at fast_hot with the LO at -2 dBm (0.309 V against 0.3 V), the largest Vbe in power-down at slow_cold (0.288 V against 0.3 V) and the compression at slow_cold (0.91 dB against 1 dB).
 
-Every record in `doc/` was remade on this design, each by its make target on 8 cores shared among the targets, and every whole-circuit run in them simulates the extracted core with the schematics of the other blocks. `make levels` (`doc/levels.md`): every npn stays at or below 1.14 V of DC Vce, and 1.065 V at 3.6 V and -40 C. `make vce-mismatch` (`doc/vce_mismatch.md`): over 30 seeds the Vce stays within 0.423 to 1.282 V at slow_cold and 0.315 to 1.443 V at fast_hot, the floor set by the LO pair sink `xbias.xq_ilo2`. `make offset-corners` (`doc/offset_corners.md`): the offset sigma is 1.64 mV (1.35 to 2.09) at slow_cold and 2.77 mV (2.29 to 3.55) at fast_hot, and the worst change when the LO is enabled 2.97 and 3.70 mV. `make self-mixing` (`doc/self_mixing.md`): at tt the self-mixing share of the IF offset is 0.193 mV on average over 30 seeds, sigma 0.094 mV, largest 0.332 mV (seed 3). `make crossings` (`doc/crossings.md`) misses seven figures at three of the five crossings, all at the largest allowed RF or LO input or in power-down: at ss, 3.6 V and -40 C the IF followers reach 1.581 V at -10 dBm RF, the LO cascode 1.549 V at -2 dBm LO, and a stack diode 0.301 V of Vbe in power-down; with ss transistors and fast passives the gain is 5.27 dB at -8 dBm LO; with ff transistors and slow passives the LO cascode falls to 0.259 V at -2 dBm LO, and at -10 dBm RF the upper quad falls to 0.265 V and the IF followers reach 1.502 V. No change has been tried for them yet, so they stand in `signoff/pending` as `crossing_misses`, and `doc/failures.md` gives what was read of their causes.
+Every record in `doc/` was remade on this design, each by its make target on 8 cores shared among the targets, and every whole-circuit run in them simulates the extracted core with the schematics of the other blocks. `make levels` (`doc/levels.md`): every npn stays at or below 1.14 V of DC Vce, and 1.065 V at 3.6 V and -40 C. `make vce-mismatch` (`doc/vce_mismatch.md`): over 30 seeds the Vce stays within 0.423 to 1.282 V at slow_cold and 0.315 to 1.443 V at fast_hot, the floor set by the LO pair sink `xbias.xq_ilo2`. `make offset-corners` (`doc/offset_corners.md`): the offset sigma is 1.64 mV (1.35 to 2.09) at slow_cold and 2.77 mV (2.29 to 3.55) at fast_hot, and the worst change when the LO is enabled 2.97 and 3.70 mV. `make self-mixing` (`doc/self_mixing.md`): at tt the self-mixing share of the IF offset is 0.193 mV on average over 30 seeds, sigma 0.094 mV, largest 0.332 mV (seed 3). `make crossings` (`doc/crossings.md`) misses seven figures at three of the five crossings, all at the largest allowed RF or LO input or in power-down: at ss, 3.6 V and -40 C the IF followers reach 1.581 V at -10 dBm RF, the LO cascode 1.549 V at -2 dBm LO, and a stack diode 0.301 V of Vbe in power-down; with ss transistors and fast passives the gain is 5.27 dB at -8 dBm LO; with ff transistors and slow passives the LO cascode falls to 0.259 V at -2 dBm LO, and at -10 dBm RF the upper quad falls to 0.265 V and the IF followers reach 1.502 V. No change has been tried for them yet, so they stand in `signoff/pending` as `crossing_misses`, and `doc/failures.md` gives what was read of their causes. `doc/crossings.md` predates the power-on detector. The power-up benches at the same five crossings (`signoff sim benches/crossings.toml power_on powerup --corner ss_cold_hv,ff_hot_lv,tt_hot_hv,ss_passives_fast,ff_passives_slow --out build/crossings-powerup -j 8`) meet every `powerup` row, with 1.32 V at most with the LO silent and 1.40 V with it running, both at ss, 3.6 V and -40 C. The detector's rising trip point there runs from 2.14 V (ff transistors, slow passives) to 2.75 V (ss transistors, fast passives), because its load current follows the rhigh corner, so `power_on_trip` misses its 2.2 V floor at the first of them and stands in `crossing_misses` too.
 
 ## Blocks
 
@@ -83,7 +83,8 @@ Every record in `doc/` was remade on this design, each by its make target on 8 c
 | LO buffer | `ip/lo_buffer.spice` | 50 ohm termination, single-ended-to-differential pair with a cascode biased mostly from its collector common mode and a fifth from a three-Vbe stack, Nx=3 emitter followers that return part of their current over a switched diode, hold switches that tie each follower base to its collector while the supply moves |
 | RC-CR splitter | `ip/rc_cr.spice` | DC-blocked quadrature splitter biased at the two quad levels |
 | Bias | `ip/bias.spice`, `ip/level_shifter.spice` | reference, degenerated npn mirrors (4 mA tail, 2.25 mA in each lower-quad sink, 1.5 mA LO pair), level generators with vuq at vcc - 0.685 V x s, 1:50 readout mirror, hv mode switches behind level shifters |
-| Power-down sequencer | `ip/sequencer.spice` | a latch that stretches pd until the chain has finished, and three RC delay stages that order the sinks, vuq, the load supplies and the LO hold |
+| Power-down sequencer | `ip/sequencer.spice` | a latch that stretches pd until the chain has finished, and three RC delay stages that order the sinks, vuq, the load supplies and the LO hold, all of which come up set |
+| Power-on detector | `ip/power_on.spice` | an rhigh divider hung from a PMOS diode into an NMOS detector with a mirrored load, hysteresis at the divider's foot and two inverters, which holds the sequencer's latch set while vcc is below about 2.4 V |
 | Switched supply | `ip/supply_switch.spice` | hv PMOS header and discharge NMOS that feed the loads of the core and of the LO buffer |
 | Degeneration inductor | `ip/ind_q10.spice` | lumped L with series R for Q = 10 at 5.26 GHz, outside the core |
 | Top level | `ip/bhamix.spice` | the macro with its decoupling |
@@ -131,7 +132,9 @@ Terminals reach Metal3 tracks along each row, and nets shared between arrays run
 
 The mode lines come from the test-mode register `rtl/bhamix_tm.sv`, synthesisable SystemVerilog on sg13g2_stdcell. It takes an 8-bit frame, the key 101101 and then mode[1:0] (00 normal, 01 LO-only, 10 readout, 11 power-down), MSB first on rising tm_clk while tm_load is low. A rising tm_clk with tm_load high copies the mode when the key matches and leaves it unchanged otherwise. rst_n is asynchronous and selects normal mode, tm_sdo returns each bit eight clocks after it went in, and tm_clk runs at up to 50 MHz. The mode is decoded ahead of the output flops, so the one-hot lines never glitch through a third mode. With vddl absent every level shifter output is low and the macro sits in normal mode. `doc/datasheet.md` is the user guide, with the frames, the power-down timing, the electrical characteristics and the main curves.
 
-Power-down is sequenced so that no npn carries current at high Vce while it turns on or off. When pd rises, a latch in the sequencer stretches it, so every pd pulse, however short, runs the whole entry and then the whole exit. On entry the LO followers are held with their bases on their collectors, the follower loads open, and the load supplies of the core and the LO buffer go off at once, vuq follows about 40 ns later and the mirrors about 40 ns after that. The latch clears once the delay chain has finished and pd is low, which keeps the macro down for at least about 130 ns at fast_hot, 150 ns at tt and 180 ns at slow_cold. On exit the mirrors start first, vuq follows about 40 ns later, and the load supplies rise about 40 ns after that on a ramp of some 10 ns. The hold lets go about 80 ns after the supplies have risen, so the LO can keep running through the mode change. From the moment the latch clears to the release of the hold takes about 160 ns at fast_hot, 200 ns at tt and 235 ns at slow_cold. Allow 450 ns after pd rises, or 250 ns after a long power-down ends, before you measure.
+Power-down is sequenced so that no npn carries current at high Vce while it turns on or off. When pd rises, a latch in the sequencer stretches it, so every pd pulse, however short, runs the whole entry and then the whole exit. On entry the LO followers are held with their bases on their collectors, the follower loads open, and the load supplies of the core and the LO buffer go off at once, vuq follows about 40 ns later and the mirrors about 40 ns after that. The latch clears once the delay chain has finished, pd is low and vcc is up, which keeps the macro down for at least about 130 ns at fast_hot, 150 ns at tt and 180 ns at slow_cold. On exit the mirrors start first, vuq follows about 40 ns later, and the load supplies rise about 40 ns after that on a ramp of some 10 ns. The hold lets go about 80 ns after the supplies have risen, so the LO can keep running through the mode change. From the moment the latch clears to the release of the hold takes about 160 ns at fast_hot, 200 ns at tt and 235 ns at slow_cold. Allow 450 ns after pd rises, or 250 ns after a long power-down ends, before you measure.
+
+Power-up runs through the same exit. The latch and the three delay stages come up set, so the mirrors, vuq and the load supplies stay off and the LO hold stays on while the supplies rise. The power-on detector holds the latch set until vcc passes its rising trip point, 2.41 V at tt, 2.48 V at slow_cold and 2.44 V at fast_hot on a 20 us ramp, and the exit then runs as after a long power-down. On the way down the detector trips some 0.3 V lower (2.12, 2.20 and 2.12 V), and the macro then enters power-down again. After supplies that rise in 10 ns, the hold lets go about 315 ns after the ramp starts at tt, 425 ns at slow_cold and 250 ns at fast_hot. On a slow ramp the exit starts as vcc passes the trip point, and the macro follows vcc up in normal mode from there. The detector draws 0.6 to 1.7 uA in every mode. These figures come from `signoff sim signoff/bhamix.toml power_on powerup --out build/sim/powerup -j 8` on this design.
 
 ## Using it
 
@@ -160,6 +163,8 @@ Every whole-circuit bench uses the surroundings in `benches/lib/env.spice`. RF c
 | `stability` | `ringdown_pct` | a 20 ps current kick at each follower base and output of one group in turn, the IF followers (`group` 0) or the LO followers (`group` 1), 1 mA and 0.2 mA at the small LO follower bases, LO silent, and what is left of the first swing 2 ns later. |
 | `transitions` | `vce_max_v`, `pd_supply_ua` | normal, LO-only, normal, power-down and normal with the LO silent, the Vce scan over the whole record, and the supply current late in power-down |
 | `pd_edges` | `vce_max_v` | one pd pulse of `pd_width` (200 ns unless a row sets it) from normal mode with the LO at -5 dBm, the Vce scan over the whole record, which ends 60 ns after the hold lets go, the last step of the exit |
+| `powerup` | `vce_max_v`, `ready_ns`, `up_supply_ma` | vcc and vcclo ramped together from 0 V over `ramp` with no operating point, vddl over the same time from `vddl_delay`, RF terminated, LO silent unless `lo_emf` is set, pd held high until 300 ns after the ramp when `pd_level` is 1. The record ends 60 ns after the LO hold lets go for the last time. The Vce scan covers the whole record, `ready_ns` is that last release of the hold from the start of the ramp, and `up_supply_ma` the supply current over the last 20 ns. On ramps longer than 1.5 us with the LO silent the deck keeps ngspice's default trtol of 7. |
+| `power_on` | `trip_rise_v`, `trip_fall_v`, `por_current_ua`, `release_ns`, `release_step_ns` | the power-on detector alone with the load of the latch gates, on a 20 us ramp up to the corner's supply and back down, on a 10 ns ramp, and on a step through a bondwire onto the macro's decoupling. The release times run from vcc passing 3.0 V. |
 | `powerdown` | `pd_supply_ua`, `vbe_max_v` | power-down with the LO at -5 dBm, the supply current and the largest Vbe of any npn over the last 26 LO periods |
 | `levels` | node levels, supply currents, `vce_GROUP_max_v`, `vce_GROUP_min_v` | normal mode with the LO silent, the last point of a 20 ns transient, and the largest and smallest Vce of each block among the npns above 10 uA |
 | `self_mixing` | `vos_normal_mv`, `vos_lo_only_mv`, `self_mixing_mv` | LO at -5 dBm throughout and RF terminated, the mean differential IF over whole LO periods from 14 to 24 ns in normal mode and from 80 to 92 ns in LO-only mode, which starts at 24 ns |
@@ -188,4 +193,4 @@ Block benches exercise part of the macro on its own. No row uses them, so sign-o
 | `if_v` | 1.791 V | 1.599 V | 1.969 V |
 | `lo_i_v`, `lo_q_v` | 1.617, 2.599 V | 1.725, 2.470 V | 1.523, 2.728 V |
 
-Every operating point is found by a 2 us transient from rest (`optran`), because the kit's HBT self-heating model hands the first Newton iteration a NaN. Sign-off notes this for each bench. Every configuration sets ngspice's `trtol` to 20 and keeps `reltol` at 1e-4, which ran single transients about 2.5 times faster with the figures unchanged to within 0.01 dB of gain and 0.3 mV of Vce (`doc/failures.md`, section "Long faults phase and slow whole-circuit runs").
+Every operating point is found by a 2 us transient from rest (`optran`), because the kit's HBT self-heating model hands the first Newton iteration a NaN. Sign-off notes this for each bench. That transient is itself a power-up from 0 V, so the macro runs its power-down exit within its first 0.5 us and is in normal mode for the rest of it. Every configuration sets ngspice's `trtol` to 20 and keeps `reltol` at 1e-4, which ran single transients about 2.5 times faster with the figures unchanged to within 0.01 dB of gain and 0.3 mV of Vce (`doc/failures.md`, section "Long faults phase and slow whole-circuit runs").

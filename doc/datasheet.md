@@ -71,6 +71,10 @@ The register takes an 8-bit frame, the key 101101 followed by mode[1:0], MSB fir
 
 A latch in the power-down sequencer stretches every pd pulse, however short, so the macro always runs the whole entry and then the whole exit. On entry the LO followers are held with their bases on their collectors, the follower loads open, the load supplies go off at once, the upper-quad level follows about 40 ns later and the mirrors about 40 ns after that. The macro stays down for at least about 130 ns at fast_hot, 150 ns at tt and 180 ns at slow_cold. On exit the mirrors start first, the upper-quad level about 40 ns later and the load supplies about 40 ns after that. The hold lets go about 80 ns after the supplies have risen, so the LO can keep running through the mode change. Allow 450 ns after pd rises, or 250 ns after a long power-down ends, before you measure.
 
+### Power-up
+
+The macro comes up in power-down and leaves it through the normal exit. A power-on detector holds the power-down latch set until vcc passes about 2.4 V (2.41 V at tt, 2.48 V at slow_cold and 2.44 V at fast_hot), so every npn stays off while the supplies rise. If vcc later falls below about 2.1 V, the detector sets the latch again, and the macro runs the whole entry and then the exit once vcc is back above 2.4 V. vcc and vcclo are joined off chip and must rise together, and vddl may arrive later. After supplies that rise in 10 ns, allow 450 ns from the start of the ramp before you measure. On a slower ramp the exit starts as vcc passes the detector's trip point and takes up to some 250 ns.
+
 ## Electrical characteristics
 
 The conditions are those of the test point: RF -30 dBm at 5.26 GHz from 100 ohm, LO -5 dBm at 2.62 GHz from 50 ohm, a 20 MHz IF into 2 kohm differential with 1 pF a side, and every supply and signal through a bondwire model with Q = 10. Min and max are taken over tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), and over 30 mismatch seeds at tt for the offset and leakage rows. Typ is the tt figure, or the worst tt figure where a row has several conditions. Every transistor figure simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Model rows come from the Python model fed by block benches at the same corner, and logic rows from the register's own benches and flow.

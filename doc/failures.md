@@ -421,6 +421,38 @@ The model's block benches found that the `noise` bench froze the upper quad with
 
 CI on a clean clone of commit 87d8be6, which adds the model, the register with its flow and the mode walk, was green in 4639 s: 3092 s for the rows and 1502 s for the faults of `signoff/bhamix.toml`, both configurations at SIGNOFF PASS. The rows spent some 23 000 CPU-seconds, 10 300 of them in `pd_edges`, and the `model` bench 2200 over its three corners. The degeneration fault reruns the model at every corner, 8 to 13 minutes a run, and doubled the faults phase of the run of commit 30140c2. The 30-minute aim stays out of reach for the reasons above.
 
+## Power-up straight into normal mode
+
+No bench ramped the supplies, so power-up went unchecked. The sequencer's latch came up cleared, and the macro rose straight into normal mode while the reference, vlq, vgm and vuq lagged the rail. With the supplies ramped from 0 V in 10 ns the vuq sink `xbias.xq_uq` reached 1.80 V and the dump devices `xgm.xdump_*` 1.75 V at tt, and on a 20 us ramp at slow_cold `xq_uq` stayed above 1.5 V while vcc passed 1.68 to 2.02 V, 1.564 V at most (`signoff sim signoff/bhamix.toml powerup --corner tt --at ramp=10e-9 --out build/sim/powerup-show -j 1` and `--corner slow_cold --at ramp=20e-6 --out build/sim/powerup-show20`, with the bench alone in the configuration, on the design before the fix, not kept). The dump devices took the whole tail because vdump comes straight off the vlq divider while the transconductor bases follow vgm through 5 kohm and the input coupling, some 50 ns behind, with their collectors already up. The vuq sink drops vcc less its own current times 10 kohm, and while vcc is below about 2 V at -40 C the mirror gives it too little current to make that drop. The second cause is static, so no ordering of the ramp alone can mend it, and normal mode must not start below about 2.2 V at slow_cold, where the sink's Vce has fallen to 1.44 V.
+
+The latch and the three delay stages now come up set, through capacitors to vcc, so the macro starts in power-down. The arming RC of the latch is gone, because a mode line high while the supplies rise now only keeps the macro down. A first trial with the latch coming up set and no detector ran the exit as soon as the chain was up. On 10 ns ramps that gave 1.10, 1.18 and 1.17 V at tt, slow_cold and fast_hot (`--out build/sim/pu-nopor`, a trial state, not kept), but on a slow ramp the exit would still run with vcc in the range above, so slow ramps were not run in that state. The power-on detector `ip/power_on.spice` now holds the latch set until vcc passes about 2.4 V.
+
+## Power-on detector
+
+Five states of the detector failed before the present one. Each was run with `benches/power_on.sp` at tt, ss and ff from -40 to 85 C (trial runs, not kept).
+
+| State | Failure | Change |
+|---|---|---|
+| divider into an NMOS with a long PMOS load whose gate sits on vss | trip from 2.85 V at ss and -40 C to 1.82 V at ff and 85 C, because the load current falls with mobility while the NMOS threshold falls too | load mirrored from a diode-connected PMOS at the top of the divider, both near their zero-temperature-coefficient density |
+| the same long load on a 10 ns ramp | its channel charge pulled the detector node to -2.3 V and por_h fell during the ramp | a short mirrored load and a capacitor from the detector node to vcc |
+| hysteresis by shorting part of the upper divider leg with a PMOS on por_h | por_h chattered at the rising trip, because the load current rose at once while the tap followed through its RC | a switched resistor at the foot of the divider, shorted by an NMOS |
+| 1.9 mm of rhigh with a 0.13 uA load | 0.58 V of apparent hysteresis on a 20 us ramp and 450 to 740 ns of release, from the resistor's own capacitance and the small current that slews the detector node | about 2.8 Mohm and a shorter detector |
+| no capacitor on the detector node | the load was weak in the first nanoseconds and por_h fell for about 3 ns on a 10 ns ramp | 3 fF to vcc on the detector node and 40 fF to vss on the first inverter's output |
+
+The divider ratio does not depend on the rhigh corner, but its current does, so the trip moves by about 0.25 to 0.35 V between the resistor corners: 2.71 V with ss transistors at -40 C and bcs resistors, and 2.11 V with ff transistors at 85 C and wcs resistors. An rppd divider would halve that spread but needs some 5 mm of resistor.
+
+## Timestep too small at the detector's switching
+
+The first `powerup` runs with 20 us ramps stopped with 'timestep too small', the HBT self-heating reporting a NaN, at tt and fast_hot, each time at the moment the detector switched after some 15 us at rest (`signoff sim signoff/bhamix.toml power_on powerup --out build/sim/pu-rows2 -j 6`, on the deck before the fix). Ramps of 15, 18 and 25 us failed at about the same rate. A 1 Gohm node shunt, a looser abstol, a raised iteration limit, gmin, chgtol, trapezoidal integration, second-order gear, KLU and a tighter reltol each cleared some cases and not others (trial decks on copies, not kept). ngspice's default trtol of 7, in place of the configuration's 20, cleared every one. Ramps of 2, 5, 10, 15, 18, 20, 25 and 40 us then all ran at tt, slow_cold and fast_hot (trial runs of a copy of the deck, not kept), but each took two to five times longer, and a 10 ns ramp more than ten times longer. The deck therefore sets trtol 7 only on ramps longer than 1.5 us with the LO silent. Every 10 ns, 100 ns and 1 us ramp had run with trtol 20.
+
+## Mode walk stopped at the power-down entry
+
+With the power-on detector driving the latch, the `modes` walk at fast_hot stopped with timestep too small 29 ns into its power-down step, as the load supplies fell, again with a NaN from the HBT self-heating (`signoff sim signoff/bhamix.toml transitions powerdown modes --out build/sim/modes-check -j 8`, on the deck before the fix). The detector's own sizes did not matter: 14 fF more on its divider foot or on its detector node, or an rppd divider, stopped at the same instant, while the detector left unconnected with por_h tied to vss ran (trial copies of the project, not kept). A step limit of 0.5 ns in place of 1 ns ran all six walks, with the figures of the earlier CI runs (209.8, 249.1 and 185.2 ns of settling), and the deck now uses it. The walk's own trtol of 7 also ran, but took ten times longer.
+
+## Power-down figures from a power-up start
+
+The `powerdown` bench holds pd high from the start, and its operating point comes from a transient from rest. The macro used to come up in normal mode for the 20 ns before the latch was armed, and the LO cascode-base stack (`xlo.xqz1`, `xlo.xqz2`), whose bases rest on their own junctions in power-down, kept part of that charge. Now the macro starts in power-down and the stack is never charged, so `powerdown_vbe` reads about 0.11 V where it read 0.288 V at slow_cold. Entered from normal mode 20 ns into the run and read about 2 us later, power-down still gives 0.299 V at slow_cold and 0.301 V with ss transistors at 3.6 V and -40 C (a trial deck on a copy, not kept), so review finding F2 is not mended by this change and stays open. That trial deck also stopped with timestep too small at tt as the sinks turned off.
+
 ## Limiting LO chain, not yet in the macro
 
 The notes from here to the end concern the limiting LO chain of `doc/lo_chain.md`. Its first cut is commit 0d8dad3 and its last state commit d587c71. The macro went back to the linear buffer of commit 33504a8 because `pd_edges` still missed at slow_cold (last section), so every design named below is a state of that chain in the history, and every run folder was made on the working tree of that state and not kept. "The chain" and "the design" below mean the chain as it then stood.

@@ -59,13 +59,13 @@ Levels are in V. Differential nodes are given on their p side. Where the archite
 
 | Run | vcc (mA) | vcclo (mA) | vddl (uA) | vcc and vcclo (mA) |
 |---|---|---|---|---|
-| tt_cold_lv | 8.087 | 4.096 | 0.000 | 12.183 |
-| tt_cold_hv | 11.638 | 5.512 | 0.000 | 17.150 |
-| tt_hot_lv | 8.831 | 4.264 | 0.003 | 13.095 |
-| tt_hot_hv | 12.151 | 5.649 | 0.004 | 17.800 |
-| tt | 10.205 | 4.891 | 0.000 | 15.096 |
-| slow_cold | 7.172 | 3.712 | 0.000 | 10.884 |
-| fast_hot | 13.915 | 6.267 | 0.022 | 20.181 |
+| tt_cold_lv | 8.088 | 4.096 | 0.000 | 12.184 |
+| tt_cold_hv | 11.639 | 5.512 | 0.000 | 17.151 |
+| tt_hot_lv | 8.832 | 4.264 | 0.003 | 13.096 |
+| tt_hot_hv | 12.152 | 5.649 | 0.004 | 17.801 |
+| tt | 10.206 | 4.891 | 0.000 | 15.097 |
+| slow_cold | 7.172 | 3.712 | 0.000 | 10.885 |
+| fast_hot | 13.916 | 6.267 | 0.022 | 20.183 |
 
 ## Vce by block
 
@@ -74,10 +74,10 @@ Only npns that carry more than 10 uA count. The architecture gives the DC range 
 | Largest Vce (V) | Architecture | tt_cold_lv | tt_cold_hv | tt_hot_lv | tt_hot_hv | tt | slow_cold | fast_hot | Device |
 |---|---|---|---|---|---|---|---|---|---|
 | transconductor pair | 0.85 to 0.89 | 0.887 | 0.895 | 0.852 | 0.893 | 0.879 | 0.927 | 0.806 | xcore.x82 (gm_col_n base_n le_n), slow_cold |
-| lower quad | 0.69 to 1.14 | 0.628 | 0.901 | 0.764 | 1.047 | 0.837 | 0.637 | 1.019 | xcore.x89 (mid_a lo_im lq_n), tt_hot_hv |
+| lower quad | 0.69 to 1.14 | 0.628 | 0.901 | 0.764 | 1.047 | 0.837 | 0.637 | 1.019 | xcore.x96 (mid_a lo_ip lq_p), tt_hot_hv |
 | upper quad | 0.88 to 1.04 | 0.836 | 0.829 | 0.738 | 0.741 | 0.785 | 0.847 | 0.720 | xcore.xupper_ap4 (out_p lo_qp e_ap4), slow_cold |
 | IF followers | 0.87 to 1.05 | 0.912 | 1.065 | 0.835 | 0.972 | 0.944 | 0.897 | 1.008 | xcore.x106 (ef_col_n out_n if_n), tt_cold_hv |
-| current sinks | 0.40 to 0.70 | 0.699 | 0.645 | 0.563 | 0.510 | 0.603 | 0.702 | 0.510 | xbias.xq_lqn2 (lq_n mirror lqn_e2), slow_cold |
+| current sinks | 0.40 to 0.70 | 0.699 | 0.645 | 0.563 | 0.510 | 0.603 | 0.702 | 0.510 | xbias.xq_lqn1 (lq_n mirror lqn_e1), slow_cold |
 | LO pair | 0.48 to 0.80 | 0.896 | 0.912 | 0.796 | 0.911 | 0.853 | 0.903 | 0.894 | xlo.xqld (ld ld vss), tt_cold_hv |
 | LO cascodes | 0.82 to 0.92 | 0.888 | 0.957 | 0.852 | 0.931 | 0.906 | 0.896 | 0.914 | xlo.xqcp (tp g kp), tt_cold_hv |
 | LO followers | 0.82 to 0.98 | 0.853 | 0.973 | 0.821 | 0.928 | 0.894 | 0.843 | 0.960 | xlo.xqfn (f tn lo_n), tt_cold_hv |
@@ -87,7 +87,7 @@ Only npns that carry more than 10 uA count. The architecture gives the DC range 
 | Smallest Vce (V) | Architecture | tt_cold_lv | tt_cold_hv | tt_hot_lv | tt_hot_hv | tt | slow_cold | fast_hot | Device |
 |---|---|---|---|---|---|---|---|---|---|
 | transconductor pair | 0.85 to 0.89 | 0.887 | 0.895 | 0.852 | 0.893 | 0.879 | 0.927 | 0.806 | xcore.x102 (gm_col_p base_p le_p), fast_hot |
-| lower quad | 0.69 to 1.14 | 0.628 | 0.901 | 0.764 | 1.047 | 0.837 | 0.637 | 1.019 | xcore.x74 (mid_b lo_im lq_p), tt_cold_lv |
+| lower quad | 0.69 to 1.14 | 0.628 | 0.901 | 0.764 | 1.047 | 0.837 | 0.637 | 1.019 | xcore.x78 (mid_b lo_ip lq_n), tt_cold_lv |
 | upper quad | 0.88 to 1.04 | 0.836 | 0.829 | 0.738 | 0.741 | 0.785 | 0.847 | 0.720 | xcore.xupper_an5 (out_n lo_qn e_an5), fast_hot |
 | IF followers | 0.87 to 1.05 | 0.912 | 1.065 | 0.835 | 0.972 | 0.944 | 0.897 | 1.008 | xcore.x69 (ef_col_p out_p if_p), tt_hot_lv |
 | current sinks | 0.40 to 0.70 | 0.624 | 0.550 | 0.478 | 0.413 | 0.514 | 0.632 | 0.400 | xbias.xq_ilo1 (i_lo mirror ilo_e1), fast_hot |
