@@ -53,15 +53,17 @@ ikick8 vss xdut.lo_n pulse(0 {kick_lo} 20n 1p 1p 19p 1)
 
 .save v(xdut.out_p) v(if_p) v(xdut.out_n) v(if_n) v(xdut.xlo.tp) v(xdut.lo_p) v(xdut.xlo.tn) v(xdut.lo_n)
 
-* Find the operating point by a 200 ns transient. Newton lost it at fast_hot, and an oscillating
-* fault copy spent over 20 minutes in the 2 us transient that the other benches use.
+* Find the operating point by a 700 ns transient. Newton lost it at fast_hot, and an oscillating
+* fault copy spent over 20 minutes in the 2 us transient that the other benches use. The
+* transient starts from rest, so the macro spends up to some 410 ns at slow_cold in its
+* power-on hold and power-down exit before it settles in normal mode.
 * The run ends 1.5 ns after the last watch window, because an oscillating copy stopped with
 * 'timestep too small' on the final point of a run that ended with the window.
 .control
 set num_threads=1
 set filetype=binary
 
-optran 0 0 0 1n 200n 0
+optran 0 0 0 1n 700n 0
 tran 5p 26n 3n 5p
 write stability.raw
 if followers = 0

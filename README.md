@@ -63,7 +63,7 @@ A clean-clone `.ci/run` of commit 1ed535e on 2026-12-26 took 2750 s (1606 s of r
 
 The offset interval is the two-sided 90 % chi-square confidence interval of a sigma from 30 samples, 0.83 to 1.28 times the sample sigma (`benches/measure/confidence.py`).
 
-The stability deck finds its operating point by a 200 ns transient with both IF outputs and both LO follower outputs damped until its first nanosecond, and the IF figure is given before the LO figure in each cell. `signoff/bhamix.toml` ended SIGNOFF PASS with all 43 rows met, and all five of its planted faults were caught: the readout copy fault at 556 to 564 %, the IF follower base fault at 32.6 to 36.9 %, the LO follower base fault at 98.7 to 99.9 %, the degeneration inductors typed a decade low at -18.5 to -22.3 dBm of model P1dB, and the register key compared on five bits at 1180 logic failures. `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 215 s. The open items left in `signoff/pending` are findings that no row gates.
+The stability deck finds its operating point by a 700 ns transient with both IF outputs and both LO follower outputs damped until its first nanosecond, and the IF figure is given before the LO figure in each cell. `signoff/bhamix.toml` ended SIGNOFF PASS with all 43 rows met, and all five of its planted faults were caught: the readout copy fault at 556 to 564 %, the IF follower base fault at 32.6 to 36.9 %, the LO follower base fault at 98.7 to 99.9 %, the degeneration inductors typed a decade low at -18.5 to -22.3 dBm of model P1dB, and the register key compared on five bits at 1180 logic failures. `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 215 s. The open items left in `signoff/pending` are findings that no row gates.
 
 The run took 4639 s in all, over the 30-minute aim: 3092 s for the rows of `signoff/bhamix.toml` and 1502 s for its faults, side by side with the 215 s of `signoff/core.toml`. The 15 `pd_edges` runs spent 10 300 CPU-seconds, the 16 `downconvert` runs 4700, the 30 offset samples 3300, the three `model` runs 2200 and the three `modes` runs 520. The faults phase is long because the degeneration fault reruns the `model` bench at every corner, some 8 to 13 minutes each. The earlier run of commit 30140c2, without the model, the register and the mode walk, took 3684 s, and every figure common to both runs is equal to every printed digit except the noise estimate, whose bench changed. Why the 30-minute aim is out of reach with the drawn-core review's rows in is set out in `doc/failures.md`, section "A fault copy over the 30-minute limit of a run, and the floor of CI time".
 

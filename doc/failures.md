@@ -449,6 +449,10 @@ The first `powerup` runs with 20 us ramps stopped with 'timestep too small', the
 
 With the power-on detector driving the latch, the `modes` walk at fast_hot stopped with timestep too small 29 ns into its power-down step, as the load supplies fell, again with a NaN from the HBT self-heating (`signoff sim signoff/bhamix.toml transitions powerdown modes --out build/sim/modes-check -j 8`, on the deck before the fix). The detector's own sizes did not matter: 14 fF more on its divider foot or on its detector node, or an rppd divider, stopped at the same instant, while the detector left unconnected with por_h tied to vss ran (trial copies of the project, not kept). A step limit of 0.5 ns in place of 1 ns ran all six walks, with the figures of the earlier CI runs (209.8, 249.1 and 185.2 ns of settling), and the deck now uses it. The walk's own trtol of 7 also ran, but took ten times longer.
 
+## Ring-down rows lost to the power-on hold
+
+The first CI run with the power-on detector, on a clean clone of commit 9574b02, failed both ring-down rows at every corner, with 37 to 96 % of the IF kicks and 10 to 32 % of the LO kicks left after 2 ns. `stability` found its operating point by a 200 ns transient from rest, and the macro now spends the first 75 to 170 ns of that transient in the power-on hold and some 160 to 235 ns more in the exit, so the kicks landed on a macro that was still coming up. The deck now uses a 700 ns transient, and the rows read 0.174, 0.574 and 0.130 % for the IF followers and 0.146, 0.124 and 0.181 % for the LO followers at tt, slow_cold and fast_hot (`signoff sim signoff/bhamix.toml stability --out build/sim/stability -j 6`). The IF figures are lower than the 0.22, 0.70 and 0.21 % of the 200 ns search, which left the design still drifting slightly.
+
 ## Power-down figures from a power-up start
 
 The `powerdown` bench holds pd high from the start, and its operating point comes from a transient from rest. The macro used to come up in normal mode for the 20 ns before the latch was armed, and the LO cascode-base stack (`xlo.xqz1`, `xlo.xqz2`), whose bases rest on their own junctions in power-down, kept part of that charge. Now the macro starts in power-down and the stack is never charged, so `powerdown_vbe` reads about 0.11 V where it read 0.288 V at slow_cold. Entered from normal mode 20 ns into the run and read about 2 us later, power-down still gives 0.299 V at slow_cold and 0.301 V with ss transistors at 3.6 V and -40 C (a trial deck on a copy, not kept), so review finding F2 is not mended by this change and stays open. That trial deck also stopped with timestep too small at tt as the sinks turned off.
