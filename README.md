@@ -193,4 +193,4 @@ Block benches exercise part of the macro on its own. No row uses them, so sign-o
 | `if_v` | 1.791 V | 1.599 V | 1.969 V |
 | `lo_i_v`, `lo_q_v` | 1.617, 2.599 V | 1.725, 2.470 V | 1.523, 2.728 V |
 
-Every operating point is found by a 2 us transient from rest (`optran`), because the kit's HBT self-heating model hands the first Newton iteration a NaN. Sign-off notes this for each bench. That transient is itself a power-up from 0 V, so the macro runs its power-down exit within its first 0.5 us and is in normal mode for the rest of it. Every configuration sets ngspice's `trtol` to 20 and keeps `reltol` at 1e-4, which ran single transients about 2.5 times faster with the figures unchanged to within 0.01 dB of gain and 0.3 mV of Vce (`doc/failures.md`, section "Long faults phase and slow whole-circuit runs").
+Every operating point is found by a 2 us transient from rest (`optran`), because the kit's HBT self-heating model hands the first Newton iteration a NaN. Sign-off notes this for each bench. That transient is itself a power-up from 0 V, so the macro runs its power-down exit within its first 0.5 us and is in normal mode for the rest of it. Its step is held to 0.25 ns, because longer steps let it end in a NaN after the exit. Every configuration sets ngspice's `trtol` to 20 and keeps `reltol` at 1e-4, which ran single transients about 2.5 times faster with the figures unchanged to within 0.01 dB of gain and 0.3 mV of Vce (`doc/failures.md`, section "Long faults phase and slow whole-circuit runs").

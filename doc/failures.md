@@ -453,6 +453,10 @@ With the power-on detector driving the latch, the `modes` walk at fast_hot stopp
 
 The first CI run with the power-on detector, on a clean clone of commit 9574b02, failed both ring-down rows at every corner, with 37 to 96 % of the IF kicks and 10 to 32 % of the LO kicks left after 2 ns. `stability` found its operating point by a 200 ns transient from rest, and the macro now spends the first 75 to 170 ns of that transient in the power-on hold and some 160 to 235 ns more in the exit, so the kicks landed on a macro that was still coming up. The deck now uses a 700 ns transient, and the rows read 0.174, 0.574 and 0.130 % for the IF followers and 0.146, 0.124 and 0.181 % for the LO followers at tt, slow_cold and fast_hot (`signoff sim signoff/bhamix.toml stability --out build/sim/stability -j 6`). The IF figures are lower than the 0.22, 0.70 and 0.21 % of the 200 ns search, which left the design still drifting slightly.
 
+## Operating-point search lost after the exit
+
+In the same clean-clone CI run the planted degeneration fault was not judged at tt, because the whole-circuit deck of the `model` bench lost its operating point: the 2 us transient from rest ended with timestep too small and a NaN from the HBT self-heating. The other two corners caught the fault (-18.45 and -22.29 dBm against -18 dBm). The transient search now holds the macro in the power-on hold and runs the exit before it settles. A harness ran the search alone on that deck, for the design and the fault copy at 18 crossings of process, supply and temperature (36 searches for each step limit, trial runs not kept): a step limit of 1 ns lost 1 search, 0.5 ns 1, 2 ns 6 and 0.25 ns none. Every configuration now searches with 0.25 ns steps, which about doubles the search time (22 to 46 s for one deck at slow_cold).
+
 ## Power-down figures from a power-up start
 
 The `powerdown` bench holds pd high from the start, and its operating point comes from a transient from rest. The macro used to come up in normal mode for the 20 ns before the latch was armed, and the LO cascode-base stack (`xlo.xqz1`, `xlo.xqz2`), whose bases rest on their own junctions in power-down, kept part of that charge. Now the macro starts in power-down and the stack is never charged, so `powerdown_vbe` reads about 0.11 V where it read 0.288 V at slow_cold. Entered from normal mode 20 ns into the run and read about 2 us later, power-down still gives 0.299 V at slow_cold and 0.301 V with ss transistors at 3.6 V and -40 C (a trial deck on a copy, not kept), so review finding F2 is not mended by this change and stays open. That trial deck also stopped with timestep too small at tt as the sinks turned off.
