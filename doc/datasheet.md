@@ -79,7 +79,7 @@ The macro comes up in power-down and leaves it through the normal exit. A power-
 
 The conditions are those of the test point: RF -30 dBm at 5.26 GHz from 100 ohm, LO -5 dBm at 2.62 GHz from 50 ohm, a 20 MHz IF into 2 kohm differential with 1 pF a side, and every supply and signal through a bondwire model with Q = 10. Min and max are taken over tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), and over 30 mismatch seeds at tt for the offset and leakage rows. Typ is the tt figure, or the worst tt figure where a row has several conditions. Every transistor figure simulates the drawn core as extracted from its layout (capacitance only) with the LO buffer, splitter and bias from their schematics. Model rows come from the Python model fed by block benches at the same corner, and logic rows from the register's own benches and flow.
 
-The table is written by `make datasheet` from the sign-off run in `build/signoff/bhamix` that `make signoff` makes. The figures below come from the run of `.ci/run` on a clean clone of commit 87d8be6, which ended SIGNOFF PASS.
+The table is written by `make datasheet` from the sign-off run in `build/signoff/bhamix` that `make signoff` makes. The figures below come from the run of `.ci/run` on a clean clone of commit 87d8be6, which ended SIGNOFF PASS, except the two rows of vcc plus vcclo current in power-down. Those come from `signoff sim signoff/bhamix.toml transitions powerdown --corner tt,slow_cold,fast_hot --out build/sim/powerdown -j 6` on the present design, and they include the 0.6 to 1.7 uA that the power-on detector draws in every mode.
 
 <!-- characteristics: written by benches/measure/datasheet.py -->
 | Parameter | Min | Typ | Max | Unit | Limit | Source | Status |
@@ -102,7 +102,7 @@ The table is written by `make datasheet` from the sign-off run in `build/signoff
 | worst setup or hold slack at the fast corner | 0.257 | 0.257 | 0.257 | ns | at least 0 | logic | met |
 | routing violations and DRC markers after the stock flow | 0 | 0 | 0 |  | at most 0 | logic | met |
 | largest Vce of any npn13G2 carrying more than 10 uA while the macro walks normal, LO-only, normal, power-down and normal, LO silent | 1.29 | 1.31 | 1.36 | V | at most 1.5 | transistors | met |
-| vcc plus vcclo current late in power-down within the same walk, LO silent | 1.28 | 1.48 | 1.76 | uA | at most 10 | transistors | met |
+| vcc plus vcclo current late in power-down within the same walk, LO silent | 1.88 | 2.5 | 3.47 | uA | at most 10 | transistors | met |
 | smallest Vce of any npn13G2 carrying more than 100 uA over the last IF period of downconvert, RF at -30 dBm, so that no device saturates | 0.334 | 0.446 | 0.447 | V | at least 0.3 | transistors | met |
 | largest Vce of any npn13G2 carrying more than 10 uA with RF at -15 dBm, where the IF swing adds to the follower and quad Vce | 1.27 | 1.3 | 1.35 | V | at most 1.5 | transistors | met |
 | smallest Vce of any npn13G2 carrying more than 100 uA with RF at -15 dBm | 0.334 | 0.44 | 0.44 | V | at least 0.3 | transistors | met |
@@ -116,7 +116,7 @@ The table is written by `make datasheet` from the sign-off run in `build/signoff
 | small-signal conversion gain less the gain with RF at -15 dBm, RF 5.26 GHz to IF 100 MHz, so the P1dB lies above -15 dBm | 0.24 | 0.402 | 0.913 | dB | at most 1 | transistors | met |
 | largest Vce of any npn13G2 carrying more than 10 uA while the macro enters and leaves power-down with the LO at -5 dBm; any pd pulse runs the whole entry and exit, so the 120 ns pulse of pd_pulse_vce serves | 1.33 | 1.33 | 1.41 | V | at most 1.5 | transistors | met |
 | largest Vce of any npn13G2 carrying more than 10 uA through one pd pulse of the given width and the whole exit after it, LO at -5 dBm | 1.3 | 1.33 | 1.46 | V | at most 1.5 | transistors | met |
-| vcc plus vcclo current in power-down with the LO at -5 dBm, over whole LO periods | 1.25 | 1.48 | 1.76 | uA | at most 10 | transistors | met |
+| vcc plus vcclo current in power-down with the LO at -5 dBm, over whole LO periods | 1.88 | 2.5 | 3.47 | uA | at most 10 | transistors | met |
 | largest Vbe of any npn13G2 in power-down with the LO at -5 dBm, over whole LO periods | 0.161 | 0.177 | 0.288 | V | at most 0.3 | transistors | met |
 | what is left of a 20 ps, 1 mA current kick 2 ns later, worst of each IF follower base and output, every bondwire in place, LO silent | 0.209 | 0.219 | 0.7 | % | at most 1 | transistors | met |
 | what is left of a 20 ps current kick (1 mA, 0.2 mA at the bases) 2 ns later, worst of each LO follower base and output, every bondwire in place, LO silent | 0.119 | 0.153 | 0.18 | % | at most 1 | transistors | met |
