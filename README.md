@@ -59,9 +59,9 @@ The figures below come from one `.ci/run` on a clean clone of commit 87d8be6 on 
 | if_follower_ringdown, lo_follower_ringdown (project) | stability | at most 1 % | 0.22 %, 0.15 % | 0.70 %, 0.12 % | 0.21 %, 0.18 % | 0.30 % | met |
 | core_gain (`signoff/core.toml`, project) | core_gain | at least 6 dB | 10.92 dB | 12.17 dB | 9.21 dB | 3.21 dB | met, SIGNOFF PASS |
 
-A clean-clone `.ci/run` of commit 1ed535e on 2026-12-26 took 2750 s (1606 s of rows and 1094 s of faults for `signoff/bhamix.toml`, 122 s for `signoff/core.toml` beside it) and gave every figure of the table again. `signoff/bhamix.toml` ended SIGNOFF OPEN there, because its new row `lo_skew` (zero-crossing skew at most 3 deg at both band edges and at -8, -5 and -2 dBm of LO) misses on the linear LO buffer at -2 dBm: 3.78 deg at slow_cold and 3.03 deg at tt at 2.625 GHz, and at most 2.76 deg at fast_hot. The row stands in `signoff/pending` until the limiting chain is in. `signoff/core.toml` ended SIGNOFF PASS, and all five faults of `signoff/bhamix.toml` were caught.
+A clean-clone `.ci/run` of commit 1ed535e on 2026-12-26 took 2750 s (1606 s of rows and 1094 s of faults for `signoff/bhamix.toml`, 122 s for `signoff/core.toml` beside it) and gave again every figure that the run of 87d8be6 gave. `signoff/bhamix.toml` ended SIGNOFF OPEN there, because its new row `lo_skew` (zero-crossing skew at most 3 deg at both band edges and at -8, -5 and -2 dBm of LO) misses on the linear LO buffer at -2 dBm: 3.78 deg at slow_cold and 3.03 deg at tt at 2.625 GHz, and at most 2.76 deg at fast_hot. The row stands in `signoff/pending` until the limiting chain is in. `signoff/core.toml` ended SIGNOFF PASS, and all five faults of `signoff/bhamix.toml` were caught.
 
-The two power-down current rows come from `signoff sim signoff/bhamix.toml transitions powerdown --corner tt,slow_cold,fast_hot --out build/sim/powerdown -j 6` on this design, which has the power-on detector. The macro draws 2.50 uA at tt, 1.88 uA at slow_cold and 3.47 uA at fast_hot from vcc and vcclo in power-down, with the LO silent or at -5 dBm, and with the LO silent all but 0.02 uA of it comes from vcc. The detector's 0.6 to 1.7 uA is part of these figures.
+The two power-down current rows come from `signoff sim signoff/bhamix.toml transitions powerdown --corner tt,slow_cold,fast_hot --out build/sim/powerdown -j 6` on this design, with the extracted core and the other blocks from their schematics. They include the 0.6 to 1.7 uA of the power-on detector, and with the LO silent all but 0.02 uA of the current comes from vcc.
 
 The offset interval is the two-sided 90 % chi-square confidence interval of a sigma from 30 samples, 0.83 to 1.28 times the sample sigma (`benches/measure/confidence.py`).
 
