@@ -28,6 +28,8 @@ xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out b
 
 .control
 set num_threads=1
+* the configuration's operating-point search, cut from 2 us to 1 us (its [spice] notes say why)
+optran 0 0 0 0.25n 1u 0
 set filetype=binary
 * settle 30 ns, then keep one whole IF period and a little more
 tran 5p 82n 30n 5p

@@ -25,6 +25,8 @@ xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out b
 
 .control
 set num_threads=1
+* the configuration's operating-point search, cut from 2 us to 1 us (its [spice] notes say why)
+optran 0 0 0 0.25n 1u 0
 * settle 6 ns and fit the last 6 ns
 * A 1 ps step failed to start at tt and fast_hot on the Q = 10 bondwires, and 5 ps, some 70
 * points a period, gives the same phase to 0.0001 deg.

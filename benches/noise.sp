@@ -3,6 +3,9 @@ bhamix noise estimate
 .include lib/env.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* KLU breaks .noise, so this deck goes back to the Sparse 1.3 solver that the configuration's KLU replaces.
+.option sparse
+
 * 100 ohm differential source, one floating EMF across both halves
 * -30 dBm available for the gain run, unit AC for the noise runs
 vrf src_p 0 dc 0 ac 1 sin(0 28.28m 5.26e9 100p 0 0)

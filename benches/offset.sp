@@ -18,6 +18,8 @@ xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out b
 
 .control
 set num_threads=1
+* the configuration's operating-point search, cut from 2 us to 1 us (its [spice] notes say why)
+optran 0 0 0 0.25n 1u 0
 set filetype=binary
 * LO silent for 12 ns, then 28 ns at -5 dBm
 tran 5p 40n 2n 5p

@@ -33,6 +33,8 @@ xdut vcc vcclo vss vddl rf_p rf_n lo_in if_p if_n pd lo_only readout ibias_out b
 * whose hold never lets go.
 .control
 set num_threads=1
+* the configuration's operating-point search, cut from 2 us to 1 us (its [spice] notes say why)
+optran 0 0 0 0.25n 1u 0
 set filetype=binary
 stop when time > 200n when v(xdut.hold_h) < 1
 tran 10p 800n 0 10p

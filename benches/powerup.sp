@@ -53,6 +53,11 @@ let limit = arm + 1.5u
 if slow_quiet > 0
   option trtol=7
 end
+* The run starts from rest by uic, and ngspice logs that it skips the operating point, yet it
+* still runs the configuration's 2 us search first: 62 s of an 84 s run at tt with a 10 ns ramp.
+* Shortened to 50 ps, the run took 21 s and moved vce_max_v by 0.5 mV, ready_ns by 0.01 ns and
+* up_supply_ma by nothing (trial runs of that corner's deck on a copy, not kept).
+optran 0 0 0 1p 50p 0
 stop when time > $&arm when v(xdut.hold_h) < 1
 tran 10p $&limit 0 $&step_limit uic
 let hold_gone = time[length(time) - 1]

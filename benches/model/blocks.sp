@@ -5,6 +5,10 @@ bhamix model blocks, LO and RF silent
 .include ../lib/env.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* KLU gave another .ac result here than Sparse 1.3 (load 531 against 362 ohm at tt, the transient
+* figures equal), so this deck goes back to the Sparse solver that the configuration's KLU replaces.
+.option sparse
+
 * surroundings, LO silent
 xsup vcc vcclo vddl vss supplies
 xrf rf_p rf_n ac_p ac_n stepped_source

@@ -5,6 +5,9 @@ bhamix model noise, LO frozen
 .include ../lib/env.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* KLU breaks .noise, so this deck goes back to the Sparse 1.3 solver that the configuration's KLU replaces.
+.option sparse
+
 * 100 ohm differential source, one floating unit EMF across both halves
 vrf src_p 0 dc 0 ac 1
 rsrc_p src_p pad_p 50

@@ -146,22 +146,40 @@ def write_deck(template, folder, names):
     return deck
 
 
-def ngspice(deck, label):
-    """Run one deck in its folder; any error, a missing raw file or a non-zero exit fails."""
-    log = deck.with_suffix(".log")
-    print(f"model: {label} ({deck.name})", flush=True)
+def ngspice_all(runs):
+    """Run decks side by side, each in its folder on one thread, and return their logs in order;
+    any error, a missing raw file or a non-zero exit fails."""
     start_wall, start_cpu = time.time(), os.times()
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+    started = []
+    try:
+        for deck, label in runs:
+            print(f"model: {label} ({deck.name})", flush=True)
+            log = deck.with_suffix(".log")
+            with open(log, "w") as handle:
+                started.append((deck, label, log, subprocess.Popen(
+                    ["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)))
+        codes = [process.wait() for *_, process in started]
+    finally:
+        for *_, process in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    texts, failures = [], []
+    for (deck, label, log, _process), code in zip(started, codes):
+        text = log.read_text(errors="replace")
+        found = NGSPICE_ERRORS.search(text)
+        if code or found:
+            why = found[0].strip() if found else f"exit code {code}"
+            failures.append(f"ngspice failed on {deck.name}: {why}; see {log}")
+        else:
+            print(f"model: {label} ran to its end", flush=True)
+        texts.append(text)
     end_cpu = os.times()
     cpu = (end_cpu.children_user - start_cpu.children_user) + (end_cpu.children_system - start_cpu.children_system)
-    text = log.read_text(errors="replace")
-    found = NGSPICE_ERRORS.search(text)
-    if done.returncode or found:
-        why = found[0].strip() if found else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed on {deck.name}: {why}; see {log}")
-    print(f"model: {label} took {time.time() - start_wall:.0f} s, {cpu:.0f} s of CPU", flush=True)
-    return text
+    print(f"model: {len(runs)} runs took {time.time() - start_wall:.0f} s, {cpu:.0f} s of CPU", flush=True)
+    if failures:
+        raise BenchError("; ".join(failures))
+    return texts
 
 
 def printed(text, name):
@@ -360,20 +378,19 @@ def main(argv=None):
         macro.write_text(macro_text([cell.lower() for cell in cells]))
         names = {"MODEL_MACRO": str(macro)}
 
-        # block benches
-        text = ngspice(write_deck("blocks.sp", folder, names), "bias, transconductor and load blocks, LO silent")
-        blocks = block_figures(folder, text)
-        ngspice(write_deck("switching.sp", folder, names), "switching core with the LO running")
+        # The block benches and the whole-circuit check share no results, so they run side by side,
+        # one thread each: the bench then takes as long as its longest run, the switching core.
+        runs = [(write_deck("blocks.sp", folder, names), "bias, transconductor and load blocks, LO silent"),
+                (write_deck("switching.sp", folder, names), "switching core with the LO running"),
+                (write_deck("noise.sp", folder, names), "noise with the quads frozen")]
+        if not args.skip_check:
+            runs.append((write_deck("downconvert.sp", folder, names), "whole circuit at -30 dBm"))
+        texts = ngspice_all(runs)
+        blocks = block_figures(folder, texts[0])
         switching = switching_figures(folder)
-        ngspice(write_deck("noise.sp", folder, names), "noise with the quads frozen")
         noise_parts = noise_figures(folder, netlist_path)
         params = bhamix_model.load(parameters(folder, blocks, switching, noise_parts))
-
-        # whole circuit
-        measured = None
-        if not args.skip_check:
-            ngspice(write_deck("downconvert.sp", folder, names), "whole circuit at -30 dBm")
-            measured = transistor_gain(folder)
+        measured = None if args.skip_check else transistor_gain(folder)
         report(params, measured)
     except (BenchError, OSError, KeyError, ValueError, bhamix_model.ParameterError, rawfile.RawError,
             waves.WaveError, netlist.NetlistError) as error:

@@ -383,6 +383,21 @@ A second CI run, on a clean clone of commit 30140c2, whose stability deck writes
 
 A probe of where the step goes (the slow_cold 10 ns `pd_edges` deck of that run, cut to a 6 ns transient with `rusage all`, run by hand in `build/timing/` with the run's `.spiceinit`, trial copies not kept) found that 482 of 1271 time points were rejected at reltol 1e-4 with gear integration, and that each accepted point took 4.5 Newton iterations at a step near the 10 ps limit. Trapezoidal integration rejected 257 points and cut the transient by 16 %. reltol 1e-3 rejected 43 points and cut it by 23 %, but an earlier trial at reltol 1e-3 lost the operating point at fast_hot, and ngspice applies one reltol to the operating-point search and the transient of one `tran`. Maximum order 1 took four times as long. None of these reaches the 30-minute aim on its own, so none was kept, and the CI time stays open with the analysis above.
 
+## CI over its 120-minute stop with the power-on detector in
+
+The CI run of the submission of commit 56a39f4 did not finish within the 120-minute stop. A clean-clone `.ci/run` of that commit on this machine took 7145 s: 4457 s for the rows of `signoff/bhamix.toml`, some 35 000 CPU-seconds (`pd_edges` 9 600, `powerup` 6 200, `downconvert` 5 000, the offset samples 3 900, `model` about 3 000, `lo_phase` 2 650), and 2628 s for its faults, where the degeneration fault ran the `model` bench at its three corners one after another, because signoff gives each fault copy one core, 13 to 16 minutes a corner. Three causes, read from the run folders of that run and from trial runs of its decks by hand in `build/timing/` (copies, not kept):
+
+- the operating-point search with 0.25 ns steps, which every run repeats: 72 s of a 287 s `downconvert` run at tt;
+- `powerup`, whose runs start from rest by uic and still paid for that search first, although ngspice logs that it skips the operating point: 62 s of an 84 s run at tt with a 10 ns ramp;
+- the `model` bench, whose four ngspice runs, which share no results, ran one after another.
+
+Changes, with no row, limit, sweep or record length changed:
+
+- KLU in place of Sparse 1.3 for every deck but the three with small-signal analyses. The trial of the table above had found KLU wrong in `.noise`; it also gave another `.ac` result in the model's blocks deck (load 531 against 362 ohm at tt, the transient figures equal; `signoff sim signoff/bhamix.toml model --corner tt --out build/check/model-tt -j 1`), so `benches/noise.sp`, `benches/model/noise.sp` and `benches/model/blocks.sp` choose Sparse again. On `downconvert` at tt KLU took 228 s against 287 s with the same figures to every printed digit.
+- `powerup` cuts the search to 50 ps: 21 s in place of 84 s for that run, vce_max_v 0.5 mV apart.
+- `downconvert`, offset, `lo_phase` and `pd_edges` cut the search to 1 us, some 25 s a run, with their figures equal to every printed digit but idd_ma, 0.1 uA apart (the trial runs named in the configuration's [spice] notes). `powerdown`, `noise`, `compression`, `modes`, `transitions`, `readout` and the model decks keep the 2 us search, because the diode stack of the LO buffer in power-down settles over microseconds and their figures were not compared at 1 us.
+- The `model` bench starts its four runs side by side, one thread each: 256 s at tt with 805 s of CPU, where the four took 960 s one after another with every core busy in the CI run of 56a39f4 (`signoff sim signoff/bhamix.toml model --corner tt --out build/check/model-tt-2 -j 1`). Against that CI run, p1db_dbm moved from -11.1459 to -11.1448 dBm, compression_m15_db by 0.0001 dB and gain_error_db by 0.000004 dB, through the switching run's large-signal core transfer on KLU; every other figure of the bench was equal to every printed digit.
+
 ## Test-mode register bench and flow
 
 The first run of the register's Icarus bench (`make logic`) counted 4 unknown outputs after reset. The bench drove rst_n low from its declaration, so no falling edge reached the register's asynchronous reset before the first clock. The bench now starts with every input unknown and asserts rst_n 1 ns later, as at power-up, and counts 0. The RTL was not at fault.
