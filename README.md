@@ -63,6 +63,8 @@ A clean-clone `.ci/run` of commit 1ed535e on 2026-12-26 took 2750 s (1606 s of r
 
 The two power-down current rows come from `signoff sim signoff/bhamix.toml transitions powerdown --corner tt,slow_cold,fast_hot --out build/sim/powerdown -j 6` on this design, with the extracted core and the other blocks from their schematics. They include the 0.6 to 1.7 uA of the power-on detector, and with the LO silent all but 0.02 uA of the current comes from vcc.
 
+A clean-clone `.ci/run` of commit bd6d032 on 2026-12-27, which changed the solver and the operating-point search of the benches but no row, took 4168 s on this machine (3430 s of rows and 676 s of faults for `signoff/bhamix.toml`, 230 s for `signoff/core.toml` beside it), against 7145 s for commit 56a39f4 (`doc/failures.md`, section "CI over its 120-minute stop with the power-on detector in"). It ended as that run did, SIGNOFF OPEN on `lo_skew` alone with all six faults caught and `signoff/core.toml` at SIGNOFF PASS, and no figure moved by more than 1.3 mV, 0.23 ns, 0.002 dB or 0.0002 deg.
+
 The offset interval is the two-sided 90 % chi-square confidence interval of a sigma from 30 samples, 0.83 to 1.28 times the sample sigma (`benches/measure/confidence.py`).
 
 The stability deck finds its operating point by a 700 ns transient with both IF outputs and both LO follower outputs damped until its first nanosecond, and the IF figure is given before the LO figure in each cell. `signoff/bhamix.toml` ended SIGNOFF PASS with all 43 rows met, and all five of its planted faults were caught: the readout copy fault at 556 to 564 %, the IF follower base fault at 32.6 to 36.9 %, the LO follower base fault at 98.7 to 99.9 %, the degeneration inductors typed a decade low at -18.5 to -22.3 dBm of model P1dB, and the register key compared on five bits at 1180 logic failures. `signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the core gain row and the planted LVS fault) in 215 s. The open items left in `signoff/pending` are findings that no row gates.

@@ -398,6 +398,8 @@ Changes, with no row, limit, sweep or record length changed:
 - `downconvert`, offset, `lo_phase` and `pd_edges` cut the search to 1 us, some 25 s a run, with their figures equal to every printed digit but idd_ma, 0.1 uA apart (the trial runs named in the configuration's [spice] notes). `powerdown`, `noise`, `compression`, `modes`, `transitions`, `readout` and the model decks keep the 2 us search, because the diode stack of the LO buffer in power-down settles over microseconds and their figures were not compared at 1 us.
 - The `model` bench starts its four runs side by side, one thread each: 256 s at tt with 805 s of CPU, where the four took 960 s one after another with every core busy in the CI run of 56a39f4 (`signoff sim signoff/bhamix.toml model --corner tt --out build/check/model-tt-2 -j 1`). Against that CI run, p1db_dbm moved from -11.1459 to -11.1448 dBm, compression_m15_db by 0.0001 dB and gain_error_db by 0.000004 dB, through the switching run's large-signal core transfer on KLU; every other figure of the bench was equal to every printed digit.
 
+CI on a clean clone of commit bd6d032, with these changes, was green and took 4168 s on this machine: 3430 s for the rows of `signoff/bhamix.toml`, with 8 runs going through nearly all of it, 676 s for its faults, and 230 s for `signoff/core.toml` beside them. The degeneration fault now takes 199 to 235 s a corner in the `model` bench, 672 s in all, and the LO follower base copy, 400 s, comes next. The run ended as the run of 56a39f4 did: SIGNOFF OPEN on `lo_skew` alone, all six faults caught, and SIGNOFF PASS for `signoff/core.toml`. Of the 249 figures that both runs printed, 196 are equal to every printed digit; the largest moves are 1.3 mV in the `powerup` Vce rows, 0.23 ns in mode_settle, 0.0013 dB in the model's P1dB, 0.0002 deg in lo_skew and 0.08 mV in vce_min_m10 at tt. The rows still spend some 28 000 CPU-seconds, `pd_edges` 7 100 of them, so the run stays over the 30-minute aim for the reasons in the section above.
+
 ## Test-mode register bench and flow
 
 The first run of the register's Icarus bench (`make logic`) counted 4 unknown outputs after reset. The bench drove rst_n low from its declaration, so no falling edge reached the register's asynchronous reset before the first clock. The bench now starts with every input unknown and asserts rst_n 1 ns later, as at power-up, and counts 0. The RTL was not at fault.
