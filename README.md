@@ -63,7 +63,7 @@ A clean-clone `.ci/run` of commit 1ed535e on 2026-12-26 took 2750 s (1606 s of r
 
 The two power-down current rows come from `signoff sim signoff/bhamix.toml transitions powerdown --corner tt,slow_cold,fast_hot --out build/sim/powerdown -j 6` on this design, with the extracted core and the other blocks from their schematics. They include the 0.6 to 1.7 uA of the power-on detector, and with the LO silent all but 0.02 uA of the current comes from vcc.
 
-A clean-clone `.ci/run` of commit bd6d032 on 2026-12-27, which changed the solver and the operating-point search of the benches but no row, took 4168 s on this machine (3430 s of rows and 676 s of faults for `signoff/bhamix.toml`, 230 s for `signoff/core.toml` beside it), against 7145 s for commit 56a39f4 (`doc/failures.md`, section "CI over its 120-minute stop with the power-on detector in"). It ended as that run did, SIGNOFF OPEN on `lo_skew` alone with all six faults caught and `signoff/core.toml` at SIGNOFF PASS, and no figure moved by more than 1.3 mV, 0.23 ns, 0.002 dB or 0.0002 deg.
+A clean-clone `.ci/run` of commit bd6d032 on 2026-12-27, which changed the solver and the operating-point search of the benches but no row, simulated the extracted core with the other blocks from their schematics and took 4168 s on this machine (3430 s of rows and 676 s of faults for `signoff/bhamix.toml`, 230 s for `signoff/core.toml` beside it), against 7145 s for commit 56a39f4 (`doc/failures.md`, section "CI over its 120-minute stop with the power-on detector in"). It ended as that run did, SIGNOFF OPEN on `lo_skew` alone with all six faults caught and `signoff/core.toml` at SIGNOFF PASS, and no figure moved by more than 1.3 mV, 0.23 ns, 0.002 dB or 0.0002 deg.
 
 The offset interval is the two-sided 90 % chi-square confidence interval of a sigma from 30 samples, 0.83 to 1.28 times the sample sigma (`benches/measure/confidence.py`).
 

@@ -385,7 +385,7 @@ A probe of where the step goes (the slow_cold 10 ns `pd_edges` deck of that run,
 
 ## CI over its 120-minute stop with the power-on detector in
 
-The CI run of the submission of commit 56a39f4 did not finish within the 120-minute stop. A clean-clone `.ci/run` of that commit on this machine took 7145 s: 4457 s for the rows of `signoff/bhamix.toml`, some 35 000 CPU-seconds (`pd_edges` 9 600, `powerup` 6 200, `downconvert` 5 000, the offset samples 3 900, `model` about 3 000, `lo_phase` 2 650), and 2628 s for its faults, where the degeneration fault ran the `model` bench at its three corners one after another, because signoff gives each fault copy one core, 13 to 16 minutes a corner. Three causes, read from the run folders of that run and from trial runs of its decks by hand in `build/timing/` (copies, not kept):
+The CI run of the submission of commit 56a39f4 did not finish within the 120-minute stop. A clean-clone `.ci/run` of that commit on this machine took 7145 s: 4457 s for the rows of `signoff/bhamix.toml`, some 35 000 CPU-seconds (`pd_edges` 9 600, `powerup` 6 200, `downconvert` 5 000, the offset samples 3 900, `model` about 3 000, `lo_phase` 2 650), and 2628 s for its faults, where the degeneration fault ran the `model` bench at its three corners one after another, because signoff gives each fault copy one core, 13 to 16 minutes a corner. Every run in this section simulates the drawn core as extracted, with the other blocks from their schematics. Three causes, read from the run folders of that run and from trial runs of its decks by hand in `build/timing/` (copies, not kept):
 
 - the operating-point search with 0.25 ns steps, which every run repeats: 72 s of a 287 s `downconvert` run at tt;
 - `powerup`, whose runs start from rest by uic and still paid for that search first, although ngspice logs that it skips the operating point: 62 s of an 84 s run at tt with a 10 ns ramp;
